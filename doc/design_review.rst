@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it by hand: ABCD and hybrid-pi arithmetic, corner factors of the kit's models, and the sequences of the wake logic. The table keeps every case that failed the plan, its severity, the change made, and the test or run that now covers it. A second reading of the plan against the specification added case S1. Where a covering part is not built yet, the case stands on the pending list (``signoff/pending``) until it is.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A single shunt leg that gives 4 dB is 42.7 ohm on a 50 ohm line and reflects 0.37 whatever surrounds it. With the 1 and 2 dB bits on one node and the 4 dB bit on the next, code 7 gave S22 of -7.2 dB and 6.07 dB of attenuation.
+     - high
+     - No leg gives more than about 2 dB. The 1 dB bit is one leg, the 2 and 4 dB bits two legs each, every leg on its own node of a line of about 45 deg sections, so the reflections of a bit's legs cancel. The 8 dB pi sits at the input.
+     - Rows ``steps``, ``rms_atten_error`` and ``match``, and the ideal-line note (``doc/ideal_line.py``).
+   * - R2
+     - A shunt leg's loss goes as 1/R. Legs of rppd move about 11% over the resistor corners, and legs that are mostly switch follow the switch's on-resistance (1.42, 1.22 and 0.78 times typical at ss_hot, ss_cold and ff_cold), about 0.6 dB RMS.
+     - high
+     - Each leg is a switch alone, and every switch gate swings to VG, which a loop sets so that a replica switch has a fixed absolute on-resistance.
+     - Rows ``rms_atten_error``, ``atten_range`` and ``ron_loop_margin`` at every corner, and the recorded ac runs at ss_hot and ff_cold.
+   * - R3
+     - Bit phase steps of 0.5 to 3 deg with one sign give 4.56 deg RMS, and 2.3 deg of pulling between the amplifier and the attenuator takes the total past 5 deg at typical.
+     - high
+     - Bit phase budget of 0.2, 0.3, 0.5, 0.8 and 1.0 deg, attenuator input return loss of 17 dB and second-stage output return loss of 15 dB.
+     - Rows ``rms_phase_error`` and ``rms_phase_error_mismatch``.
+   * - R4
+     - At 2 ps, gear order 2 makes every reactance 2.7% large, so a transient reads the chain as at 23.4 GHz, about 0.5 dB from .ac.
+     - high
+     - Benches compared with .ac (model, p1db) use trapezoidal integration at 1 ps or less. Benches that compare levels within one run keep 2 ps.
+     - The Q-15 tank known-answer test in ``tests/``, and row ``model_agreement`` (not built yet).
+   * - R5
+     - With a hold of 4 cycles the code is released while the bases are still short of bias, so a sequencer that ignores hold still passes the 25 dB check.
+     - medium
+     - The function bench holds for 24 cycles (120 ns) and checks the whole hold against the released code 0 level.
+     - Row ``function``.
+   * - R6
+     - An idle window 30 to 50 ns after EN watches an amplifier that is not yet biased and has nothing to excite it.
+     - medium
+     - The idle bench runs to 200 ns, steps the code at 120 ns as a kick, and reads 150 to 200 ns at code 0 and at the code with the worst attenuator input reflection.
+     - Row ``idle_ringing``.
+   * - R7
+     - The mirror ratio is Ic = N Iref / (1 + (N + 1)/beta), and beta runs from about 360 at ss_hot to 3200 at ff_cold, so ss_hot loses about 1.5 dB of gain.
+     - medium
+     - The stage bases are fed from the pre-mirror's larger reference, N is set for the target at typical, and the ss_hot current is carried in the gain budget.
+     - Rows ``ref_gain`` and ``supply_current``, and the recorded stage currents at the four corners.
+   * - R8
+     - At 100 uA per Nx the stages have fT near 105 GHz and only about 11 dB of maximum stable gain each at 23.6 GHz.
+     - medium
+     - kvga_bias multiplies IREF in an HBT mirror into a pMOS mirror that feeds the stage reference diode, for 0.5 to 1 mA per Nx.
+     - Rows ``ref_gain`` and ``supply_current``, and the recorded pMOS headroom at ss_cold.
+   * - R9
+     - With EN low the clamp held VBIAS at VSS while the bench reference kept flowing from another supply, and the row read VCC alone.
+     - medium
+     - The bench reference follows EN, and the figure is VCC current plus IREF current.
+     - Rows ``powerdown_current`` and ``wake_time``.
+   * - R10
+     - Long transients at the step that R4 asks for put CI at 30 to 95 minutes.
+     - medium
+     - Model and p1db transients start from the enabled operating point, with short runs, and faults are aimed at short benches.
+     - The CI time of each landing, kept in the design notes.
+   * - R11
+     - The pi series switches, driven from VDD, followed the raw corner and moved the code 0 loss, so the RMS error reached 0.56 dB at ss_hot.
+     - high
+     - Every switch of the attenuator, series ones included, is driven from VG.
+     - Rows ``rms_atten_error`` and ``atten_range`` at every corner.
+   * - R12
+     - An rppd reference moves the legs by 1.112 at ss_hot and 0.891 at ff_cold, 0.40 and 0.47 dB RMS of opposite sign.
+     - high
+     - The replica's target is a fixed fraction of an HBT bandgap voltage over a current copied from IREF, about 1330 ohm um, with 0.13 V of headroom at 1.08 V.
+     - Row ``rms_atten_error`` at every corner, and the recorded VG and replica on-resistance at the four corners.
+   * - R13
+     - With VG at zero while EN is low, code 31 is only the pi series arms bridged by their off capacitance, 7 to 9 dB below code 0, and no row watched the hold.
+     - high
+     - A pMOS holds VG at VDD while EN is low, the function bench checks the whole hold, and the wake row takes the worse of codes 0 and 31.
+     - Rows ``function`` and ``wake_time``.
+   * - R14
+     - A plain break at VG lets the test source drive the decoupling and the buffers, which removes the output pole from the loop gain.
+     - medium
+     - The loop gain is taken by double injection at VG, at codes 0 and 31.
+     - Row ``ron_loop_margin``.
+   * - R15
+     - A small replica and OTA pair give 3% and 4.7% sigma of on-resistance, about 0.25 dB RMS that no row sees.
+     - medium
+     - Replica gate area of at least 1 um2, OTA input pair of at least 20 um2 a side, REP near 50 mV, and the reference ground at the replica's source.
+     - Row ``rms_phase_error_mismatch``, and the recorded attenuation error of the same samples.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The plan sets att to 5'b11111 after reset but leaves the latched code undefined. Reset, then EN before any frame strobe, releases the channel to whatever the register holds: code 0 (full gain) for the usual reset value, or an unknown in simulation. The wake and function benches latch a code first, so they never see it.
+     - high
+     - Reset sets the latched code to 5'b11111, so a channel enabled before its first frame strobe stays at 31 dB.
+     - ``rtl/kvga_seq.sv``. The logic bench case that enables after reset with no strobe comes with the logic bench, which is not built yet and is listed in ``signoff/pending``.
