@@ -1,0 +1,118 @@
+* kvga_att_core
+.subckt kvga_att_core IN OUT T8 N1 N2 N3 N4 N5 T16 A0 A1 A2 A3 A4 VG REP VDD VSS
+
+* bit drivers
+* Each bit is inverted on VDD and again on the VG rail, so a gate that is on sits at VG
+* and follows the constant-Ron loop. The pi bits take a third inversion for the series switch.
+XDN0 A0B A0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDP0 A0B A0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XGN0 ON0 A0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XGP0 ON0 A0B VG VDD sg13_lv_pmos w=1u l=0.13u
+
+XDN1 A1B A1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDP1 A1B A1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XGN1 ON1 A1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XGP1 ON1 A1B VG VDD sg13_lv_pmos w=1u l=0.13u
+
+XDN2 A2B A2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDP2 A2B A2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XGN2 ON2 A2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XGP2 ON2 A2B VG VDD sg13_lv_pmos w=1u l=0.13u
+
+XDN3 A3B A3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDP3 A3B A3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XGN3 ON3 A3B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XGP3 ON3 A3B VG VDD sg13_lv_pmos w=1u l=0.13u
+XFN3 OFF3 ON3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XFP3 OFF3 ON3 VG VDD sg13_lv_pmos w=1u l=0.13u
+
+XDN4 A4B A4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDP4 A4B A4 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XGN4 ON4 A4B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XGP4 ON4 A4B VG VDD sg13_lv_pmos w=1u l=0.13u
+XFN4 OFF4 ON4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XFP4 OFF4 ON4 VG VDD sg13_lv_pmos w=1u l=0.13u
+
+* Gates are fed through 5 kohm, so they float at RF and an off switch loses little through
+* its gate. The tail nodes behind the capacitors return to VSS through 20 kohm.
+
+* 8 dB pi section
+* 78.4 um gives 15.8 ohm across the 77 ohm arm in the reference state
+XRS8 IN T8 VSS rppd w=4u l=0.92u b=0
+XRGS8 OFF3 GS8 VSS rppd w=0.5u l=9.46u b=0
+XMS8 IN GS8 T8 VSS sg13_lv_nmos w=78.4u l=0.13u ng=20
+
+* shunt legs, 26 ohm of rppd and 100 ohm of switch
+* 259 fF tails cancel the lead of the series switch in the attenuating state.
+XRH8A IN D8A VSS rppd w=10u l=0.75u b=0
+XRGH8A ON3 GH8A VSS rppd w=0.5u l=9.46u b=0
+XMH8A D8A GH8A T8A VSS sg13_lv_nmos w=12.3u l=0.13u ng=3
+XCT8A T8A VSS cap_cmim w=13.09u l=13.09u
+XRDT8A T8A VSS VSS rppd w=0.5u l=38.65u b=0
+XRH8B T8 D8B VSS rppd w=10u l=0.75u b=0
+XRGH8B ON3 GH8B VSS rppd w=0.5u l=9.46u b=0
+XMH8B D8B GH8B T8B VSS sg13_lv_nmos w=12.3u l=0.13u ng=3
+XCT8B T8B VSS cap_cmim w=13.09u l=13.09u
+XRDT8B T8B VSS VSS rppd w=0.5u l=38.65u b=0
+
+* 16 dB pi section
+* 59.4 um gives 21 ohm across the 173 ohm arm in the reference state
+XRS16 T16 OUT VSS rppd w=2u l=1.07u b=0
+XRGS16 OFF4 GS16 VSS rppd w=0.5u l=9.46u b=0
+XMS16 T16 GS16 OUT VSS sg13_lv_nmos w=59.4u l=0.13u ng=15
+
+* shunt legs, 17.1 ohm of rppd and 43 ohm of switch
+* 390 fF tails cancel the lead of the series switch in the attenuating state.
+XRH16A T16 D16A VSS rppd w=16u l=0.78u b=0
+XRGH16A ON4 GH16A VSS rppd w=0.5u l=9.46u b=0
+XMH16A D16A GH16A T16A VSS sg13_lv_nmos w=29u l=0.13u ng=7
+XCT16A T16A VSS cap_cmim w=16.07u l=16.07u
+XRDT16A T16A VSS VSS rppd w=0.5u l=38.65u b=0
+XRH16B OUT D16B VSS rppd w=16u l=0.78u b=0
+XRGH16B ON4 GH16B VSS rppd w=0.5u l=9.46u b=0
+XMH16B D16B GH16B T16B VSS sg13_lv_nmos w=29u l=0.13u ng=7
+XCT16B T16B VSS cap_cmim w=16.07u l=16.07u
+XRDT16B T16B VSS VSS rppd w=0.5u l=38.65u b=0
+
+* line legs
+* Each leg is a switch alone, so its loss follows the loop-held on-resistance. The 2 and
+* 4 dB bits are split over nodes two sections apart, so their reflections cancel.
+* 95 ohm, half of the 4 dB bit
+XRGN1 ON2 GN1 VSS rppd w=0.5u l=9.46u b=0
+XMN1 N1 GN1 VSS VSS sg13_lv_nmos w=13.05u l=0.13u ng=3
+* 176 ohm, half of the 2 dB bit
+XRGN2 ON1 GN2 VSS rppd w=0.5u l=9.46u b=0
+XMN2 N2 GN2 VSS VSS sg13_lv_nmos w=7.04u l=0.13u ng=2
+* 95 ohm, half of the 4 dB bit
+XRGN3 ON2 GN3 VSS rppd w=0.5u l=9.46u b=0
+XMN3 N3 GN3 VSS VSS sg13_lv_nmos w=13.05u l=0.13u ng=3
+* 176 ohm, half of the 2 dB bit
+XRGN4 ON1 GN4 VSS rppd w=0.5u l=9.46u b=0
+XMN4 N4 GN4 VSS VSS sg13_lv_nmos w=7.04u l=0.13u ng=2
+* 200 ohm, 1 dB bit
+XRGN5 ON0 GN5 VSS rppd w=0.5u l=9.46u b=0
+XMN5 N5 GN5 VSS VSS sg13_lv_nmos w=6.18u l=0.13u ng=2
+
+* line capacitors
+* 117 fF with the off legs makes each section near 50 ohm.
+XCN1 N1 VSS cap_cmim w=8.78u l=8.78u
+XCN2 N2 VSS cap_cmim w=8.78u l=8.78u
+XCN3 N3 VSS cap_cmim w=8.78u l=8.78u
+XCN4 N4 VSS cap_cmim w=8.78u l=8.78u
+XCN5 N5 VSS cap_cmim w=8.78u l=8.78u
+* small pads complete the end sections at the pi nodes
+XCCA8 IN VSS cap_cmim w=4.03u l=4.03u
+XCCB8 T8 VSS cap_cmim w=3.86u l=3.86u
+XCCA16 T16 VSS cap_cmim w=4.49u l=4.49u
+XCCB16 OUT VSS cap_cmim w=4.19u l=4.19u
+
+* line DC returns
+* The leg nodes return through the line inductors to these two. A return on each leg
+* node would add its own substrate capacitance to the line.
+XRDT8 T8 VSS VSS rppd w=0.5u l=38.65u b=0
+XRDT16 T16 VSS VSS rppd w=0.5u l=38.65u b=0
+
+* replica switch
+* 8 um at the legs' own length gives more than 1 um2 of gate and 167 ohm at the target.
+XMREP REP VG VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+.ends
