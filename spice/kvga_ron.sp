@@ -1,9 +1,24 @@
 * kvga_ron
 .subckt kvga_ron IRON EN VG REP VDD VSS
 
-* enable inverter
+* enable inverters
 XMEN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMEP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+* ENK drives the 1.2 pF PB kick, so this inverter is eight times wider
+XMKN ENK EN VSS VSS sg13_lv_nmos w=4u l=0.13u
+XMKP ENK EN VDD VDD sg13_lv_pmos w=8u l=0.13u
+
+* start hold
+* O1 and VG are released 4 to 7 ns after EN. Until then VB, PC and REP are still
+* rising, and a loop that acted on them would pull VG 150 mV below its target. The
+* hold is set again at once when EN falls.
+XRDLY EN ED VSS rppd w=0.5u l=80u b=0
+XCDLY ED VSS cap_cmim w=9.95u l=9.95u
+XMDR ED ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMD1N ENDB ED VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMD1P ENDB ED VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMD2N ENDD ENDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMD2P ENDD ENDB VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * IRON sink
 * Each copy is a stacked pair whose lower device runs at the same drain voltage as in the
@@ -18,22 +33,26 @@ XMN2A X2 IRON VSS VSS sg13_lv_nmos w=4u l=1u
 XMN2B PC IRON X2 VSS sg13_lv_nmos w=10u l=1u ng=2
 
 * start kicks
-* EN couples charge onto IRON and O1 as it rises. IRON alone would take about 25 ns to
-* charge the gates of the copies, and the OTA alone about 40 ns to lift O1 from VSS. The
-* O1 kick is sized to land near the operating point at every corner.
-XCKI EN IRON cap_cmim w=16.33u l=16.33u
-XCKO EN O1 cap_cmim w=10.95u l=10.95u
+* IRON alone would take about 25 ns to charge the gates of the copies, and PB about 8 ns
+* to fall from VDD with the output stage on it. The IRON kick is sized between the slow
+* start of kvga_bias at ss_hot and an ideal 20 uA step, which settle VG within 3 mV at
+* 57 and 52 ns. The PB kick lands within 0.15 V of the operating point at every corner.
+XCKI EN IRON cap_cmim w=18.2u l=18.2u
+XCKPB PB ENK cap_cmim w=28.23u l=28.23u
 
 * pMOS bias and cascode lines
 * PB carries five times IRON so that its gate line charges within a few ns of EN.
 XMP0 Y0 PB VDD VDD sg13_lv_pmos w=50u l=0.5u ng=10
 XMP0C PB PC Y0 VDD sg13_lv_pmos w=50u l=0.5u ng=10
 * 1 um keeps PC low enough for both cascodes to stay saturated at 1.08 V
-XMPCB PC PC VDD VDD sg13_lv_pmos w=1u l=0.5u
+XMPCB PC PC PCS VDD sg13_lv_pmos w=1u l=0.5u
+XMPCS PCS ENB VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * hold the bias lines off while EN is low
+* PC waits at VSS rather than VDD, because its sink is only IRON and would take 20 ns
+* to pull it down. XMPCS cuts the diode's current meanwhile.
 XMPOFB PB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMPOFC PC EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMNOFC PC ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * replica current, fifteen times IRON
 * The cascode holds the ratio as VDD moves, because REP sits near VSS.
@@ -64,29 +83,45 @@ XR1 REP P VSS rppd w=0.5u l=34.9u b=0
 XR2 P VB VSS rppd w=0.5u l=159.11u b=0
 
 * OTA input stage
-* 20 um2 a side holds the pair's own offset near 0.7 mV sigma.
-XMPT TS PB VDD VDD sg13_lv_pmos w=40u l=0.5u ng=4
-XMPM DM M TS VDD sg13_lv_pmos w=20u l=1u ng=8
-XMPP O1 P TS VDD sg13_lv_pmos w=20u l=1u ng=8
-XMNM DM DM VSS VSS sg13_lv_nmos w=11.2u l=2u ng=2
-XMNP O1 DM VSS VSS sg13_lv_nmos w=11.2u l=2u ng=2
-XMOFF O1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* 20 um2 a side holds the pair's own offset near 0.7 mV sigma. The tail runs at 160 uA
+* to set the crossover near 20 MHz at typical with 0.9 pF of compensation.
+XMPT TS PB VDD VDD sg13_lv_pmos w=80u l=0.5u ng=8
+XMPM DM M TS VDD sg13_lv_pmos w=40u l=0.5u ng=8
+XMPP O1 P TS VDD sg13_lv_pmos w=40u l=0.5u ng=8
+XMOFF O1 ENDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* cascoded mirror load
+* The compensation current returns through XMNPC at its source X, so O1 stays a small
+* node and the output pole moves well above the crossover despite 20 pF on VG.
+XMNM Y DM VSS VSS sg13_lv_nmos w=22.4u l=2u ng=4
+XMNP X DM VSS VSS sg13_lv_nmos w=22.4u l=2u ng=4
+XMNMC DM VCN Y VSS sg13_lv_nmos w=10u l=0.5u ng=2
+XMNPC O1 VCN X VSS sg13_lv_nmos w=10u l=0.5u ng=2
+
+* cascode bias
+* 40 uA in a narrow diode holds X and Y between 0.11 and 0.17 V over the corners.
+XMPCN VCN PB VDD VDD sg13_lv_pmos w=20u l=0.5u
+XMNCN VCN VCN VSS VSS sg13_lv_nmos w=1u l=0.5u
 
 * output stage
-* The stage leaves about 2 mV of systematic offset at the input, which the divider fit
-* takes in.
-XMNO VG O1 VSS VSS sg13_lv_nmos w=56u l=2u ng=4
-XMPO VG PB VDD VDD sg13_lv_pmos w=100u l=0.5u ng=10
+* 390 uA gives XMNO about 4.5 mS. 54 um sets O1 about 50 mV below DM at typical,
+* the systematic offset that the divider fit takes in.
+XMNO VG O1 VSS VSS sg13_lv_nmos w=54u l=0.5u ng=8
+XMPO VG PB VDD VDD sg13_lv_pmos w=200u l=0.5u ng=20
 
-* Miller compensation
-* 6 kohm puts the zero in the left half plane, well above the crossover.
-XRZ VG Z VSS rppd w=0.5u l=11.4u b=0
-XCC Z O1 cap_cmim w=14.14u l=14.14u
+* compensation
+* 2.7 kohm adds a zero near 65 MHz, which buys about 9 deg at the fast corner.
+XRZ VG Z VSS rppd w=0.5u l=5u b=0
+XCC Z X cap_cmim w=24.44u l=24.44u
 
-* decoupling
-* 1 pF keeps the output pole above the crossover. A larger value slows the wake from VDD.
-XCDEC VG VSS cap_cmim w=25.82u l=25.82u
+* gate charge reservoir
+* A code change draws up to 165 fC from VG into the switch gates. 20 pF holds the dip
+* near 7 mV. With the cascode compensation the crossover does not depend on it.
+XCDEC1 VG VSS cap_cmim w=57.68u l=57.68u
+XCDEC2 VG VSS cap_cmim w=57.68u l=57.68u
+XCDEC3 VG VSS cap_cmim w=57.68u l=57.68u
+XCDEC4 VG VSS cap_cmim w=57.68u l=57.68u
 
 * hold VG at VDD while EN is low
-XMPU VG EN VDD VDD sg13_lv_pmos w=4u l=0.13u
+XMPU VG ENDD VDD VDD sg13_lv_pmos w=4u l=0.13u
 .ends
