@@ -3,7 +3,7 @@
 BUILD := build
 RTL := rtl/kvga_seq.sv rtl/kvga_seq_cosim.sv
 
-.PHONY: all cosim test clean
+.PHONY: all cosim test table signoff check clean
 
 all: cosim
 
@@ -19,6 +19,24 @@ $(BUILD):
 # Run the measurement tests
 test:
 	python3 -m pytest -v tests
+
+# Print the 32-state table at the typical corner
+table: all
+	signoff sim signoff/genkvga.toml ac --corner tt
+	python3 scripts/sparams.py table $(BUILD)/signoff/genkvga.sim.ac/spec/ac/tt
+
+# Run every sign-off configuration, then print what is still open
+signoff: all
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		echo "make: signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	@echo "Pending (signoff/pending):"
+	@cat signoff/pending
+
+# Build, test the measurement code, then sign off
+check: all test signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -79,14 +79,40 @@ def stability_figures(frequency, s):
     return {"k_min": float(np.min(k)), "delta_max": float(np.max(np.abs(delta)))}
 
 
+def state_table(frequency, s):
+    """Rows of code, attenuation, step and phase error at 22.8 GHz, and worst match over the band."""
+    index = nearest_index(frequency, STEP_FREQUENCY, FREQUENCY_TOLERANCE)
+    s21 = s["s_2_1"]
+    if np.any(np.abs(s21) == 0):
+        raise BenchDataError("S21 is zero at some point")
+    attenuation = db(np.abs(s21[0, index])) - db(np.abs(s21[:, index]))
+    phase = np.degrees(np.angle(s21[:, index] / s21[0, index]))
+    rows = []
+    for code in range(STATES):
+        step = attenuation[code] - attenuation[code - 1] if code else 0.0
+        rows.append((code, float(attenuation[code]), float(step), float(phase[code]),
+                     float(db(np.max(np.abs(s["s_1_1"][code])))), float(db(np.max(np.abs(s["s_2_2"][code]))))))
+    return rows
+
+
+def print_table(rows):
+    print("| Code | Attenuation (dB) | Step (dB) | Phase error (deg) | S11 worst (dB) | S22 worst (dB) |")
+    print("|---|---|---|---|---|---|")
+    for code, attenuation, step, phase, s11, s22 in rows:
+        print(f"| {code} | {attenuation:.2f} | {step:.2f} | {phase:.2f} | {s11:.1f} | {s22:.1f} |")
+
+
 def run(arguments):
-    if not arguments or arguments[0] not in ("ac", "stability"):
-        raise BenchDataError("usage: sparams.py ac|stability [folder]")
+    if not arguments or arguments[0] not in ("ac", "stability", "table"):
+        raise BenchDataError("usage: sparams.py ac|stability|table [folder]")
     bench = arguments[0]
     folder = run_folder(arguments[1:])
     frequency, s = load_states(folder)
     progress(bench, f"read {STATES} codes, {len(frequency)} points from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz")
-    report(ac_figures(frequency, s) if bench == "ac" else stability_figures(frequency, s))
+    if bench == "table":
+        print_table(state_table(frequency, s))
+    else:
+        report(ac_figures(frequency, s) if bench == "ac" else stability_figures(frequency, s))
 
 
 if __name__ == "__main__":

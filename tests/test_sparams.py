@@ -119,3 +119,29 @@ def test_garbled_code_fails(tmp_path, table, script):
     path.write_text(path.read_text().replace("e-0", "nan", 1))
     status, figures, _ = script("sparams.py", "ac", tmp_path)
     assert status != 0 and not figures
+
+
+def test_table_known_answer(tmp_path, table, script):
+    write_states(table, tmp_path, BAND, flat(0.2), band_s21((0.1, 0.1, 0.1), (0, 3.0, 0), bad_code=16), flat(0.01), flat(0.25))
+    code, _, output = script("sparams.py", "table", tmp_path)
+    assert code == 0, output
+    rows = [line.split("|")[1:-1] for line in output.splitlines() if line.startswith("| ") and line[2].isdigit()]
+    assert len(rows) == 32
+    values = {int(row[0]): [float(word) for word in row[1:]] for row in rows}
+    # Every code carries 0.1 dB of error and code 16 reads 0.7 dB short at 22.8 GHz
+    assert values[16][0] == pytest.approx(15.4, abs=0.01)
+    assert values[16][1] == pytest.approx(0.3, abs=0.01)
+    assert values[17][1] == pytest.approx(1.7, abs=0.01)
+    assert values[5][0] == pytest.approx(5.1, abs=0.01)
+    assert values[5][2] == pytest.approx(-3.0, abs=0.01)
+    assert values[6][2] == pytest.approx(3.0, abs=0.01)
+    assert values[0][3] == pytest.approx(20 * np.log10(0.2), abs=0.1)
+    assert values[0][4] == pytest.approx(20 * np.log10(0.25), abs=0.1)
+
+
+def test_table_fails_on_a_missing_code(tmp_path, table, script):
+    write_states(table, tmp_path, BAND, flat(0.2), band_s21((0.1, 0.1, 0.1), (0, 0, 0)), flat(0.01), flat(0.25))
+    (tmp_path / "sparam_7.txt").unlink()
+    code, _, output = script("sparams.py", "table", tmp_path)
+    assert code != 0
+    assert "| 7 |" not in output
