@@ -27,13 +27,15 @@ table: all
 
 # Run every sign-off configuration, then print what is still open
 signoff: all
-	@for config in signoff/*.toml; do \
+	@status=0; \
+	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "make: signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
-	@echo "Pending (signoff/pending):"
-	@cat signoff/pending
+		signoff run $$config || status=1; \
+	done; \
+	echo "Pending (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 # Build, test the measurement code, then sign off
 check: all test signoff
