@@ -69,7 +69,109 @@ The replica loop holds REP within 0.6% over the corners, but the replica's on-re
 Recorded chain runs
 -------------------
 
-CHAIN_RUNS
+The ac bench runs at every corner and on ten fixed-seed mismatch samples at tt in every CI run. The figures below are from the CI run of ``make check`` that the README quotes.
+
+.. list-table:: ac bench, whole chain, schematic
+   :header-rows: 1
+
+   * - Run
+     - Steps in range
+     - Range (dB)
+     - RMS error (dB)
+     - RMS phase (deg)
+     - Code 0 gain (dB)
+     - Match (dB)
+   * - tt
+     - 31
+     - 31.35
+     - 0.250
+     - 1.36
+     - 13.29
+     - -14.06
+   * - ss_hot
+     - 28
+     - 30.41
+     - 0.481
+     - 3.39
+     - 10.39
+     - -14.30
+   * - ss_cold
+     - 29
+     - 31.22
+     - 0.313
+     - 3.50
+     - 12.79
+     - -14.39
+   * - ff_cold
+     - 28
+     - 31.92
+     - 0.676
+     - 4.81
+     - 16.50
+     - -13.41
+
+The corner term of the attenuation error is large at the two extremes and of opposite sign. At ff_cold the 1, 2 and 4 dB bits read 1.22, 2.32 and 4.47 dB at 22.8 GHz, and at ss_hot 0.86, 1.78 and 3.47 dB, while the 8 and 16 dB pi bits stay within 0.1 dB at both. The replica's on-resistance moves -5.7% and +8.1% at those corners (table above), which accounts for about half of the leg error. The rest is not traced yet.
+
+Mismatch samples at tt (the same run). Every sample keeps 31 steps. The attenuation error is recorded beside the phase error, because only the phase error has a row.
+
+.. list-table:: ac bench, fixed-seed mismatch samples at tt, schematic
+   :header-rows: 1
+
+   * - Sample
+     - RMS error (dB)
+     - RMS phase (deg)
+     - Range (dB)
+   * - 1
+     - 0.123
+     - 1.55
+     - 31.05
+   * - 2
+     - 0.229
+     - 1.87
+     - 30.70
+   * - 3
+     - 0.240
+     - 1.86
+     - 30.67
+   * - 4
+     - 0.160
+     - 1.60
+     - 31.22
+   * - 5
+     - 0.180
+     - 1.48
+     - 31.21
+   * - 6
+     - 0.253
+     - 1.68
+     - 31.35
+   * - 7
+     - 0.826
+     - 1.64
+     - 32.36
+   * - 8
+     - 0.363
+     - 1.35
+     - 31.55
+   * - 9
+     - 0.193
+     - 1.56
+     - 31.27
+   * - 10
+     - 0.207
+     - 1.56
+     - 30.74
+
+Sample 7 reads 0.83 dB, more than the corner term. The replica loop was measured at 2.6% sigma of on-resistance in block runs, against the 1.5% that the plan allows, and its OTA offset (1.1 mV sigma) is the largest part.
+
+Attempts on the RMS attenuation error
+-------------------------------------
+
+The row ``rms_atten_error`` (at most 0.5 dB) is missed at ff_cold and stands on the pending list.
+
+1. First cut, as built: 0.250, 0.481, 0.313 and 0.676 dB at tt, ss_hot, ss_cold and ff_cold (CI run above).
+2. Cascoded copy of IRON in kvga_bias (block runs of kvga_bias with kvga_ron's input, not kept). The nMOS copy's current moves about 13% a volt of drain voltage at 3 and 6 um alike, and the drains of the copy and the diode can't be made equal at 1.08 V, because the nMOS and pMOS diodes need 0.75 V and 0.62 V together. A weak-inversion cascode (800/1 um) on the copy, gated from IREF, with stacked pMOS pairs held IRON to 1.15% over the corners with unchanged mismatch (0.69% sigma over 20 seeds), but its gate load on IREF slowed IRON's wake to 44 to 83 ns against the 15 to 20 ns that VG's wake needs. A 200/1 um cascode gave 1.9% and 26 to 46 ns. Neither was kept, so the figures of attempt 1 stand. Gating the cascode from its own bias node, fed from the pMOS line with its own start kick, is the next attempt.
+
 
 Design failures
 ---------------
@@ -116,4 +218,4 @@ Benches
 CI time
 -------
 
-CI_TIME
+The first full run of ``.ci/run`` in a fresh clone with an empty HOME took 15.1 minutes on 8 cores (103 CPU-minutes), inside the plan's 15 to 20 minutes. The transient benches take most of it: about 9 minutes a corner for the wake and idle benches, which carry two chains in one transient each, 4.7 minutes a corner for the function bench and 3.8 minutes for p1db at tt. The ac and stability benches take under half a minute a run, and the planted fault 22 seconds.

@@ -25,7 +25,28 @@ RFIN --LIN--[ Q1 ---Cc--- Q2 ]--Co--[ 8 dB pi | L | 4 2 4 2 1 dB legs on a lumpe
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematics (no block is drawn yet), from the CI run of `make check` on 8 cores, at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the slow or fast resistors, capacitors and bipolars at the extremes. The verdict of that run is SIGNOFF OPEN. One binding row is missed and stands in `signoff/pending`, and so do the rows whose parts are not built yet (the model, the sequencer's own bench and its flow).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| Steps of 0.5 to 1.5 dB at 22.8 GHz | at least 31 | 31 | | | | met (tt only) |
+| Attenuation range (dB) | at least 30 | 31.35 | 30.41 | 31.22 | 31.92 | met |
+| RMS attenuation error (dB) | at most 0.5 | 0.250 | 0.481 | 0.313 | 0.676 | missed at ff_cold, pending |
+| RMS phase error (deg) | at most 5 | 1.36 | 3.39 | 3.50 | 4.81 | met |
+| RMS phase error, 10 mismatch samples (deg) | at most 5 | 1.35 to 1.87 | | | | met |
+| Code 0 gain at 23.6 GHz (dB) | at least 3 | 13.29 | 10.39 | 12.79 | 16.50 | met |
+| Worse of S11 and S22, all states (dB) | at most -8 | -14.06 | -14.30 | -14.39 | -13.41 | met |
+| Least Rollett K, 1 to 50 GHz | at least 1 | 4.68 | 6.07 | 4.95 | 3.81 | met |
+| Largest abs(delta), 1 to 50 GHz | at most 1 | 0.800 | 0.768 | 0.775 | 0.827 | met |
+| Constant-Ron loop phase margin (deg) | at least 45 | 63.0 | 71.7 | 60.9 | 56.9 | met |
+| Idle ringing, 150 to 200 ns (mV) | at most 1 | 0.00013 | 0.00023 | 0.00027 | 0.00022 | met |
+| Wake time (ns) | at most 100 | 36.1 | 26.5 | 24.9 | 33.7 | met |
+| Function checks failed | 0 | 0 | 0 | 0 | 0 | met |
+| VCC current, code 0 (mA) | at most 13 | 7.57 | | | | met (tt only) |
+| Output P1dB at 22.8 GHz (dBm), stretch | at least -10 | -9.18 | | | | met (tt only) |
+| VCC plus IREF current, EN low (uA), stretch | at most 2 | | | | 0.418 at 85 C | met (fast process, 85 C) |
+
+Not measured yet: the model's agreement with the transistors, the sequencer's self-checking bench and reset test, and its routed flow (rows `model_agreement` and `sequencer_*`). The attenuator core is not drawn yet, so no figure here comes from an extracted layout.
 
 ## Ports
 
