@@ -218,4 +218,4 @@ Benches
 CI time
 -------
 
-The first full run of ``.ci/run`` in a fresh clone with an empty HOME took 15.1 minutes on 8 cores (103 CPU-minutes), inside the plan's 15 to 20 minutes. The transient benches take most of it: about 9 minutes a corner for the wake and idle benches, which carry two chains in one transient each, 4.7 minutes a corner for the function bench and 3.8 minutes for p1db at tt. The ac and stability benches take under half a minute a run, and the planted fault 22 seconds.
+Two full runs of ``.ci/run``, each in a fresh clone with an empty HOME on 8 cores, gave the same figures in every row. The first took 15.1 minutes (103 CPU-minutes) and the second 21.9 minutes (143 CPU-minutes), against the plan's 15 to 20 minutes. The transient benches take most of it: 9 to 14 minutes a corner for the wake and idle benches, which carry two chains in one transient each, 4.5 to 6 minutes a corner for the function bench and 4 to 6 minutes for p1db at tt. The ac and stability benches take under half a minute a run, and the planted fault 22 to 32 seconds. The same runs were 1.5 times slower in the second CI run, which shows how much the time depends on the load of the machine.
