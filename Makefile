@@ -3,7 +3,7 @@
 BUILD := build
 RTL := rtl/kvga_seq.sv rtl/kvga_seq_cosim.sv
 
-.PHONY: all cosim test table signoff check clean
+.PHONY: all cosim test table crossings signoff check clean
 
 all: cosim
 
@@ -24,6 +24,15 @@ test:
 table: all
 	signoff sim signoff/genkvga.toml ac --corner tt
 	python3 scripts/sparams.py table $(BUILD)/signoff/genkvga.sim.ac/spec/ac/tt
+
+# Run the shortest bench of each block at all 128 crossings (outside CI)
+crossings: all
+	mkdir -p $(BUILD)/crossings
+	python3 scripts/crossings.py $(BUILD)/crossings/genkvga_full.toml > $(BUILD)/crossings/names.txt
+	signoff sim $(BUILD)/crossings/genkvga_full.toml ac ron op --samples 0 \
+		--corner $$(cat $(BUILD)/crossings/names.txt) > $(BUILD)/crossings/sim.log \
+		|| { tail -20 $(BUILD)/crossings/sim.log; exit 1; }
+	grep -E '^(ac|ron|op) ' $(BUILD)/crossings/sim.log
 
 # Run every sign-off configuration, then print what is still open
 signoff: all

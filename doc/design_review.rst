@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it by hand: ABCD and hybrid-pi arithmetic, corner factors of the kit's models, and the sequences of the wake logic. The table keeps every case that failed the plan, its severity, the change made, and the test or run that now covers it. A second reading of the plan against the specification added case S1. Where a covering part is not built yet, the case stands on the pending list (``signoff/pending``) until it is.
+The plan was reviewed before design work by arithmetic and reading alone, with no simulation: ABCD and hybrid-pi arithmetic, the corner factors of the kit's models, and the sequences of the wake logic, worked step by step for concrete cases. The table keeps every case that failed the plan, its severity, the change made, and the test or run that now covers it. A second reading of the plan against the specification added case S1. The corner closure that followed the first cut gave R16 to R23. R16 to R19 come from runs of the first cut (its ac bench at corners that change only cap_cmim, and single-device decks of its switches at each locked corner), and R20 to R23 from reading the changed plan against those runs with the ideal-line script and ABCD arithmetic. Where a covering part is not built yet, the case stands on the pending list (``signoff/pending``) until it is.
 
 First review
 ------------

@@ -64,7 +64,20 @@ The switches' on-resistance is the replica's drop divided by a copy of IREF, so 
 
 ## Use
 
-You need the tools of the `chip` machine (ngspice 45, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`) and `signoff`, the project's sign-off command, which is installed on that machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`).
+You need these tools on the PATH, at these versions or later:
+
+| Tool | Version | Used for |
+|---|---|---|
+| ngspice | 45 | every bench, with d_cosim for the sequencer |
+| Icarus Verilog | 13.0 | the sequencer in co-simulation |
+| Magic | 8.3.629 | drawing the attenuator core and extracting it |
+| Netgen | 1.5.321 | LVS of the core |
+| KLayout, with its Python module | 0.30.8 | DRC of the core and the layout picture |
+| Python, with numpy and pytest | 3.11 | measurement code and its tests |
+| IHP SG13G2 PDK | 0.3.0, under `PDK_ROOT` | device models, Magic generators and DRC deck |
+| signoff | 1.6c | the project's sign-off command, which is installed apart from this repository |
+
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`).
 
 Set up the Python packages and print the 32-state table at the typical corner:
 
