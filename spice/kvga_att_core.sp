@@ -36,42 +36,51 @@ XFP4 OFF4 ON4 VG VDD sg13_lv_pmos w=1u l=0.13u
 * Gates are fed through 5 kohm, so they float at RF and an off switch loses little through
 * its gate. The tail nodes behind the capacitors return to VSS through 20 kohm.
 
+* pi arms
+* Every arm is 21.7% rppd, all at 0.6 um long, and the rest a switch on VG. A section then
+* scales as a whole with the sheet resistance and the loop sets the rest. The series switches
+* XMA8 and XMA16 are held on at VG in both states.
+
 * 8 dB pi section
-* 78.4 um gives 15.8 ohm across the 77 ohm arm in the reference state
-XRS8 IN T8 VSS rppd w=4u l=0.92u b=0
+* series arm 17 ohm of rppd and 61 ohm of switch, bridged by 15.8 ohm in the reference state
+XRS8 IN M8 VSS rppd w=13.32u l=0.6u b=0
+XRGA8 VG GA8 VSS rppd w=0.5u l=9.46u b=0
+XMA8 M8 GA8 T8 VSS sg13_lv_nmos w=20.2u l=0.13u ng=5
 XRGS8 OFF3 GS8 VSS rppd w=0.5u l=9.46u b=0
 XMS8 IN GS8 T8 VSS sg13_lv_nmos w=78.4u l=0.13u ng=20
 
-* shunt legs, 26 ohm of rppd and 100 ohm of switch
-* 259 fF tails cancel the lead of the series switch in the attenuating state.
-XRH8A IN D8A VSS rppd w=10u l=0.75u b=0
+* shunt legs, 27 ohm of rppd and 98 ohm of switch
+* 232 fF tails centre the phase step over the cap_cmim spread.
+XRH8A IN D8A VSS rppd w=8.27u l=0.6u b=0
 XRGH8A ON3 GH8A VSS rppd w=0.5u l=9.46u b=0
-XMH8A D8A GH8A T8A VSS sg13_lv_nmos w=12.3u l=0.13u ng=3
-XCT8A T8A VSS cap_cmim w=13.09u l=13.09u
+XMH8A D8A GH8A T8A VSS sg13_lv_nmos w=12.54u l=0.13u ng=3
+XCT8A T8A VSS cap_cmim w=12.37u l=12.37u
 XRDT8A T8A VSS VSS rppd w=0.5u l=38.65u b=0
-XRH8B T8 D8B VSS rppd w=10u l=0.75u b=0
+XRH8B T8 D8B VSS rppd w=8.27u l=0.6u b=0
 XRGH8B ON3 GH8B VSS rppd w=0.5u l=9.46u b=0
-XMH8B D8B GH8B T8B VSS sg13_lv_nmos w=12.3u l=0.13u ng=3
-XCT8B T8B VSS cap_cmim w=13.09u l=13.09u
+XMH8B D8B GH8B T8B VSS sg13_lv_nmos w=12.54u l=0.13u ng=3
+XCT8B T8B VSS cap_cmim w=12.37u l=12.37u
 XRDT8B T8B VSS VSS rppd w=0.5u l=38.65u b=0
 
 * 16 dB pi section
-* 59.4 um gives 21 ohm across the 173 ohm arm in the reference state
-XRS16 T16 OUT VSS rppd w=2u l=1.07u b=0
+* series arm 40 ohm of rppd and 145 ohm of switch, bridged by 21 ohm in the reference state
+XRS16 T16 M16 VSS rppd w=5.62u l=0.6u b=0
+XRGA16 VG GA16 VSS rppd w=0.5u l=9.46u b=0
+XMA16 M16 GA16 OUT VSS sg13_lv_nmos w=8.54u l=0.13u ng=2
 XRGS16 OFF4 GS16 VSS rppd w=0.5u l=9.46u b=0
 XMS16 T16 GS16 OUT VSS sg13_lv_nmos w=59.4u l=0.13u ng=15
 
-* shunt legs, 17.1 ohm of rppd and 43 ohm of switch
-* 390 fF tails cancel the lead of the series switch in the attenuating state.
-XRH16A T16 D16A VSS rppd w=16u l=0.78u b=0
+* shunt legs, 12.9 ohm of rppd and 46 ohm of switch
+* 390 fF tails centre the phase step over the cap_cmim spread.
+XRH16A T16 D16A VSS rppd w=17.55u l=0.6u b=0
 XRGH16A ON4 GH16A VSS rppd w=0.5u l=9.46u b=0
-XMH16A D16A GH16A T16A VSS sg13_lv_nmos w=29u l=0.13u ng=7
-XCT16A T16A VSS cap_cmim w=16.07u l=16.07u
+XMH16A D16A GH16A T16A VSS sg13_lv_nmos w=26.67u l=0.13u ng=7
+XCT16A T16A VSS cap_cmim w=16.06u l=16.06u
 XRDT16A T16A VSS VSS rppd w=0.5u l=38.65u b=0
-XRH16B OUT D16B VSS rppd w=16u l=0.78u b=0
+XRH16B OUT D16B VSS rppd w=17.55u l=0.6u b=0
 XRGH16B ON4 GH16B VSS rppd w=0.5u l=9.46u b=0
-XMH16B D16B GH16B T16B VSS sg13_lv_nmos w=29u l=0.13u ng=7
-XCT16B T16B VSS cap_cmim w=16.07u l=16.07u
+XMH16B D16B GH16B T16B VSS sg13_lv_nmos w=26.67u l=0.13u ng=7
+XCT16B T16B VSS cap_cmim w=16.06u l=16.06u
 XRDT16B T16B VSS VSS rppd w=0.5u l=38.65u b=0
 
 * line legs
