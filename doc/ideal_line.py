@@ -29,8 +29,8 @@ DESIGN = dict(
     l_in=147e-12, l_first=225e-12, l_line=190e-12, l_last=327e-12, l_out=146e-12,
     c_node=114e-15,
     leg_1db=202.0, leg_2db=172.0, leg_4db=87.0,
-    pi8=dict(r_series=81.1, r_shunt=25.1, c_tail=259e-15, w_series=78.4, w_shunt=12.3, c_in=24e-15, c_out=23e-15),
-    pi16=dict(r_series=189.1, r_shunt=16.3, c_tail=386e-15, w_series=59.4, w_shunt=29.0, c_in=31e-15, c_out=27e-15),
+    pi8=dict(r_series=17.0, r_shunt=27.3, c_tail=232e-15, w_series=78.4, w_arm=20.2, w_shunt=12.54, c_in=24e-15, c_out=23e-15),
+    pi16=dict(r_series=40.2, r_shunt=12.9, c_tail=390e-15, w_series=59.4, w_arm=8.54, w_shunt=26.67, c_in=31e-15, c_out=27e-15),
 )
 
 # legs from the 8 dB end: bit number and resistor of each node
@@ -67,27 +67,28 @@ def leg(on, r):
     return np.where(on, y_on, y_off)
 
 
-def pi_section(on, p):
+def pi_section(on, p, cmim=1.0):
     # shunt arm: rppd, switch, tail capacitor
-    z_tail = 1 / (1j * OMEGA * (p["c_tail"] + C_SIDE * p["w_shunt"]))
+    z_tail = 1 / (1j * OMEGA * (cmim * p["c_tail"] + C_SIDE * p["w_shunt"]))
     y_switch = np.where(on, p["w_shunt"] / RON_UM + 1j * OMEGA * C_ACROSS_ON * p["w_shunt"],
                         (G_OFF + 1j * OMEGA * C_ACROSS_OFF) * p["w_shunt"])
-    y_arm = 1 / (p["r_shunt"] + 1 / y_switch + z_tail) + 1j * OMEGA * C_SIDE * (p["w_shunt"] + p["w_series"])
+    y_arm = 1 / (p["r_shunt"] + 1 / y_switch + z_tail) + 1j * OMEGA * C_SIDE * (p["w_shunt"] + p["w_series"] + p["w_arm"])
 
-    # series arm: rppd bridged by the switch, on in the reference state
+    # series arm: rppd and a switch held on, bridged by the switch that is on in the reference state
+    z_arm = p["r_series"] + 1 / (p["w_arm"] / RON_UM + 1j * OMEGA * C_ACROSS_ON * p["w_arm"])
     y_bridge = np.where(on, (G_OFF + 1j * OMEGA * C_ACROSS_OFF) * p["w_series"],
                         p["w_series"] / RON_UM + 1j * OMEGA * C_ACROSS_ON * p["w_series"])
-    z_series = 1 / (1 / p["r_series"] + y_bridge)
+    z_series = 1 / (1 / z_arm + y_bridge)
     return cascade(shunt(y_arm + 1j * OMEGA * p["c_in"]), series(z_series), shunt(y_arm + 1j * OMEGA * p["c_out"]))
 
 
-def attenuator(d, nodes):
-    blocks = [inductor(d["l_in"]), pi_section(BIT[3], d["pi8"]), inductor(d["l_first"])]
+def attenuator(d, nodes, cmim=1.0):
+    blocks = [inductor(d["l_in"]), pi_section(BIT[3], d["pi8"], cmim), inductor(d["l_first"])]
     for k, legs in enumerate(nodes):
-        y = 1j * OMEGA * d["c_node"] + sum(leg(BIT[bit], d[name]) for bit, name in legs)
+        y = 1j * OMEGA * cmim * d["c_node"] + sum(leg(BIT[bit], d[name]) for bit, name in legs)
         blocks.append(shunt(y))
         blocks.append(inductor(d["l_line"] if k < len(nodes) - 1 else d["l_last"]))
-    blocks += [pi_section(BIT[4], d["pi16"]), inductor(d["l_out"])]
+    blocks += [pi_section(BIT[4], d["pi16"], cmim), inductor(d["l_out"])]
     m = cascade(*blocks)
     a, b, c, dd = m[0, 0], m[0, 1], m[1, 0], m[1, 1]
     den = a + b / Z0 + c * Z0 + dd
