@@ -29,8 +29,8 @@ DESIGN = dict(
     l_in=147e-12, l_first=225e-12, l_line=190e-12, l_last=327e-12, l_out=146e-12,
     c_node=114e-15,
     leg_1db=202.0, leg_2db=172.0, leg_4db=87.0,
-    pi8=dict(r_series=17.0, r_shunt=27.3, c_tail=232e-15, w_series=78.4, w_arm=20.2, w_shunt=12.54, c_in=24e-15, c_out=23e-15),
-    pi16=dict(r_series=40.2, r_shunt=12.9, c_tail=390e-15, w_series=59.4, w_arm=8.54, w_shunt=26.67, c_in=31e-15, c_out=27e-15),
+    pi8=dict(r_series=17.0, r_shunt=27.3, c_tail=265e-15, w_series=78.39, w_arm=20.3, w_shunt=13.41, c_in=24e-15, c_out=23e-15),
+    pi16=dict(r_series=40.2, r_shunt=12.9, c_tail=383e-15, w_series=59.4, w_arm=8.6, w_shunt=29.11, c_in=31e-15, c_out=27e-15),
 )
 
 # legs from the 8 dB end: bit number and resistor of each node
@@ -128,6 +128,12 @@ def main():
     single = dict(DESIGN, leg_2db=96.5, leg_4db=42.7)
     nodes = [[(1, "leg_2db"), (0, "leg_1db")], [(2, "leg_4db")], [], [], []]
     report("single legs", figures(*attenuator(single, nodes)))
+
+    # single bits at the cap_cmim ends
+    print("\ncap_cmim  1, 2, 4, 8, 16 dB bits at 22.8 GHz (dB/deg)")
+    for cmim in (0.9, 1.0, 1.1):
+        f = figures(*attenuator(DESIGN, SPLIT_NODES, cmim))
+        print(f"{cmim:8.1f}  " + "  ".join(f"{f['atten'][c, 1]:.3f}/{f['phase'][c, 1]:+.2f}" for c in (1, 2, 4, 8, 16)))
 
     # codes of the split-leg line at 22.8 GHz
     print("\ncode  atten dB  error dB  phase deg")
