@@ -34,7 +34,9 @@ DESIGN = dict(
 )
 
 # legs from the 8 dB end: bit number and resistor of each node
-SPLIT_NODES = [[(2, "leg_4db")], [(1, "leg_2db")], [(2, "leg_4db")], [(1, "leg_2db")], [(0, "leg_1db")]]
+# The two legs of a bit sit two sections apart, and no bit sits inside another's span.
+SPLIT_NODES = [[(2, "leg_4db")], [], [(2, "leg_4db"), (1, "leg_2db")], [], [(1, "leg_2db"), (0, "leg_1db")]]
+INTERLEAVED_NODES = [[(2, "leg_4db")], [(1, "leg_2db")], [(2, "leg_4db")], [(1, "leg_2db")], [(0, "leg_1db")]]
 
 
 def series(z):
@@ -128,6 +130,13 @@ def main():
     single = dict(DESIGN, leg_2db=96.5, leg_4db=42.7)
     nodes = [[(1, "leg_2db"), (0, "leg_1db")], [(2, "leg_4db")], [], [], []]
     report("single legs", figures(*attenuator(single, nodes)))
+
+    # lean of the combined codes against the sum of their bits
+    print("\ncode  lean deg, bits apart  interleaved")
+    interleaved = figures(*attenuator(DESIGN, INTERLEAVED_NODES))
+    for code in (3, 5, 6, 7, 14, 15):
+        lean = [f["phase"][code, 1] - sum(f["phase"][1 << k, 1] for k in range(5) if code >> k & 1) for f in (split, interleaved)]
+        print(f"{code:4d}  {lean[0]:+17.2f}  {lean[1]:+11.2f}")
 
     # single bits at the cap_cmim ends
     print("\ncap_cmim  1, 2, 4, 8, 16 dB bits at 22.8 GHz (dB/deg)")

@@ -84,33 +84,36 @@ XCT16B T16B VSS cap_cmim w=15.92u l=15.92u
 XRDT16B T16B VSS VSS rppd w=0.5u l=38.65u b=0
 
 * line legs
-* Each leg is a switch alone, so its loss follows the loop-held on-resistance. The 2 and
-* 4 dB bits are split over nodes two sections apart, so their reflections cancel.
+* Each leg is a switch alone, so its loss follows the loop-held on-resistance.
 * Legs and replica share 2 um fingers, so each leg is 667 ohm over its finger count.
-* 95 ohm, half of the 4 dB bit
-XRGN1 ON2 GN1 VSS rppd w=0.5u l=9.46u b=0
-XMN1 N1 GN1 VSS VSS sg13_lv_nmos w=14u l=0.13u ng=7
-* 222 ohm, the lighter half of the 2 dB bit
-XRGN2 ON1 GN2 VSS rppd w=0.5u l=9.46u b=0
-XMN2 N2 GN2 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
-* 95 ohm, half of the 4 dB bit
-XRGN3 ON2 GN3 VSS rppd w=0.5u l=9.46u b=0
-XMN3 N3 GN3 VSS VSS sg13_lv_nmos w=14u l=0.13u ng=7
-* 167 ohm, the heavier half of the 2 dB bit
-XRGN4 ON1 GN4 VSS rppd w=0.5u l=9.46u b=0
-XMN4 N4 GN4 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
-* 222 ohm, 1 dB bit
-XRGN5 ON0 GN5 VSS rppd w=0.5u l=9.46u b=0
-XMN5 N5 GN5 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
+* The two legs of a bit sit two sections apart, so their reflections cancel. The bits
+* must not interleave, because a leg inside another bit's span sits between its two
+* reflections, which then no longer cancel and make the combined codes lag (codes 6 and
+* 7 by more than 2 deg). A node may carry legs of two bits. N2 and N4 carry none.
+* 95 ohm, the 4 dB leg at N1
+XRG4A ON2 G4A VSS rppd w=0.5u l=9.46u b=0
+XM4A N1 G4A VSS VSS sg13_lv_nmos w=14u l=0.13u ng=7
+* 95 ohm, the 4 dB leg at N3
+XRG4B ON2 G4B VSS rppd w=0.5u l=9.46u b=0
+XM4B N3 G4B VSS VSS sg13_lv_nmos w=14u l=0.13u ng=7
+* 167 ohm, the heavier 2 dB leg, at N3
+XRG2A ON1 G2A VSS rppd w=0.5u l=9.46u b=0
+XM2A N3 G2A VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
+* 222 ohm, the lighter 2 dB leg, at N5
+XRG2B ON1 G2B VSS rppd w=0.5u l=9.46u b=0
+XM2B N5 G2B VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
+* 222 ohm, 1 dB bit, shares N5
+XRG1 ON0 G1 VSS rppd w=0.5u l=9.46u b=0
+XM1 N5 G1 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
 
 * line capacitors
 * Each node is trimmed on its own, because the finger counts leave the bits up to 4% off.
 * The trim also nulls each bit's phase step at tt.
-XCN1 N1 VSS cap_cmim w=5.4u l=5.4u
-XCN2 N2 VSS cap_cmim w=9.83u l=9.83u
-XCN3 N3 VSS cap_cmim w=7.55u l=7.55u
-XCN4 N4 VSS cap_cmim w=8.55u l=8.55u
-XCN5 N5 VSS cap_cmim w=8.78u l=8.78u
+XCN1 N1 VSS cap_cmim w=5.99u l=5.99u
+XCN2 N2 VSS cap_cmim w=9.88u l=9.88u
+XCN3 N3 VSS cap_cmim w=7.20u l=7.20u
+XCN4 N4 VSS cap_cmim w=9.07u l=9.07u
+XCN5 N5 VSS cap_cmim w=8.60u l=8.60u
 * small pads complete the end sections at the pi nodes
 XCCA8 IN VSS cap_cmim w=4.03u l=4.03u
 XCCB8 T8 VSS cap_cmim w=3.86u l=3.86u
