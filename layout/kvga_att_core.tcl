@@ -1,0 +1,548 @@
+# kvga_att_core layout
+
+# Device sizes, from the schematic (total width in um, fingers)
+set switch_length 0.13
+array set leg {N1 {13.05 3} N2 {7.04 2} N3 {13.05 3} N4 {7.04 2} N5 {6.18 2}}
+set replica {8 2}
+set line_cap 8.78
+array set pad_cap {IN 4.03 T8 3.86 T16 4.49 OUT 4.19}
+array set pi8 {series_res {4 0.92} series_switch {78.4 20} shunt_res {10 0.75} shunt_switch {12.3 3} tail_cap 13.09}
+array set pi16 {series_res {2 1.07} series_switch {59.4 15} shunt_res {16 0.78} shunt_switch {29 7} tail_cap 16.07}
+set gate_res {0.5 9.46}
+set return_res {0.5 38.65}
+set driver_nmos 0.5
+set driver_pmos 1.0
+
+# Floorplan, in um
+set pi8_leg_x 10.5
+set pi8_pitch 17.0
+set line_x {57.5 70.0 82.5 95.0 107.5}
+set pi16_leg_x 120.0
+set pi16_pitch 18.0
+set switch_y 78.0
+set tie_y 32.4
+set gate_res_y 25.0
+array set bus_y {ON0 12.6 ON1 13.6 ON2 14.6 ON3 15.6 ON4 16.6 OFF3 17.6 OFF4 18.6}
+set driver_x 3.0
+set driver_pitch 2.2
+
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out_dir
+random seed 1
+load kvga_att_core -force
+set top_cell kvga_att_core
+
+# Grid and painting helpers
+proc snap {value} { return [format %.3f [expr {round($value / 0.005) * 0.005}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc erase_rect {layer x1 y1 x2 y2} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    erase $layer
+}
+
+# Paint a vertical or horizontal wire of a given width
+proc wire {layer x1 y1 x2 y2 width} {
+    set half [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $half}] $y1 [expr {$x2 + $half}] $y2
+    } else {
+        rect $layer $x1 [expr {$y1 - $half}] $x2 [expr {$y2 + $half}]
+    }
+}
+
+set metals {metal1 metal2 metal3 metal4 metal5 metal6}
+set vias {via1 via2 via3 via4 via5}
+
+# Stack metals lo to hi with vias in a rectangle; TopVia1 needs a wider inset
+proc stack_rect {lo hi x1 y1 x2 y2} {
+    global metals vias
+    for {set level $lo} {$level <= $hi} {incr level} {
+        rect [lindex $metals [expr {$level - 1}]] $x1 $y1 $x2 $y2
+    }
+    for {set level $lo} {$level < $hi} {incr level} {
+        set inset [expr {$level == 5 ? 0.5 : min(0.1, ($x2 - $x1 - 0.2) / 2.0, ($y2 - $y1 - 0.2) / 2.0)}]
+        rect [lindex $vias [expr {$level - 1}]] [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+proc stack {lo hi x y {half 0.2}} {
+    stack_rect $lo $hi [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Riser of a signal node to TopMetal1, cut out of the ground plane first
+proc riser {x y} {
+    erase_rect metal4 [expr {$x - 1.6}] [expr {$y - 1.6}] [expr {$x + 1.6}] [expr {$y + 1.6}]
+    stack 2 6 $x $y 1.0
+}
+
+# Substrate tie into the ground plane
+proc ground_tap {x y} {
+    rect psd [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+    rect psc [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    stack 1 4 $x $y 0.4
+}
+
+# Place a generated device with its origin at x, y
+proc place {name device x y orient args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$device $name {*}$args
+    select cell $name
+    set def [instance list celldef $name]
+    delete
+    if {$orient eq ""} {
+        getcell $def child 0 0 parent [snap $x] [snap $y]
+    } else {
+        getcell $def $orient child 0 0 parent [snap $x] [snap $y]
+    }
+    catch {identify $name}
+    select clear
+}
+
+# MOS with fingers across x; mirror 1 flips drain and source sides
+array set mos_geometry {}
+proc mos {name device x y width fingers {mirror 0} args} {
+    global mos_geometry switch_length
+    set finger [snap [expr {double($width) / $fingers}]]
+    place $name $device $x $y [expr {$mirror ? "h" : ""}] w $finger l $switch_length nf $fingers \
+        viasrc 0 viadrn 0 viagate 0 doports 0 {*}$args
+    set mos_geometry($name) [list $x $y $finger $fingers $mirror [expr {$switch_length + 0.38}]]
+}
+
+proc column_x {name column} {
+    global mos_geometry
+    lassign $mos_geometry($name) x y finger fingers mirror pitch
+    set offset [expr {($column - $fingers / 2.0) * $pitch}]
+    return [expr {$mirror ? $x - $offset : $x + $offset}]
+}
+
+proc mos_edges {name} {
+    global mos_geometry
+    lassign $mos_geometry($name) x y finger fingers mirror pitch
+    set half [expr {$fingers * $pitch / 2.0 + 0.13}]
+    return [list [expr {$x - $half}] [expr {$x + $half}]]
+}
+
+# Strap drains (upper half) or sources (lower half) on Metal2; returns the strap
+proc strap {name side} {
+    global mos_geometry
+    lassign $mos_geometry($name) x y finger fingers mirror pitch
+    set edge [expr {$finger / 2.0 - 0.07}]
+    if {$side eq "drain"} {
+        set y1 [expr {$y + 0.15}]; set y2 [expr {$y + $edge}]; set first 0
+    } else {
+        set y1 [expr {$y - $edge}]; set y2 [expr {$y - 0.15}]; set first 1
+    }
+    lassign [mos_edges $name] x1 x2
+    rect metal2 $x1 $y1 $x2 $y2
+    for {set column $first} {$column <= $fingers} {incr column 2} {
+        set cx [column_x $name $column]
+        rect via1 [expr {$cx - 0.1}] [expr {$y1 + 0.1}] [expr {$cx + 0.1}] [expr {$y2 - 0.1}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Carry the lower gate bar out to a Metal3 gate wire at gate_x; returns the bar's y
+proc gate_out {name gate_x} {
+    global mos_geometry
+    lassign $mos_geometry($name) x y finger fingers mirror pitch
+    set bar_y [expr {$y - $finger / 2.0 - 0.22}]
+    lassign [mos_edges $name] x1 x2
+    set near [expr {$gate_x < $x ? $x1 + 0.3 : $x2 - 0.3}]
+    wire metal1 $gate_x $bar_y $near $bar_y 0.16
+    stack 1 3 $gate_x $bar_y
+    return $bar_y
+}
+
+# Resistor end: Metal1 pad outward from the contact row, with a Metal2 pad over it
+# Resistors run along y unless turned, then along x; side is +1 or -1.
+array set res_geometry {}
+proc resistor {name x y width length {turned 0}} {
+    global res_geometry
+    place $name rppd $x $y [expr {$turned ? "90" : ""}] w $width l $length bar 0 guard 0 vias 0 doports 0
+    set res_geometry($name) [list $x $y $width $length $turned]
+}
+
+proc res_end {name side {top 2}} {
+    global res_geometry
+    lassign $res_geometry($name) x y width length turned
+    set contact [expr {$side * ($length / 2.0 + 0.28)}]
+    set inner [expr {$contact - $side * 0.08}]
+    set outer [expr {$contact + $side * 0.5}]
+    set across [expr {$width / 2.0 - 0.02}]
+    if {$turned} {
+        rect metal1 [expr {$x + $inner}] [expr {$y - $across}] [expr {$x + $outer}] [expr {$y + $across}]
+        set center [expr {$x + ($contact + $outer) / 2.0}]
+        if {$top > 1} {
+            stack_rect 1 $top [expr {$center - 0.2}] [expr {$y - $across}] [expr {$center + 0.2}] [expr {$y + $across}]
+        }
+        return [list $center $y]
+    }
+    rect metal1 [expr {$x - $across}] [expr {$y + $inner}] [expr {$x + $across}] [expr {$y + $outer}]
+    set center [expr {$y + ($contact + $outer) / 2.0}]
+    if {$top > 1} {
+        stack_rect 1 $top [expr {$x - $across}] [expr {$center - 0.2}] [expr {$x + $across}] [expr {$center + 0.2}]
+    }
+    return [list $x $center]
+}
+
+# MIM capacitor: Metal5 plate to the ground plane, TopMetal1 over the top plate
+proc capacitor {name x y size} {
+    place $name cap_cmim $x $y "" w $size l $size doports 0
+    set plate [expr {$size / 2.0 + 0.6}]
+    rect via4 [expr {$x - $plate + 0.3}] [expr {$y - $plate + 0.3}] [expr {$x + $plate - 0.3}] [expr {$y + $plate - 0.3}]
+    set top [expr {$size / 2.0 - 0.2}]
+    rect metal6 [expr {$x - $top}] [expr {$y - $top}] [expr {$x + $top}] [expr {$y + $top}]
+    return $plate
+}
+
+# Port label on a layer at a point
+proc pin {name layer x y {half 0.2}} {
+    box [snap [expr {$x - $half}]]um [snap [expr {$y - $half}]]um [snap [expr {$x + $half}]]um [snap [expr {$y + $half}]]um
+    label $name FreeSans 0.5 0 0 0 c $layer
+    port make
+}
+
+set gate_wires {}
+set top_edge 0.0
+
+puts "kvga_att_core: placing the RF devices"
+
+# Gate wire from a switch down to the top of its gate resistor
+proc gate_wire {x bar_y} {
+    global gate_wires gate_res_y gate_res
+    set top [expr {$gate_res_y + [lindex $gate_res 1] / 2.0 + 0.28 + 0.29}]
+    wire metal3 $x $bar_y $x $top 0.3
+    lappend gate_wires $x
+}
+
+# Island of a node at the core's top edge, over its riser and capacitor
+set islands {}
+proc island {node x riser_y cap} {
+    global islands
+    set plate [capacitor C$node $x [expr {$riser_y + 1.8 + $cap / 2.0 + 0.6}] $cap]
+    lappend islands [list $node $x [expr {$riser_y - 1.0}] [expr {$plate > 1.0 ? $plate : 1.0}] \
+        [expr {$riser_y + 1.8 + $cap / 2.0 + 0.6 + $plate}]]
+}
+
+# Ground plane under the RF devices
+proc ground_plane {x1 y1 x2 y2} { rect metal4 $x1 $y1 $x2 $y2 }
+
+ground_plane 0.0 [expr {$tie_y - 0.5}] 168.0 100.0
+
+# Shunt leg of a pi section: rppd, switch, tail capacitor and its DC return
+# outward is -1 for the left leg and +1 for the right leg.
+proc pi_leg {section node tail x outward extra_return} {
+    global switch_y gate_res
+    upvar #0 $section pi
+    lassign $pi(shunt_res) res_width res_length
+    lassign $pi(shunt_switch) switch_width fingers
+    set suffix [expr {$outward < 0 ? "A" : "B"}]
+    set name [string range $section 2 end]$suffix
+    set mirror [expr {$outward > 0}]
+    mos XMH$name sg13_lv_nmos $x $switch_y $switch_width $fingers $mirror conn_gates 1
+    lassign $::mos_geometry(XMH$name) mx my finger
+
+    # series rppd above the switch
+    set bottom_contact [expr {$switch_y + $finger / 2.0 + 1.3}]
+    set res_y [expr {$bottom_contact + $res_length / 2.0 + 0.28}]
+    resistor XRH$name $x $res_y $res_width $res_length
+    lassign [res_end XRH$name -1] _ low_y
+    lassign [strap XMH$name drain] dx1 dy1 dx2 dy2
+    rect metal2 $dx1 $dy1 $dx2 $low_y
+    lassign [res_end XRH$name 1] _ high_y
+
+    # node riser and island
+    set riser_y [expr {$high_y + 1.2}]
+    rect metal2 [expr {$x - 1.0}] $high_y [expr {$x + 1.0}] $riser_y
+    riser $x $riser_y
+    island $node $x $riser_y $::pad_cap($node)
+
+    # tail node riser and capacitor below the switch
+    lassign [strap XMH$name source] sx1 sy1 sx2 sy2
+    set tail_y [expr {$switch_y - $finger / 2.0 - 1.8}]
+    rect metal2 $sx1 $tail_y $sx2 $sy2
+    riser $x $tail_y
+    set cap $pi(tail_cap)
+    set cap_y [expr {$tail_y - 1.8 - $cap / 2.0 - 0.6}]
+    set plate [capacitor XCT$name $x $cap_y $cap]
+    rect metal6 [expr {$x - 1.0}] $cap_y [expr {$x + 1.0}] $tail_y
+
+    # DC return of the tail node, then of the line node, on the inner side
+    set inner [expr {-$outward}]
+    set return_x [expr {$x + $inner * ($plate + 1.0)}]
+    lassign $::return_res return_width return_length
+    set return_y [expr {$tail_y - $return_length / 2.0 - 0.28}]
+    resistor XRDT$name $return_x $return_y $return_width $return_length
+    res_end XRDT$name 1
+    rect metal2 $x [expr {$tail_y - 0.3}] $return_x [expr {$tail_y + 0.3}]
+    lassign [res_end XRDT$name -1 1] _ ground_y
+    stack 1 4 $return_x $ground_y
+    if {$extra_return} {
+        set extra_x [expr {$return_x + $inner * 1.5}]
+        resistor XRDT[string range $section 2 end] $extra_x $return_y $return_width $return_length
+        lassign [res_end XRDT[string range $section 2 end] 1] _ extra_top
+        lassign [res_end XRDT[string range $section 2 end] -1 1] _ ground_y
+        stack 1 4 $extra_x $ground_y
+    }
+
+    # gate, substrate tap
+    set gate_x [expr {$x + $outward * ($plate + 0.8)}]
+    gate_wire $gate_x [gate_out XMH$name $gate_x]
+    ground_tap [expr {$x + $inner * 2.5}] $switch_y
+
+    # corner of the node's Metal2 path toward the series arm
+    set corner_x [expr {$x + $inner * ($res_width / 2.0 + 0.8)}]
+    rect metal2 [expr {$x - $inner * 1.0}] [expr {$high_y - 0.3}] [expr {$corner_x + $inner * 0.5}] [expr {$high_y + 0.3}]
+    rect metal2 [expr {$x - $res_width / 2.0 + 0.02}] [expr {$high_y - 0.3}] [expr {$x + $res_width / 2.0 - 0.02}] [expr {$high_y + 0.3}]
+    set result [list $corner_x $high_y $gate_x $return_x]
+    if {$extra_return} { lappend result $extra_x $extra_top }
+    return $result
+}
+
+# Series arm of a pi section between the corners of its two legs
+proc pi_series {section x left right extra} {
+    global switch_y
+    upvar #0 $section pi
+    set name [string range $section 2 end]
+    lassign $pi(series_switch) switch_width fingers
+    lassign $pi(series_res) res_width res_length
+    lassign $left left_x left_top
+    lassign $right right_x right_top
+    mos XMS$name sg13_lv_nmos $x $switch_y $switch_width $fingers 0 conn_gates 1
+    lassign $::mos_geometry(XMS$name) mx my finger
+    lassign [strap XMS$name drain] dx1 dy1 dx2 dy2
+    lassign [strap XMS$name source] sx1 sy1 sx2 sy2
+
+    # turned rppd above the switch, bridging the two corners
+    set res_y [expr {$switch_y + $finger / 2.0 + 1.0 + $res_width / 2.0}]
+    resistor XRS$name $x $res_y $res_width $res_length 1
+    lassign [res_end XRS$name -1] low_x
+    lassign [res_end XRS$name 1] high_x
+    set half [expr {$res_width / 2.0 - 0.02}]
+    rect metal2 [expr {$left_x - 0.5}] [expr {$res_y - $half}] $low_x [expr {$res_y + $half}]
+    rect metal2 $high_x [expr {$res_y - $half}] [expr {$right_x + 0.5}] [expr {$res_y + $half}]
+
+    # left node down the corner to the drain strap, right node to the source strap
+    set top [expr {max($left_top, $res_y + $half)}]
+    rect metal2 [expr {$left_x - 0.5}] $dy1 [expr {$left_x + 0.5}] $top
+    rect metal2 [expr {$left_x - 0.5}] $dy1 $dx1 $dy2
+    set top [expr {max($right_top, $res_y + $half)}]
+    rect metal2 [expr {$right_x - 0.5}] $sy1 [expr {$right_x + 0.5}] $top
+    rect metal2 $sx2 $sy1 [expr {$right_x + 0.5}] $sy2
+
+    # extra DC return of the inner line node, up to its strap
+    if {[llength $extra]} {
+        lassign $extra extra_x extra_top
+        wire metal2 $extra_x $extra_top $extra_x [expr {$extra_x > $x ? $sy2 : $dy2}] 0.6
+    }
+
+    # gate, substrate tap
+    lassign [mos_edges XMS$name] x1 x2
+    set gate_x [expr {$x1 - 0.7}]
+    gate_wire $gate_x [gate_out XMS$name $gate_x]
+    ground_tap $x [expr {$switch_y - $finger / 2.0 - 1.3}]
+    return $gate_x
+}
+
+# 8 dB pi section
+set left [pi_leg pi8 IN T8A $pi8_leg_x -1 0]
+set right [pi_leg pi8 T8 T8B [expr {$pi8_leg_x + 2 * $pi8_pitch}] 1 1]
+set series_gate [pi_series pi8 [expr {$pi8_leg_x + $pi8_pitch}] [lrange $left 0 1] [lrange $right 0 1] [lrange $right 4 5]]
+array set gate_x [list XRGH8A [lindex $left 2] XRGH8B [lindex $right 2] XRGS8 $series_gate]
+
+# 16 dB pi section
+set left [pi_leg pi16 T16 T16A $pi16_leg_x -1 1]
+set right [pi_leg pi16 OUT T16B [expr {$pi16_leg_x + 2 * $pi16_pitch}] 1 0]
+set series_gate [pi_series pi16 [expr {$pi16_leg_x + $pi16_pitch}] [lrange $left 0 1] [lrange $right 0 1] [lrange $left 4 5]]
+array set gate_x [list XRGH16A [lindex $left 2] XRGH16B [lindex $right 2] XRGS16 $series_gate]
+
+puts "kvga_att_core: placing the line legs and the replica"
+
+# Line legs, each a switch under its node's capacitor
+set index 0
+foreach node {N1 N2 N3 N4 N5} x $line_x {
+    incr index
+    lassign $leg($node) width fingers
+    mos XMN$index sg13_lv_nmos $x $switch_y $width $fingers 0 conn_gates 1
+    lassign $mos_geometry(XMN$index) mx my finger
+    lassign [strap XMN$index drain] dx1 dy1 dx2 dy2
+    set riser_y [expr {$switch_y + $finger / 2.0 + 1.8}]
+    rect metal2 $dx1 $dy1 $dx2 $riser_y
+    riser $x $riser_y
+    island $node $x $riser_y $line_cap
+    lassign [strap XMN$index source] sx1 sy1 sx2 sy2
+    rect metal2 $sx2 $sy1 [expr {$x + 2.4}] $sy2
+    ground_tap [expr {$x + 2.0}] [expr {($sy1 + $sy2) / 2.0}]
+    set gate_x(XRGN$index) [expr {$x - 3.0}]
+    gate_wire [expr {$x - 3.0}] [gate_out XMN$index [expr {$x - 3.0}]]
+}
+
+# Replica between N2 and N3, drawn as the legs are
+set replica_x [expr {([lindex $line_x 1] + [lindex $line_x 2]) / 2.0}]
+mos XMREP sg13_lv_nmos $replica_x $switch_y {*}$replica 0 conn_gates 1
+lassign $mos_geometry(XMREP) mx my finger
+lassign [strap XMREP drain] dx1 dy1 dx2 dy2
+set replica_drain_x [expr {$replica_x + 2.0}]
+rect metal2 $dx2 $dy1 [expr {$replica_drain_x + 0.2}] $dy2
+stack 2 3 $replica_drain_x [expr {($dy1 + $dy2) / 2.0}]
+lassign [strap XMREP source] sx1 sy1 sx2 sy2
+set tap_y [expr {$switch_y - $finger / 2.0 - 1.3}]
+rect metal2 $sx1 $tap_y $sx2 $sy2
+ground_tap $replica_x $tap_y
+set replica_gate_x [expr {$replica_x - 2.5}]
+set bar_y [gate_out XMREP $replica_gate_x]
+
+puts "kvga_att_core: placing the gate resistors and the substrate tie"
+
+# Gate resistors under their gate wires, bottom ends down to the bit buses
+array set gate_bus {XRGN1 ON2 XRGN2 ON1 XRGN3 ON2 XRGN4 ON1 XRGN5 ON0
+    XRGS8 OFF3 XRGH8A ON3 XRGH8B ON3 XRGS16 OFF4 XRGH16A ON4 XRGH16B ON4}
+array set bus_taps {}
+foreach name [lsort [array names gate_bus]] {
+    set x $gate_x($name)
+    resistor $name $x $gate_res_y {*}$gate_res
+    res_end $name 1 3
+    lassign [res_end $name -1 3] _ low_y
+    set y $bus_y($gate_bus($name))
+    wire metal3 $x $low_y $x $y 0.3
+    stack 2 3 $x $y
+    lappend bus_taps($gate_bus($name)) $x
+}
+
+# Substrate tie across the core, into the ground plane clear of the wires
+set core_width 168.0
+rect metal1 0.3 [expr {$tie_y - 0.5}] [expr {$core_width - 0.3}] [expr {$tie_y + 0.5}]
+rect psd 0.4 [expr {$tie_y - 0.4}] [expr {$core_width - 0.4}] [expr {$tie_y + 0.4}]
+rect psc 0.6 [expr {$tie_y - 0.2}] [expr {$core_width - 0.6}] [expr {$tie_y + 0.2}]
+set crossings [concat $gate_wires $replica_gate_x $replica_drain_x]
+for {set x 0.8} {$x < $core_width - 0.5} {set x [expr {$x + 4.0}]} {
+    set clear 1
+    foreach wire_x $crossings { if {abs($wire_x - $x) < 1.2} { set clear 0 } }
+    if {$clear} { stack 1 4 $x $tie_y 0.4 }
+}
+
+# Replica gate and drain down to the driver rows
+wire metal3 $replica_gate_x $bar_y $replica_gate_x 9.8 0.3
+stack 2 3 $replica_gate_x 9.8
+wire metal3 $replica_drain_x [expr {($dy1 + $dy2) / 2.0}] $replica_drain_x 0.0 0.3
+
+puts "kvga_att_core: placing the bit drivers"
+
+# Driver rails: ground with its tie, VG on Metal2, VDD with the well tie
+set driver_end [expr {$driver_x + 13 * $driver_pitch + 5 * 0.6}]
+rect metal1 0.3 1.0 $driver_end 2.0
+rect psd 0.4 1.1 $driver_end 1.9
+rect psc 0.6 1.3 [expr {$driver_end - 0.2}] 1.7
+rect metal2 0.3 9.4 [expr {$replica_gate_x + 0.3}] 10.2
+rect nwell 0.3 7.0 $driver_end 11.7
+rect metal1 0.3 10.6 $driver_end 11.4
+rect nsd 0.6 10.7 [expr {$driver_end - 0.3}] 11.3
+rect nsc 0.8 10.85 [expr {$driver_end - 0.5}] 11.15
+
+# Ground rail up to the substrate tie at the left edge, on Metal4
+stack 1 4 0.8 1.5 0.4
+rect metal4 0.3 1.0 1.3 $tie_y
+
+# One inverter: nMOS on ground, pMOS on VDD or VG, gate wire between them
+set rows {4.4 5.4 6.4}
+set nmos_y 3.2
+set pmos_y 8.2
+proc inverter {name x supply input_row} {
+    global nmos_y pmos_y rows driver_nmos driver_pmos switch_length
+    place XN$name sg13_lv_nmos $x $nmos_y "" w $driver_nmos l $switch_length nf 1 botc 0 \
+        viasrc 0 viadrn 0 viagate 0 doports 0
+    place XP$name sg13_lv_pmos $x $pmos_y "" w $driver_pmos l $switch_length nf 1 topc 0 \
+        viasrc 0 viadrn 0 viagate 0 doports 0
+    set drain_x [expr {$x - 0.255}]
+    set source_x [expr {$x + 0.255}]
+
+    # gate wire and input pad
+    wire metal1 $x [expr {$nmos_y + 0.25 + 0.14}] $x [expr {$pmos_y - 0.5 - 0.14}] 0.26
+    set row [lindex $rows $input_row]
+    wire metal1 $x $row [expr {$x + 0.9}] $row 0.26
+    stack 1 3 [expr {$x + 0.7}] $row
+
+    # output from drain to drain on Metal2
+    stack 1 2 $drain_x $nmos_y 0.13
+    stack 1 2 $drain_x $pmos_y 0.13
+    wire metal2 $drain_x $nmos_y $drain_x $pmos_y 0.3
+
+    # sources to the rails
+    wire metal1 $source_x [expr {$nmos_y - 0.18}] $source_x 1.5 0.26
+    if {$supply eq "VDD"} {
+        wire metal1 $source_x [expr {$pmos_y + 0.43}] $source_x 11.0 0.26
+    } else {
+        wire metal1 $source_x [expr {$pmos_y + 0.43}] $source_x 10.0 0.26
+        stack 1 2 $source_x 9.8 0.15
+    }
+    return [list [expr {$x + 0.7}] $drain_x]
+}
+
+# Bits 0 to 4: buffer on VDD, then on VG, and a third for the pi series switches
+set x $driver_x
+foreach bit {0 1 2 3 4} {
+    lassign [inverter D$bit $x VDD 0] input_x first_x
+    wire metal3 $input_x 0.0 $input_x [lindex $rows 0] 0.3
+    pin A$bit metal3 $input_x 0.2 0.15
+    set x [expr {$x + $driver_pitch}]
+    lassign [inverter G$bit $x VG 1] second_input second_x
+    stack 2 3 $first_x [lindex $rows 1] 0.15
+    wire metal3 $first_x [lindex $rows 1] $second_input [lindex $rows 1] 0.3
+    stack 2 3 $second_x $pmos_y 0.15
+    wire metal3 $second_x $pmos_y $second_x $bus_y(ON$bit) 0.3
+    stack 2 3 $second_x $bus_y(ON$bit)
+    lappend bus_taps(ON$bit) $second_x
+    if {$bit >= 3} {
+        set x [expr {$x + $driver_pitch}]
+        lassign [inverter F$bit $x VG 2] third_input third_x
+        stack 2 3 $second_x [lindex $rows 2] 0.15
+        wire metal3 $second_x [lindex $rows 2] $third_input [lindex $rows 2] 0.3
+        stack 2 3 $third_x $pmos_y 0.15
+        wire metal3 $third_x $pmos_y $third_x $bus_y(OFF$bit) 0.3
+        stack 2 3 $third_x $bus_y(OFF$bit)
+        lappend bus_taps(OFF$bit) $third_x
+    }
+    set x [expr {$x + $driver_pitch + 0.6}]
+}
+
+# Bit buses between their taps
+foreach bus [array names bus_taps] {
+    set taps [lsort -real $bus_taps($bus)]
+    wire metal2 [expr {[lindex $taps 0] - 0.2}] $bus_y($bus) [expr {[lindex $taps end] + 0.2}] $bus_y($bus) 0.4
+}
+
+puts "kvga_att_core: drawing the islands and the ports"
+
+# Islands up to a common top edge, each node's port on it
+foreach entry $islands {
+    lassign $entry node x bottom half top
+    if {$top > $top_edge} { set top_edge $top }
+}
+set top_edge [expr {$top_edge + 0.5}]
+foreach entry $islands {
+    lassign $entry node x bottom half top
+    rect metal6 [expr {$x - $half}] $bottom [expr {$x + $half}] $top_edge
+    pin $node metal6 $x [expr {$top_edge - 0.5}] 0.4
+}
+
+# Supply ports at the left edge, REP at the bottom edge
+pin VSS metal1 0.8 1.5
+pin VDD metal1 0.8 11.0
+pin VG metal2 0.8 9.8
+pin REP metal3 $replica_drain_x 0.2 0.15
+
+# Trim the ground plane to the top edge
+erase_rect metal4 0.0 $top_edge $core_width 100.0
+
+puts "kvga_att_core: writing $out_dir/kvga_att_core.gds"
+select top cell
+gds write $out_dir/kvga_att_core.gds
+quit -noprompt
