@@ -3,9 +3,12 @@
 BUILD := build
 RTL := rtl/kvga_seq.sv rtl/kvga_seq_cosim.sv
 
-.PHONY: all cosim test table signoff check clean
+.PHONY: all cosim layout plots test table signoff check clean
 
-all: cosim
+PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+all: cosim layout
 
 # Compile the sequencer for ngspice d_cosim
 cosim: $(BUILD)/kvga_seq_cosim.vvp
@@ -15,6 +18,22 @@ $(BUILD)/kvga_seq_cosim.vvp: $(RTL) | $(BUILD)
 
 $(BUILD):
 	mkdir -p $@
+
+# Draw the attenuator core, then add the EXTBlock that Magic leaves off rppd
+layout: $(BUILD)/layout/kvga_att_core.gds
+
+$(BUILD)/layout/kvga_att_core.gds: layout/kvga_att_core.tcl layout/extblock.py
+	mkdir -p $(BUILD)/layout
+	rm -f $@
+	$(MAGIC) layout/kvga_att_core.tcl > $(BUILD)/layout/magic.log 2>&1
+	@if grep -i "error" $(BUILD)/layout/magic.log; then rm -f $@; exit 1; fi
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# Picture of the core for the documents
+plots: doc/kvga_att_core_layout.png
+
+doc/kvga_att_core_layout.png: $(BUILD)/layout/kvga_att_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 # Run the measurement tests
 test:

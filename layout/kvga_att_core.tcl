@@ -2,13 +2,20 @@
 
 # Device sizes, from the schematic (total width in um, fingers)
 set switch_length 0.13
-array set leg {N1 {13.05 3} N2 {7.04 2} N3 {13.05 3} N4 {7.04 2} N5 {6.18 2}}
-set replica {8 2}
-set line_cap 8.78
+array set leg {N1 {14 7} N2 {6 3} N3 {14 7} N4 {8 4} N5 {6 3}}
+set replica {8 4}
+array set line_cap {N1 5.4 N2 9.83 N3 7.55 N4 8.55 N5 8.78}
 array set pad_cap {IN 4.03 T8 3.86 T16 4.49 OUT 4.19}
-array set pi8 {series_res {4 0.92} series_switch {78.4 20} shunt_res {10 0.75} shunt_switch {12.3 3} tail_cap 13.09}
-array set pi16 {series_res {2 1.07} series_switch {59.4 15} shunt_res {16 0.78} shunt_switch {29 7} tail_cap 16.07}
+array set pi8 {series_res {13.36 0.6} held_switch {20.3 10} bridge_switch {78.39 39}
+    shunt_res {8.26 0.6} shunt_switch {11.88 6} tail_cap 13.24}
+array set pi16 {series_res {5.68 0.6} held_switch {8.6 4} bridge_switch {59.4 30}
+    shunt_res {17.49 0.6} shunt_switch {24.7 13} tail_cap 15.92}
 set gate_res {0.5 9.46}
+
+# Contacts on part of each finger, to cut the coupling between drain and source
+# columns; the bridge switches sit across their arms, so they take the least
+set contact_cover 50
+set bridge_cover 30
 set return_res {0.5 38.65}
 set driver_nmos 0.5
 set driver_pmos 1.0
@@ -18,12 +25,12 @@ set pi8_leg_x 10.5
 set pi8_pitch 17.0
 set line_x {57.5 70.0 82.5 95.0 107.5}
 set pi16_leg_x 120.0
-set pi16_pitch 18.0
+set pi16_pitch 20.5
 set switch_y 78.0
 set tie_y 32.4
 set gate_res_y 25.0
-array set bus_y {ON0 12.6 ON1 13.6 ON2 14.6 ON3 15.6 ON4 16.6 OFF3 17.6 OFF4 18.6}
-set driver_x 3.0
+array set bus_y {ON0 12.6 ON1 13.6 ON2 14.6 ON3 15.6 ON4 16.6 OFF3 17.6 OFF4 18.6 VG 9.8}
+set driver_x 4.4
 set driver_pitch 2.2
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -67,9 +74,14 @@ proc stack_rect {lo hi x1 y1 x2 y2} {
         rect [lindex $metals [expr {$level - 1}]] $x1 $y1 $x2 $y2
     }
     for {set level $lo} {$level < $hi} {incr level} {
-        set inset [expr {$level == 5 ? 0.5 : min(0.1, ($x2 - $x1 - 0.2) / 2.0, ($y2 - $y1 - 0.2) / 2.0)}]
-        rect [lindex $vias [expr {$level - 1}]] [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+        if {$level == 5} {
+            set inset_x 0.5; set inset_y 0.5
+        } else {
+            set inset_x [expr {min(0.1, ($x2 - $x1 - 0.2) / 2.0)}]
+            set inset_y [expr {min(0.1, ($y2 - $y1 - 0.2) / 2.0)}]
+        }
+        rect [lindex $vias [expr {$level - 1}]] [expr {$x1 + $inset_x}] [expr {$y1 + $inset_y}] \
+            [expr {$x2 - $inset_x}] [expr {$y2 - $inset_y}]
     }
 }
 
@@ -77,13 +89,10 @@ proc stack {lo hi x y {half 0.2}} {
     stack_rect $lo $hi [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Riser of a signal node to TopMetal1, cut out of the ground plane first
-proc riser {x y} {
-    erase_rect metal4 [expr {$x - 1.6}] [expr {$y - 1.6}] [expr {$x + 1.6}] [expr {$y + 1.6}]
-    stack 2 6 $x $y 1.0
-}
+# Riser of a signal node to TopMetal1
+proc riser {x y} { stack 2 6 $x $y 1.0 }
 
-# Substrate tie into the ground plane
+# Substrate tie up to Metal4
 proc ground_tap {x y} {
     rect psd [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
     rect psc [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -108,12 +117,15 @@ proc place {name device x y orient args} {
 
 # MOS with fingers across x; mirror 1 flips drain and source sides
 array set mos_geometry {}
-proc mos {name device x y width fingers {mirror 0} args} {
+# Without its upper gate contact the generator centres the device 0.095 um higher.
+proc mos {name device x y width fingers {mirror 0} {cover 100} {upper 1}} {
     global mos_geometry switch_length
-    set finger [snap [expr {double($width) / $fingers}]]
+    set finger [format %.2f [expr {double($width) / $fingers}]]
     place $name $device $x $y [expr {$mirror ? "h" : ""}] w $finger l $switch_length nf $fingers \
-        viasrc 0 viadrn 0 viagate 0 doports 0 {*}$args
-    set mos_geometry($name) [list $x $y $finger $fingers $mirror [expr {$switch_length + 0.38}]]
+        conn_gates 1 diffcov $cover topc $upper viasrc 0 viadrn 0 viagate 0 doports 0
+    set edge [expr {min($finger / 2.0 - 0.07, $cover / 200.0 * $finger - 0.03)}]
+    set center [expr {$upper ? $y : $y + 0.095}]
+    set mos_geometry($name) [list $x $center $finger $fingers $mirror [expr {$switch_length + 0.38}] $edge]
 }
 
 proc column_x {name column} {
@@ -133,20 +145,43 @@ proc mos_edges {name} {
 # Strap drains (upper half) or sources (lower half) on Metal2; returns the strap
 proc strap {name side} {
     global mos_geometry
-    lassign $mos_geometry($name) x y finger fingers mirror pitch
-    set edge [expr {$finger / 2.0 - 0.07}]
+    lassign $mos_geometry($name) x y finger fingers mirror pitch edge
     if {$side eq "drain"} {
-        set y1 [expr {$y + 0.15}]; set y2 [expr {$y + $edge}]; set first 0
+        set y1 [expr {$y + 0.11}]; set y2 [expr {$y + $edge}]; set first 0
     } else {
-        set y1 [expr {$y - $edge}]; set y2 [expr {$y - 0.15}]; set first 1
+        set y1 [expr {$y - $edge}]; set y2 [expr {$y - 0.11}]; set first 1
     }
     lassign [mos_edges $name] x1 x2
     rect metal2 $x1 $y1 $x2 $y2
     for {set column $first} {$column <= $fingers} {incr column 2} {
         set cx [column_x $name $column]
-        rect via1 [expr {$cx - 0.1}] [expr {$y1 + 0.1}] [expr {$cx + 0.1}] [expr {$y2 - 0.1}]
+        rect via1 [expr {$cx - 0.1}] [expr {$y1 + 0.05}] [expr {$cx + 0.1}] [expr {$y2 - 0.05}]
     }
     return [list $x1 $y1 $x2 $y2]
+}
+
+# Take drains up past the diffusion to a bar above, and sources down past the gate
+# contacts to a bar below, so that the two nodes never run side by side. Needs a
+# device drawn without its upper gate contact. Returns both bars.
+proc split_bars {name} {
+    global mos_geometry
+    lassign $mos_geometry($name) x y finger fingers mirror pitch edge
+    set top [expr {$y + $finger / 2.0}]
+    set bottom [expr {$y - $finger / 2.0}]
+    lassign [mos_edges $name] x1 x2
+    rect metal2 $x1 [expr {$top + 0.35}] $x2 [expr {$top + 0.85}]
+    rect metal2 $x1 [expr {$bottom - 0.95}] $x2 [expr {$bottom - 0.45}]
+    for {set column 0} {$column <= $fingers} {incr column} {
+        set cx [column_x $name $column]
+        if {$column % 2 == 0} {
+            rect metal1 [expr {$cx - 0.13}] [expr {$y + $edge - 0.1}] [expr {$cx + 0.13}] [expr {$top + 0.85}]
+            rect via1 [expr {$cx - 0.1}] [expr {$top + 0.45}] [expr {$cx + 0.1}] [expr {$top + 0.75}]
+        } else {
+            rect via1 [expr {$cx - 0.1}] [expr {$y - $edge + 0.1}] [expr {$cx + 0.1}] [expr {$y + $edge - 0.1}]
+            rect metal2 [expr {$cx - 0.13}] [expr {$bottom - 0.5}] [expr {$cx + 0.13}] [expr {$y + $edge - 0.05}]
+        }
+    }
+    return [list $x1 [expr {$top + 0.35}] $x2 [expr {$top + 0.85}] $x1 [expr {$bottom - 0.95}] $x2 [expr {$bottom - 0.45}]]
 }
 
 # Carry the lower gate bar out to a Metal3 gate wire at gate_x; returns the bar's y
@@ -156,35 +191,26 @@ proc gate_out {name gate_x} {
     set bar_y [expr {$y - $finger / 2.0 - 0.22}]
     lassign [mos_edges $name] x1 x2
     set near [expr {$gate_x < $x ? $x1 + 0.3 : $x2 - 0.3}]
-    wire metal1 $gate_x $bar_y $near $bar_y 0.16
+    wire metal1 $gate_x $bar_y $near $bar_y 0.2
     stack 1 3 $gate_x $bar_y
     return $bar_y
 }
 
-# Resistor end: Metal1 pad outward from the contact row, with a Metal2 pad over it
-# Resistors run along y unless turned, then along x; side is +1 or -1.
+# rppd along y; an end is a Metal1 pad outward from its contact row, stacked up to top
 array set res_geometry {}
-proc resistor {name x y width length {turned 0}} {
+proc resistor {name x y width length} {
     global res_geometry
-    place $name rppd $x $y [expr {$turned ? "90" : ""}] w $width l $length bar 0 guard 0 vias 0 doports 0
-    set res_geometry($name) [list $x $y $width $length $turned]
+    place $name rppd $x $y "" w $width l $length bar 0 guard 0 vias 0 doports 0
+    set res_geometry($name) [list $x $y $width $length]
 }
 
 proc res_end {name side {top 2}} {
     global res_geometry
-    lassign $res_geometry($name) x y width length turned
+    lassign $res_geometry($name) x y width length
     set contact [expr {$side * ($length / 2.0 + 0.28)}]
     set inner [expr {$contact - $side * 0.08}]
     set outer [expr {$contact + $side * 0.5}]
     set across [expr {$width / 2.0 - 0.02}]
-    if {$turned} {
-        rect metal1 [expr {$x + $inner}] [expr {$y - $across}] [expr {$x + $outer}] [expr {$y + $across}]
-        set center [expr {$x + ($contact + $outer) / 2.0}]
-        if {$top > 1} {
-            stack_rect 1 $top [expr {$center - 0.2}] [expr {$y - $across}] [expr {$center + 0.2}] [expr {$y + $across}]
-        }
-        return [list $center $y]
-    }
     rect metal1 [expr {$x - $across}] [expr {$y + $inner}] [expr {$x + $across}] [expr {$y + $outer}]
     set center [expr {$y + ($contact + $outer) / 2.0}]
     if {$top > 1} {
@@ -193,10 +219,11 @@ proc res_end {name side {top 2}} {
     return [list $x $center]
 }
 
-# MIM capacitor: Metal5 plate to the ground plane, TopMetal1 over the top plate
+# MIM capacitor: Metal5 plate onto a Metal4 ground pad, TopMetal1 over the top plate
 proc capacitor {name x y size} {
     place $name cap_cmim $x $y "" w $size l $size doports 0
     set plate [expr {$size / 2.0 + 0.6}]
+    rect metal4 [expr {$x - $plate}] [expr {$y - $plate}] [expr {$x + $plate}] [expr {$y + $plate}]
     rect via4 [expr {$x - $plate + 0.3}] [expr {$y - $plate + 0.3}] [expr {$x + $plate - 0.3}] [expr {$y + $plate - 0.3}]
     set top [expr {$size / 2.0 - 0.2}]
     rect metal6 [expr {$x - $top}] [expr {$y - $top}] [expr {$x + $top}] [expr {$y + $top}]
@@ -228,34 +255,36 @@ set islands {}
 proc island {node x riser_y cap} {
     global islands
     set plate [capacitor C$node $x [expr {$riser_y + 1.8 + $cap / 2.0 + 0.6}] $cap]
-    lappend islands [list $node $x [expr {$riser_y - 1.0}] [expr {$plate > 1.0 ? $plate : 1.0}] \
-        [expr {$riser_y + 1.8 + $cap / 2.0 + 0.6 + $plate}]]
+    lappend islands [list $node $x [expr {$riser_y - 1.0}] 1.0 [expr {$riser_y + 1.8 + $cap / 2.0 + 0.6 + $plate}]]
 }
 
-# Ground plane under the RF devices
-proc ground_plane {x1 y1 x2 y2} { rect metal4 $x1 $y1 $x2 $y2 }
-
-ground_plane 0.0 [expr {$tie_y - 0.5}] 168.0 100.0
+# Ground strap on Metal4 down to the substrate tie
+set straps {}
+proc ground_strap {x1 x2 top} {
+    global tie_y straps
+    rect metal4 $x1 [expr {$tie_y - 0.4}] $x2 $top
+    lappend straps [list $x1 $x2]
+}
 
 # Shunt leg of a pi section: rppd, switch, tail capacitor and its DC return
 # outward is -1 for the left leg and +1 for the right leg.
 proc pi_leg {section node tail x outward extra_return} {
-    global switch_y gate_res
+    global switch_y tie_y
     upvar #0 $section pi
     lassign $pi(shunt_res) res_width res_length
     lassign $pi(shunt_switch) switch_width fingers
     set suffix [expr {$outward < 0 ? "A" : "B"}]
     set name [string range $section 2 end]$suffix
     set mirror [expr {$outward > 0}]
-    mos XMH$name sg13_lv_nmos $x $switch_y $switch_width $fingers $mirror conn_gates 1
+    mos XMH$name sg13_lv_nmos $x $switch_y $switch_width $fingers $mirror $::contact_cover 0
     lassign $::mos_geometry(XMH$name) mx my finger
+    lassign [split_bars XMH$name] dx1 dy1 dx2 dy2 sx1 sy1 sx2 sy2
 
     # series rppd above the switch
     set bottom_contact [expr {$switch_y + $finger / 2.0 + 1.3}]
     set res_y [expr {$bottom_contact + $res_length / 2.0 + 0.28}]
     resistor XRH$name $x $res_y $res_width $res_length
     lassign [res_end XRH$name -1] _ low_y
-    lassign [strap XMH$name drain] dx1 dy1 dx2 dy2
     rect metal2 $dx1 $dy1 $dx2 $low_y
     lassign [res_end XRH$name 1] _ high_y
 
@@ -264,9 +293,9 @@ proc pi_leg {section node tail x outward extra_return} {
     rect metal2 [expr {$x - 1.0}] $high_y [expr {$x + 1.0}] $riser_y
     riser $x $riser_y
     island $node $x $riser_y $::pad_cap($node)
+    set pad_bottom [expr {$riser_y + 1.8}]
 
     # tail node riser and capacitor below the switch
-    lassign [strap XMH$name source] sx1 sy1 sx2 sy2
     set tail_y [expr {$switch_y - $finger / 2.0 - 1.8}]
     rect metal2 $sx1 $tail_y $sx2 $sy2
     riser $x $tail_y
@@ -274,6 +303,9 @@ proc pi_leg {section node tail x outward extra_return} {
     set cap_y [expr {$tail_y - 1.8 - $cap / 2.0 - 0.6}]
     set plate [capacitor XCT$name $x $cap_y $cap]
     rect metal6 [expr {$x - 1.0}] $cap_y [expr {$x + 1.0}] $tail_y
+    ground_strap [expr {$x - 1.0}] [expr {$x + 1.0}] $cap_y
+    set strap_x [expr {$x + $outward * 2.5}]
+    rect metal4 [expr {$strap_x - 0.75}] $cap_y [expr {$strap_x + 0.75}] [expr {$pad_bottom + 0.5}]
 
     # DC return of the tail node, then of the line node, on the inner side
     set inner [expr {-$outward}]
@@ -283,20 +315,22 @@ proc pi_leg {section node tail x outward extra_return} {
     resistor XRDT$name $return_x $return_y $return_width $return_length
     res_end XRDT$name 1
     rect metal2 $x [expr {$tail_y - 0.3}] $return_x [expr {$tail_y + 0.3}]
-    lassign [res_end XRDT$name -1 1] _ ground_y
-    stack 1 4 $return_x $ground_y
+    res_end XRDT$name -1 1
+    wire metal1 $return_x [expr {$return_y - $return_length / 2.0 - 0.28}] $return_x $tie_y 0.46
     if {$extra_return} {
         set extra_x [expr {$return_x + $inner * 1.5}]
         resistor XRDT[string range $section 2 end] $extra_x $return_y $return_width $return_length
         lassign [res_end XRDT[string range $section 2 end] 1] _ extra_top
-        lassign [res_end XRDT[string range $section 2 end] -1 1] _ ground_y
-        stack 1 4 $extra_x $ground_y
+        res_end XRDT[string range $section 2 end] -1 1
+        wire metal1 $extra_x [expr {$return_y - $return_length / 2.0 - 0.28}] $extra_x $tie_y 0.46
     }
 
     # gate, substrate tap
     set gate_x [expr {$x + $outward * ($plate + 0.8)}]
     gate_wire $gate_x [gate_out XMH$name $gate_x]
-    ground_tap [expr {$x + $inner * 2.5}] $switch_y
+    set tap_x [expr {$x + $outward * ([lindex [mos_edges XMH$name] 1] - $x + 1.1)}]
+    ground_tap $tap_x $switch_y
+    rect metal4 $tap_x [expr {$switch_y - 0.4}] $strap_x [expr {$switch_y + 0.4}]
 
     # corner of the node's Metal2 path toward the series arm
     set corner_x [expr {$x + $inner * ($res_width / 2.0 + 0.8)}]
@@ -307,34 +341,48 @@ proc pi_leg {section node tail x outward extra_return} {
     return $result
 }
 
-# Series arm of a pi section between the corners of its two legs
+# Series arm of a pi section between the corners of its two legs: the bridge switch,
+# and above it the series rppd with its held switch
+proc overlap_x {first second} {
+    return [list [expr {max([lindex $first 0], [lindex $second 0])}] [expr {min([lindex $first 1], [lindex $second 1])}]]
+}
+
 proc pi_series {section x left right extra} {
     global switch_y
     upvar #0 $section pi
     set name [string range $section 2 end]
-    lassign $pi(series_switch) switch_width fingers
+    lassign $pi(bridge_switch) bridge_width bridge_fingers
+    lassign $pi(held_switch) held_width held_fingers
     lassign $pi(series_res) res_width res_length
     lassign $left left_x left_top
     lassign $right right_x right_top
-    mos XMS$name sg13_lv_nmos $x $switch_y $switch_width $fingers 0 conn_gates 1
+
+    # bridge switch, left node on its drains, right node on its sources
+    mos XMS$name sg13_lv_nmos $x $switch_y $bridge_width $bridge_fingers 0 $::bridge_cover 0
     lassign $::mos_geometry(XMS$name) mx my finger
-    lassign [strap XMS$name drain] dx1 dy1 dx2 dy2
-    lassign [strap XMS$name source] sx1 sy1 sx2 sy2
-
-    # turned rppd above the switch, bridging the two corners
-    set res_y [expr {$switch_y + $finger / 2.0 + 1.0 + $res_width / 2.0}]
-    resistor XRS$name $x $res_y $res_width $res_length 1
-    lassign [res_end XRS$name -1] low_x
-    lassign [res_end XRS$name 1] high_x
-    set half [expr {$res_width / 2.0 - 0.02}]
-    rect metal2 [expr {$left_x - 0.5}] [expr {$res_y - $half}] $low_x [expr {$res_y + $half}]
-    rect metal2 $high_x [expr {$res_y - $half}] [expr {$right_x + 0.5}] [expr {$res_y + $half}]
-
-    # left node down the corner to the drain strap, right node to the source strap
-    set top [expr {max($left_top, $res_y + $half)}]
-    rect metal2 [expr {$left_x - 0.5}] $dy1 [expr {$left_x + 0.5}] $top
+    lassign [split_bars XMS$name] dx1 dy1 dx2 dy2 sx1 sy1 sx2 sy2
+    rect metal2 [expr {$left_x - 0.5}] $dy1 [expr {$left_x + 0.5}] $left_top
     rect metal2 [expr {$left_x - 0.5}] $dy1 $dx1 $dy2
-    set top [expr {max($right_top, $res_y + $half)}]
+
+    # series rppd from the drain strap up
+    set res_y [expr {$switch_y + $finger / 2.0 + 1.3 + $res_length / 2.0 + 0.28}]
+    resistor XRS$name $x $res_y $res_width $res_length
+    set res_span [list [expr {$x - $res_width / 2.0 + 0.02}] [expr {$x + $res_width / 2.0 - 0.02}]]
+    lassign [overlap_x [list $dx1 $dx2] $res_span] x1 x2
+    lassign [res_end XRS$name -1] _ low_y
+    rect metal2 $x1 $dy1 $x2 $low_y
+    lassign [res_end XRS$name 1] _ high_y
+
+    # held switch on top, its sources on the rppd, its drains to the right node
+    set held_finger [format %.2f [expr {double($held_width) / $held_fingers}]]
+    set held_y [expr {$high_y + 1.35 + $held_finger / 2.0}]
+    mos XMA$name sg13_lv_nmos $x $held_y $held_width $held_fingers
+    lassign [strap XMA$name source] ax1 ay1 ax2 ay2
+    lassign [overlap_x [list $ax1 $ax2] $res_span] x1 x2
+    rect metal2 $x1 $high_y $x2 $ay2
+    lassign [strap XMA$name drain] bx1 by1 bx2 by2
+    rect metal2 $bx2 $by1 [expr {$right_x + 0.5}] $by2
+    set top [expr {max($right_top, $by2)}]
     rect metal2 [expr {$right_x - 0.5}] $sy1 [expr {$right_x + 0.5}] $top
     rect metal2 $sx2 $sy1 [expr {$right_x + 0.5}] $sy2
 
@@ -344,25 +392,29 @@ proc pi_series {section x left right extra} {
         wire metal2 $extra_x $extra_top $extra_x [expr {$extra_x > $x ? $sy2 : $dy2}] 0.6
     }
 
-    # gate, substrate tap
+    # gates, substrate tap under the bridge switch
     lassign [mos_edges XMS$name] x1 x2
-    set gate_x [expr {$x1 - 0.7}]
-    gate_wire $gate_x [gate_out XMS$name $gate_x]
-    ground_tap $x [expr {$switch_y - $finger / 2.0 - 1.3}]
-    return $gate_x
+    set bridge_gate [expr {$x1 - 0.7}]
+    gate_wire $bridge_gate [gate_out XMS$name $bridge_gate]
+    set held_gate [expr {$bridge_gate - 1.4}]
+    gate_wire $held_gate [gate_out XMA$name $held_gate]
+    set tap_y [expr {$my - $finger / 2.0 - 1.8}]
+    ground_tap $x $tap_y
+    ground_strap [expr {$x - 0.75}] [expr {$x + 0.75}] $tap_y
+    return [list $bridge_gate $held_gate]
 }
 
 # 8 dB pi section
 set left [pi_leg pi8 IN T8A $pi8_leg_x -1 0]
 set right [pi_leg pi8 T8 T8B [expr {$pi8_leg_x + 2 * $pi8_pitch}] 1 1]
-set series_gate [pi_series pi8 [expr {$pi8_leg_x + $pi8_pitch}] [lrange $left 0 1] [lrange $right 0 1] [lrange $right 4 5]]
-array set gate_x [list XRGH8A [lindex $left 2] XRGH8B [lindex $right 2] XRGS8 $series_gate]
+set series_gates [pi_series pi8 [expr {$pi8_leg_x + $pi8_pitch}] [lrange $left 0 1] [lrange $right 0 1] [lrange $right 4 5]]
+array set gate_x [list XRGH8A [lindex $left 2] XRGH8B [lindex $right 2] XRGS8 [lindex $series_gates 0] XRGA8 [lindex $series_gates 1]]
 
 # 16 dB pi section
 set left [pi_leg pi16 T16 T16A $pi16_leg_x -1 1]
 set right [pi_leg pi16 OUT T16B [expr {$pi16_leg_x + 2 * $pi16_pitch}] 1 0]
-set series_gate [pi_series pi16 [expr {$pi16_leg_x + $pi16_pitch}] [lrange $left 0 1] [lrange $right 0 1] [lrange $left 4 5]]
-array set gate_x [list XRGH16A [lindex $left 2] XRGH16B [lindex $right 2] XRGS16 $series_gate]
+set series_gates [pi_series pi16 [expr {$pi16_leg_x + $pi16_pitch}] [lrange $left 0 1] [lrange $right 0 1] [lrange $left 4 5]]
+array set gate_x [list XRGH16A [lindex $left 2] XRGH16B [lindex $right 2] XRGS16 [lindex $series_gates 0] XRGA16 [lindex $series_gates 1]]
 
 puts "kvga_att_core: placing the line legs and the replica"
 
@@ -371,40 +423,41 @@ set index 0
 foreach node {N1 N2 N3 N4 N5} x $line_x {
     incr index
     lassign $leg($node) width fingers
-    mos XMN$index sg13_lv_nmos $x $switch_y $width $fingers 0 conn_gates 1
+    mos XMN$index sg13_lv_nmos $x $switch_y $width $fingers 0 $contact_cover 0
     lassign $mos_geometry(XMN$index) mx my finger
-    lassign [strap XMN$index drain] dx1 dy1 dx2 dy2
-    set riser_y [expr {$switch_y + $finger / 2.0 + 1.8}]
+    lassign [split_bars XMN$index] dx1 dy1 dx2 dy2 sx1 sy1 sx2 sy2
+    set riser_y [expr {$my + $finger / 2.0 + 1.7}]
     rect metal2 $dx1 $dy1 $dx2 $riser_y
     riser $x $riser_y
-    island $node $x $riser_y $line_cap
-    lassign [strap XMN$index source] sx1 sy1 sx2 sy2
-    rect metal2 $sx2 $sy1 [expr {$x + 2.4}] $sy2
-    ground_tap [expr {$x + 2.0}] [expr {($sy1 + $sy2) / 2.0}]
+    island $node $x $riser_y $line_cap($node)
+    set tap_x [expr {$sx2 + 1.1}]
+    rect metal2 $sx2 $sy1 [expr {$tap_x + 0.4}] $sy2
+    ground_tap $tap_x [expr {($sy1 + $sy2) / 2.0}]
+    ground_strap [expr {$tap_x - 0.4}] [expr {$tap_x + 2.5}] [expr {$riser_y + 1.8 + $line_cap($node) / 2.0}]
     set gate_x(XRGN$index) [expr {$x - 3.0}]
     gate_wire [expr {$x - 3.0}] [gate_out XMN$index [expr {$x - 3.0}]]
 }
 
 # Replica between N2 and N3, drawn as the legs are
 set replica_x [expr {([lindex $line_x 1] + [lindex $line_x 2]) / 2.0}]
-mos XMREP sg13_lv_nmos $replica_x $switch_y {*}$replica 0 conn_gates 1
+mos XMREP sg13_lv_nmos $replica_x $switch_y {*}$replica 0 $contact_cover 0
 lassign $mos_geometry(XMREP) mx my finger
-lassign [strap XMREP drain] dx1 dy1 dx2 dy2
+lassign [split_bars XMREP] dx1 dy1 dx2 dy2 sx1 sy1 sx2 sy2
 set replica_drain_x [expr {$replica_x + 2.0}]
 rect metal2 $dx2 $dy1 [expr {$replica_drain_x + 0.2}] $dy2
 stack 2 3 $replica_drain_x [expr {($dy1 + $dy2) / 2.0}]
-lassign [strap XMREP source] sx1 sy1 sx2 sy2
-set tap_y [expr {$switch_y - $finger / 2.0 - 1.3}]
-rect metal2 $sx1 $tap_y $sx2 $sy2
+set tap_y [expr {$sy1 - 0.9}]
+rect metal2 [expr {$replica_x - 0.4}] $tap_y [expr {$replica_x + 0.4}] $sy2
 ground_tap $replica_x $tap_y
-set replica_gate_x [expr {$replica_x - 2.5}]
+ground_strap [expr {$replica_x - 0.75}] [expr {$replica_x + 0.75}] $tap_y
+set replica_gate_x [expr {$replica_x - 2.0}]
 set bar_y [gate_out XMREP $replica_gate_x]
 
 puts "kvga_att_core: placing the gate resistors and the substrate tie"
 
 # Gate resistors under their gate wires, bottom ends down to the bit buses
 array set gate_bus {XRGN1 ON2 XRGN2 ON1 XRGN3 ON2 XRGN4 ON1 XRGN5 ON0
-    XRGS8 OFF3 XRGH8A ON3 XRGH8B ON3 XRGS16 OFF4 XRGH16A ON4 XRGH16B ON4}
+    XRGS8 OFF3 XRGH8A ON3 XRGH8B ON3 XRGA8 VG XRGS16 OFF4 XRGH16A ON4 XRGH16B ON4 XRGA16 VG}
 array set bus_taps {}
 foreach name [lsort [array names gate_bus]] {
     set x $gate_x($name)
@@ -418,15 +471,33 @@ foreach name [lsort [array names gate_bus]] {
 }
 
 # Substrate tie across the core, into the ground plane clear of the wires
-set core_width 168.0
+set core_width [expr {$pi16_leg_x + 2 * $pi16_pitch + $pi16(tail_cap) / 2.0 + 2.6}]
 rect metal1 0.3 [expr {$tie_y - 0.5}] [expr {$core_width - 0.3}] [expr {$tie_y + 0.5}]
 rect psd 0.4 [expr {$tie_y - 0.4}] [expr {$core_width - 0.4}] [expr {$tie_y + 0.4}]
 rect psc 0.6 [expr {$tie_y - 0.2}] [expr {$core_width - 0.6}] [expr {$tie_y + 0.2}]
 set crossings [concat $gate_wires $replica_gate_x $replica_drain_x]
+proc clear_of {x wires distance} {
+    foreach wire_x $wires { if {abs($wire_x - $x) < $distance} { return 0 } }
+    return 1
+}
+
+# Land each ground strap where no gate wire crosses the tie
+set tie_points {}
+foreach strap $straps {
+    lassign $strap x1 x2
+    set center [expr {($x1 + $x2) / 2.0}]
+    for {set step 0} {$step < 40} {incr step} {
+        set x [expr {$center + ($step % 2 ? 1 : -1) * ($step / 2) * 0.1}]
+        if {$x > $x1 + 0.3 && $x < $x2 - 0.3 && [clear_of $x $crossings 0.9]} {
+            stack 1 4 $x $tie_y 0.4
+            lappend tie_points $x
+            break
+        }
+    }
+    if {$step == 40} { error "no room to tie the ground strap at $x1" }
+}
 for {set x 0.8} {$x < $core_width - 0.5} {set x [expr {$x + 4.0}]} {
-    set clear 1
-    foreach wire_x $crossings { if {abs($wire_x - $x) < 1.2} { set clear 0 } }
-    if {$clear} { stack 1 4 $x $tie_y 0.4 }
+    if {[clear_of $x $crossings 1.2] && [clear_of $x $tie_points 1.5]} { stack 1 4 $x $tie_y 0.4 }
 }
 
 # Replica gate and drain down to the driver rows
@@ -441,7 +512,8 @@ set driver_end [expr {$driver_x + 13 * $driver_pitch + 5 * 0.6}]
 rect metal1 0.3 1.0 $driver_end 2.0
 rect psd 0.4 1.1 $driver_end 1.9
 rect psc 0.6 1.3 [expr {$driver_end - 0.2}] 1.7
-rect metal2 0.3 9.4 [expr {$replica_gate_x + 0.3}] 10.2
+set rail_end [lindex [lsort -real [concat $replica_gate_x $bus_taps(VG)]] end]
+rect metal2 0.3 9.4 [expr {$rail_end + 0.3}] 10.2
 rect nwell 0.3 7.0 $driver_end 11.7
 rect metal1 0.3 10.6 $driver_end 11.4
 rect nsd 0.6 10.7 [expr {$driver_end - 0.3}] 11.3
@@ -471,9 +543,10 @@ proc inverter {name x supply input_row} {
     stack 1 3 [expr {$x + 0.7}] $row
 
     # output from drain to drain on Metal2
-    stack 1 2 $drain_x $nmos_y 0.13
-    stack 1 2 $drain_x $pmos_y 0.13
-    wire metal2 $drain_x $nmos_y $drain_x $pmos_y 0.3
+    wire metal1 $drain_x $nmos_y $drain_x [expr {$nmos_y - 0.7}] 0.26
+    stack_rect 1 2 [expr {$drain_x - 0.13}] [expr {$nmos_y - 0.7}] [expr {$drain_x + 0.13}] [expr {$nmos_y - 0.4}]
+    stack_rect 1 2 [expr {$drain_x - 0.13}] [expr {$pmos_y - 0.15}] [expr {$drain_x + 0.13}] [expr {$pmos_y + 0.15}]
+    wire metal2 $drain_x [expr {$nmos_y - 0.7}] $drain_x $pmos_y 0.3
 
     # sources to the rails
     wire metal1 $source_x [expr {$nmos_y - 0.18}] $source_x 1.5 0.26
@@ -515,6 +588,7 @@ foreach bit {0 1 2 3 4} {
 
 # Bit buses between their taps
 foreach bus [array names bus_taps] {
+    if {$bus eq "VG"} continue
     set taps [lsort -real $bus_taps($bus)]
     wire metal2 [expr {[lindex $taps 0] - 0.2}] $bus_y($bus) [expr {[lindex $taps end] + 0.2}] $bus_y($bus) 0.4
 }
@@ -538,9 +612,6 @@ pin VSS metal1 0.8 1.5
 pin VDD metal1 0.8 11.0
 pin VG metal2 0.8 9.8
 pin REP metal3 $replica_drain_x 0.2 0.15
-
-# Trim the ground plane to the top edge
-erase_rect metal4 0.0 $top_edge $core_width 100.0
 
 puts "kvga_att_core: writing $out_dir/kvga_att_core.gds"
 select top cell

@@ -36,69 +36,80 @@ XFP4 OFF4 ON4 VG VDD sg13_lv_pmos w=1u l=0.13u
 * Gates are fed through 5 kohm, so they float at RF and an off switch loses little through
 * its gate. The tail nodes behind the capacitors return to VSS through 20 kohm.
 
-* 8 dB pi section
-* 78.4 um gives 15.8 ohm across the 77 ohm arm in the reference state
-XRS8 IN T8 VSS rppd w=4u l=0.92u b=0
-XRGS8 OFF3 GS8 VSS rppd w=0.5u l=9.46u b=0
-XMS8 IN GS8 T8 VSS sg13_lv_nmos w=78.4u l=0.13u ng=20
+* pi arms
+* Every arm is 21% rppd, all at 0.6 um long, and the rest a switch on VG. A section then
+* scales as a whole with the sheet resistance and the loop sets the rest. The series switches
+* XMA8 and XMA16 are held on at VG in both states.
 
-* shunt legs, 26 ohm of rppd and 100 ohm of switch
-* 259 fF tails cancel the lead of the series switch in the attenuating state.
-XRH8A IN D8A VSS rppd w=10u l=0.75u b=0
+* 8 dB pi section
+* series arm 17 ohm of rppd and 61 ohm of switch, bridged by 15.8 ohm in the reference state
+XRS8 IN M8 VSS rppd w=13.36u l=0.6u b=0
+XRGA8 VG GA8 VSS rppd w=0.5u l=9.46u b=0
+XMA8 M8 GA8 T8 VSS sg13_lv_nmos w=20.3u l=0.13u ng=10
+XRGS8 OFF3 GS8 VSS rppd w=0.5u l=9.46u b=0
+XMS8 IN GS8 T8 VSS sg13_lv_nmos w=78.39u l=0.13u ng=39
+
+* shunt legs, 27 ohm of rppd and 104 ohm of switch
+* 265 fF tails centre the phase step over the cap_cmim spread.
+XRH8A IN D8A VSS rppd w=8.26u l=0.6u b=0
 XRGH8A ON3 GH8A VSS rppd w=0.5u l=9.46u b=0
-XMH8A D8A GH8A T8A VSS sg13_lv_nmos w=12.3u l=0.13u ng=3
-XCT8A T8A VSS cap_cmim w=13.09u l=13.09u
+XMH8A D8A GH8A T8A VSS sg13_lv_nmos w=11.88u l=0.13u ng=6
+XCT8A T8A VSS cap_cmim w=13.24u l=13.24u
 XRDT8A T8A VSS VSS rppd w=0.5u l=38.65u b=0
-XRH8B T8 D8B VSS rppd w=10u l=0.75u b=0
+XRH8B T8 D8B VSS rppd w=8.26u l=0.6u b=0
 XRGH8B ON3 GH8B VSS rppd w=0.5u l=9.46u b=0
-XMH8B D8B GH8B T8B VSS sg13_lv_nmos w=12.3u l=0.13u ng=3
-XCT8B T8B VSS cap_cmim w=13.09u l=13.09u
+XMH8B D8B GH8B T8B VSS sg13_lv_nmos w=11.88u l=0.13u ng=6
+XCT8B T8B VSS cap_cmim w=13.24u l=13.24u
 XRDT8B T8B VSS VSS rppd w=0.5u l=38.65u b=0
 
 * 16 dB pi section
-* 59.4 um gives 21 ohm across the 173 ohm arm in the reference state
-XRS16 T16 OUT VSS rppd w=2u l=1.07u b=0
+* series arm 40 ohm of rppd and 145 ohm of switch, bridged by 21 ohm in the reference state
+XRS16 T16 M16 VSS rppd w=5.68u l=0.6u b=0
+XRGA16 VG GA16 VSS rppd w=0.5u l=9.46u b=0
+XMA16 M16 GA16 OUT VSS sg13_lv_nmos w=8.6u l=0.13u ng=4
 XRGS16 OFF4 GS16 VSS rppd w=0.5u l=9.46u b=0
-XMS16 T16 GS16 OUT VSS sg13_lv_nmos w=59.4u l=0.13u ng=15
+XMS16 T16 GS16 OUT VSS sg13_lv_nmos w=59.4u l=0.13u ng=30
 
-* shunt legs, 17.1 ohm of rppd and 43 ohm of switch
-* 390 fF tails cancel the lead of the series switch in the attenuating state.
-XRH16A T16 D16A VSS rppd w=16u l=0.78u b=0
+* shunt legs, 12.9 ohm of rppd and 50 ohm of switch
+* 383 fF tails centre the phase step over the cap_cmim spread.
+XRH16A T16 D16A VSS rppd w=17.49u l=0.6u b=0
 XRGH16A ON4 GH16A VSS rppd w=0.5u l=9.46u b=0
-XMH16A D16A GH16A T16A VSS sg13_lv_nmos w=29u l=0.13u ng=7
-XCT16A T16A VSS cap_cmim w=16.07u l=16.07u
+XMH16A D16A GH16A T16A VSS sg13_lv_nmos w=24.7u l=0.13u ng=13
+XCT16A T16A VSS cap_cmim w=15.92u l=15.92u
 XRDT16A T16A VSS VSS rppd w=0.5u l=38.65u b=0
-XRH16B OUT D16B VSS rppd w=16u l=0.78u b=0
+XRH16B OUT D16B VSS rppd w=17.49u l=0.6u b=0
 XRGH16B ON4 GH16B VSS rppd w=0.5u l=9.46u b=0
-XMH16B D16B GH16B T16B VSS sg13_lv_nmos w=29u l=0.13u ng=7
-XCT16B T16B VSS cap_cmim w=16.07u l=16.07u
+XMH16B D16B GH16B T16B VSS sg13_lv_nmos w=24.7u l=0.13u ng=13
+XCT16B T16B VSS cap_cmim w=15.92u l=15.92u
 XRDT16B T16B VSS VSS rppd w=0.5u l=38.65u b=0
 
 * line legs
 * Each leg is a switch alone, so its loss follows the loop-held on-resistance. The 2 and
 * 4 dB bits are split over nodes two sections apart, so their reflections cancel.
+* Legs and replica share 2 um fingers, so each leg is 667 ohm over its finger count.
 * 95 ohm, half of the 4 dB bit
 XRGN1 ON2 GN1 VSS rppd w=0.5u l=9.46u b=0
-XMN1 N1 GN1 VSS VSS sg13_lv_nmos w=13.05u l=0.13u ng=3
-* 176 ohm, half of the 2 dB bit
+XMN1 N1 GN1 VSS VSS sg13_lv_nmos w=14u l=0.13u ng=7
+* 222 ohm, the lighter half of the 2 dB bit
 XRGN2 ON1 GN2 VSS rppd w=0.5u l=9.46u b=0
-XMN2 N2 GN2 VSS VSS sg13_lv_nmos w=7.04u l=0.13u ng=2
+XMN2 N2 GN2 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
 * 95 ohm, half of the 4 dB bit
 XRGN3 ON2 GN3 VSS rppd w=0.5u l=9.46u b=0
-XMN3 N3 GN3 VSS VSS sg13_lv_nmos w=13.05u l=0.13u ng=3
-* 176 ohm, half of the 2 dB bit
+XMN3 N3 GN3 VSS VSS sg13_lv_nmos w=14u l=0.13u ng=7
+* 167 ohm, the heavier half of the 2 dB bit
 XRGN4 ON1 GN4 VSS rppd w=0.5u l=9.46u b=0
-XMN4 N4 GN4 VSS VSS sg13_lv_nmos w=7.04u l=0.13u ng=2
-* 200 ohm, 1 dB bit
+XMN4 N4 GN4 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
+* 222 ohm, 1 dB bit
 XRGN5 ON0 GN5 VSS rppd w=0.5u l=9.46u b=0
-XMN5 N5 GN5 VSS VSS sg13_lv_nmos w=6.18u l=0.13u ng=2
+XMN5 N5 GN5 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
 
 * line capacitors
-* 117 fF with the off legs makes each section near 50 ohm.
-XCN1 N1 VSS cap_cmim w=8.78u l=8.78u
-XCN2 N2 VSS cap_cmim w=8.78u l=8.78u
-XCN3 N3 VSS cap_cmim w=8.78u l=8.78u
-XCN4 N4 VSS cap_cmim w=8.78u l=8.78u
+* Each node is trimmed on its own, because the finger counts leave the bits up to 4% off.
+* The trim also nulls each bit's phase step at tt.
+XCN1 N1 VSS cap_cmim w=5.4u l=5.4u
+XCN2 N2 VSS cap_cmim w=9.83u l=9.83u
+XCN3 N3 VSS cap_cmim w=7.55u l=7.55u
+XCN4 N4 VSS cap_cmim w=8.55u l=8.55u
 XCN5 N5 VSS cap_cmim w=8.78u l=8.78u
 * small pads complete the end sections at the pi nodes
 XCCA8 IN VSS cap_cmim w=4.03u l=4.03u
@@ -113,6 +124,7 @@ XRDT8 T8 VSS VSS rppd w=0.5u l=38.65u b=0
 XRDT16 T16 VSS VSS rppd w=0.5u l=38.65u b=0
 
 * replica switch
-* 8 um at the legs' own length gives more than 1 um2 of gate and 167 ohm at the target.
-XMREP REP VG VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+* 8 um at the legs' own length and finger gives more than 1 um2 of gate and 167 ohm at
+* the target. Four fingers make it the leg unit, so a leg of n fingers is 4/n of it.
+XMREP REP VG VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 .ends
