@@ -281,7 +281,7 @@ proc pi_leg {section node tail x outward extra_return} {
     lassign [split_bars XMH$name] dx1 dy1 dx2 dy2 sx1 sy1 sx2 sy2
 
     # series rppd above the switch
-    set bottom_contact [expr {$switch_y + $finger / 2.0 + 1.3}]
+    set bottom_contact [expr {$my + $finger / 2.0 + 1.75}]
     set res_y [expr {$bottom_contact + $res_length / 2.0 + 0.28}]
     resistor XRH$name $x $res_y $res_width $res_length
     lassign [res_end XRH$name -1] _ low_y
@@ -365,7 +365,7 @@ proc pi_series {section x left right extra} {
     rect metal2 [expr {$left_x - 0.5}] $dy1 $dx1 $dy2
 
     # series rppd from the drain strap up
-    set res_y [expr {$switch_y + $finger / 2.0 + 1.3 + $res_length / 2.0 + 0.28}]
+    set res_y [expr {$my + $finger / 2.0 + 1.75 + $res_length / 2.0 + 0.28}]
     resistor XRS$name $x $res_y $res_width $res_length
     set res_span [list [expr {$x - $res_width / 2.0 + 0.02}] [expr {$x + $res_width / 2.0 - 0.02}]]
     lassign [overlap_x [list $dx1 $dx2] $res_span] x1 x2
@@ -373,14 +373,13 @@ proc pi_series {section x left right extra} {
     rect metal2 $x1 $dy1 $x2 $low_y
     lassign [res_end XRS$name 1] _ high_y
 
-    # held switch on top, its sources on the rppd, its drains to the right node
+    # held switch on top, its sources down to the rppd, its drains to the right node
     set held_finger [format %.2f [expr {double($held_width) / $held_fingers}]]
-    set held_y [expr {$high_y + 1.35 + $held_finger / 2.0}]
-    mos XMA$name sg13_lv_nmos $x $held_y $held_width $held_fingers
-    lassign [strap XMA$name source] ax1 ay1 ax2 ay2
+    set held_y [expr {$high_y + 1.005 + $held_finger / 2.0}]
+    mos XMA$name sg13_lv_nmos $x $held_y $held_width $held_fingers 0 $::contact_cover 0
+    lassign [split_bars XMA$name] bx1 by1 bx2 by2 ax1 ay1 ax2 ay2
     lassign [overlap_x [list $ax1 $ax2] $res_span] x1 x2
     rect metal2 $x1 $high_y $x2 $ay2
-    lassign [strap XMA$name drain] bx1 by1 bx2 by2
     rect metal2 $bx2 $by1 [expr {$right_x + 0.5}] $by2
     set top [expr {max($right_top, $by2)}]
     rect metal2 [expr {$right_x - 0.5}] $sy1 [expr {$right_x + 0.5}] $top
