@@ -169,8 +169,8 @@ proc split_bars {name} {
     set top [expr {$y + $finger / 2.0}]
     set bottom [expr {$y - $finger / 2.0}]
     lassign [mos_edges $name] x1 x2
-    rect metal2 $x1 [expr {$top + 0.35}] $x2 [expr {$top + 0.85}]
-    rect metal2 $x1 [expr {$bottom - 0.95}] $x2 [expr {$bottom - 0.45}]
+    rect metal2 $x1 [expr {$top + 0.35}] $x2 [expr {$top + 1.15}]
+    rect metal2 $x1 [expr {$bottom - 1.25}] $x2 [expr {$bottom - 0.45}]
     for {set column 0} {$column <= $fingers} {incr column} {
         set cx [column_x $name $column]
         if {$column % 2 == 0} {
@@ -181,7 +181,7 @@ proc split_bars {name} {
             rect metal2 [expr {$cx - 0.13}] [expr {$bottom - 0.5}] [expr {$cx + 0.13}] [expr {$y + $edge - 0.05}]
         }
     }
-    return [list $x1 [expr {$top + 0.35}] $x2 [expr {$top + 0.85}] $x1 [expr {$bottom - 0.95}] $x2 [expr {$bottom - 0.45}]]
+    return [list $x1 [expr {$top + 0.35}] $x2 [expr {$top + 1.15}] $x1 [expr {$bottom - 1.25}] $x2 [expr {$bottom - 0.45}]]
 }
 
 # Carry the lower gate bar out to a Metal3 gate wire at gate_x; returns the bar's y
@@ -296,7 +296,7 @@ proc pi_leg {section node tail x outward extra_return} {
     set pad_bottom [expr {$riser_y + 1.8}]
 
     # tail node riser and capacitor below the switch
-    set tail_y [expr {$switch_y - $finger / 2.0 - 1.8}]
+    set tail_y [expr {$switch_y - $finger / 2.0 - 2.1}]
     rect metal2 $sx1 $tail_y $sx2 $sy2
     riser $x $tail_y
     set cap $pi(tail_cap)
@@ -397,7 +397,7 @@ proc pi_series {section x left right extra} {
     gate_wire $bridge_gate [gate_out XMS$name $bridge_gate]
     set held_gate [expr {$bridge_gate - 1.4}]
     gate_wire $held_gate [gate_out XMA$name $held_gate]
-    set tap_y [expr {$my - $finger / 2.0 - 1.8}]
+    set tap_y [expr {$my - $finger / 2.0 - 2.1}]
     ground_tap $x $tap_y
     ground_strap [expr {$x - 0.75}] [expr {$x + 0.75}] $tap_y
     return [list $bridge_gate $held_gate]
