@@ -1,9 +1,9 @@
 # kvga_att_core layout
 
 # Device sizes, from the schematic (total width in um, fingers)
+set replica {8 4}
 set switch_length 0.13
 array set leg {N1 {14 7} N2 {6 3} N3 {14 7} N4 {8 4} N5 {6 3}}
-set replica {8 4}
 array set line_cap {N1 5.4 N2 9.83 N3 7.55 N4 8.55 N5 8.78}
 array set pad_cap {IN 4.03 T8 3.86 T16 4.49 OUT 4.19}
 array set pi8 {series_res {13.36 0.6} held_switch {20.3 10} bridge_switch {78.39 39}
