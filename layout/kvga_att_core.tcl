@@ -11,14 +11,15 @@ array set pi8 {series_res {13.36 0.6} held_switch {20.3 10} bridge_switch {78.39
 array set pi16 {series_res {5.68 0.6} held_switch {8.6 4} bridge_switch {59.4 30}
     shunt_res {17.49 0.6} shunt_switch {24.7 13} tail_cap 15.92}
 set gate_res {0.5 9.46}
-
-# Contacts on part of each finger, to cut the coupling between drain and source
-# columns; the bridge switches sit across their arms, so they take the least
-set contact_cover 50
-set bridge_cover 30
 set return_res {0.5 38.65}
 set driver_nmos 0.5
 set driver_pmos 1.0
+
+# Contact cover of each finger, in percent. Full contacts couple drain and source
+# columns by several fF, and the bridge switches sit across their own arms, so they
+# take the least cover that still leaves a via on each column.
+set contact_cover 50
+set bridge_cover 30
 
 # Floorplan, in um
 set pi8_leg_x 10.5
@@ -33,13 +34,12 @@ array set bus_y {ON0 12.6 ON1 13.6 ON2 14.6 ON3 15.6 ON4 16.6 OFF3 17.6 OFF4 18.
 set driver_x 4.4
 set driver_pitch 2.2
 
-set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set out_dir build/layout
 file mkdir $out_dir
 random seed 1
 load kvga_att_core -force
-set top_cell kvga_att_core
 
-# Grid and painting helpers
+# Snap to the 5 nm grid and paint
 proc snap {value} { return [format %.3f [expr {round($value / 0.005) * 0.005}]] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -47,11 +47,6 @@ proc rect {layer x1 y1 x2 y2} {
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     paint $layer
-}
-
-proc erase_rect {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    erase $layer
 }
 
 # Paint a vertical or horizontal wire of a given width
@@ -67,7 +62,8 @@ proc wire {layer x1 y1 x2 y2 width} {
 set metals {metal1 metal2 metal3 metal4 metal5 metal6}
 set vias {via1 via2 via3 via4 via5}
 
-# Stack metals lo to hi with vias in a rectangle; TopVia1 needs a wider inset
+# Stack metals lo to hi with vias in a rectangle
+# TopVia1 needs 0.42 um of TopMetal1 around it, so its cut sits 0.5 um inside.
 proc stack_rect {lo hi x1 y1 x2 y2} {
     global metals vias
     for {set level $lo} {$level <= $hi} {incr level} {
@@ -89,10 +85,10 @@ proc stack {lo hi x y {half 0.2}} {
     stack_rect $lo $hi [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Riser of a signal node to TopMetal1
+# Raise a signal node to TopMetal1
 proc riser {x y} { stack 2 6 $x $y 1.0 }
 
-# Substrate tie up to Metal4
+# Tie the substrate up to Metal4
 proc ground_tap {x y} {
     rect psd [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
     rect psc [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -115,9 +111,9 @@ proc place {name device x y orient args} {
     select clear
 }
 
-# MOS with fingers across x; mirror 1 flips drain and source sides
-array set mos_geometry {}
+# Place a MOS with its fingers across x; mirror 1 puts the first drain on the right
 # Without its upper gate contact the generator centres the device 0.095 um higher.
+array set mos_geometry {}
 proc mos {name device x y width fingers {mirror 0} {cover 100} {upper 1}} {
     global mos_geometry switch_length
     set finger [format %.2f [expr {double($width) / $fingers}]]
@@ -140,24 +136,6 @@ proc mos_edges {name} {
     lassign $mos_geometry($name) x y finger fingers mirror pitch
     set half [expr {$fingers * $pitch / 2.0 + 0.13}]
     return [list [expr {$x - $half}] [expr {$x + $half}]]
-}
-
-# Strap drains (upper half) or sources (lower half) on Metal2; returns the strap
-proc strap {name side} {
-    global mos_geometry
-    lassign $mos_geometry($name) x y finger fingers mirror pitch edge
-    if {$side eq "drain"} {
-        set y1 [expr {$y + 0.11}]; set y2 [expr {$y + $edge}]; set first 0
-    } else {
-        set y1 [expr {$y - $edge}]; set y2 [expr {$y - 0.11}]; set first 1
-    }
-    lassign [mos_edges $name] x1 x2
-    rect metal2 $x1 $y1 $x2 $y2
-    for {set column $first} {$column <= $fingers} {incr column 2} {
-        set cx [column_x $name $column]
-        rect via1 [expr {$cx - 0.1}] [expr {$y1 + 0.05}] [expr {$cx + 0.1}] [expr {$y2 - 0.05}]
-    }
-    return [list $x1 $y1 $x2 $y2]
 }
 
 # Take drains up past the diffusion to a bar above, and sources down past the gate
@@ -196,7 +174,8 @@ proc gate_out {name gate_x} {
     return $bar_y
 }
 
-# rppd along y; an end is a Metal1 pad outward from its contact row, stacked up to top
+# Place an rppd along y
+# An end is a Metal1 pad outward from its contact row, stacked up to metal top.
 array set res_geometry {}
 proc resistor {name x y width length} {
     global res_geometry
@@ -219,7 +198,7 @@ proc res_end {name side {top 2}} {
     return [list $x $center]
 }
 
-# MIM capacitor: Metal5 plate onto a Metal4 ground pad, TopMetal1 over the top plate
+# Place a MIM capacitor, its Metal5 plate on a Metal4 ground pad
 proc capacitor {name x y size} {
     place $name cap_cmim $x $y "" w $size l $size doports 0
     set plate [expr {$size / 2.0 + 0.6}]
@@ -230,7 +209,7 @@ proc capacitor {name x y size} {
     return $plate
 }
 
-# Port label on a layer at a point
+# Label a port on a layer at a point
 proc pin {name layer x y {half 0.2}} {
     box [snap [expr {$x - $half}]]um [snap [expr {$y - $half}]]um [snap [expr {$x + $half}]]um [snap [expr {$y + $half}]]um
     label $name FreeSans 0.5 0 0 0 c $layer
@@ -242,7 +221,7 @@ set top_edge 0.0
 
 puts "kvga_att_core: placing the RF devices"
 
-# Gate wire from a switch down to the top of its gate resistor
+# Run a gate wire from a switch down to the top of its gate resistor
 proc gate_wire {x bar_y} {
     global gate_wires gate_res_y gate_res
     set top [expr {$gate_res_y + [lindex $gate_res 1] / 2.0 + 0.28 + 0.29}]
@@ -250,7 +229,7 @@ proc gate_wire {x bar_y} {
     lappend gate_wires $x
 }
 
-# Island of a node at the core's top edge, over its riser and capacitor
+# Put a node's capacitor over its riser; the island to the top edge comes last
 set islands {}
 proc island {node x riser_y cap} {
     global islands
@@ -258,7 +237,7 @@ proc island {node x riser_y cap} {
     lappend islands [list $node $x [expr {$riser_y - 1.0}] 1.0 [expr {$riser_y + 1.8 + $cap / 2.0 + 0.6 + $plate}]]
 }
 
-# Ground strap on Metal4 down to the substrate tie
+# Run a Metal4 ground strap down to the substrate tie
 set straps {}
 proc ground_strap {x1 x2 top} {
     global tie_y straps
@@ -266,9 +245,9 @@ proc ground_strap {x1 x2 top} {
     lappend straps [list $x1 $x2]
 }
 
-# Shunt leg of a pi section: rppd, switch, tail capacitor and its DC return
+# Draw a shunt leg of a pi section: rppd, switch, tail capacitor and DC return
 # outward is -1 for the left leg and +1 for the right leg.
-proc pi_leg {section node tail x outward extra_return} {
+proc pi_leg {section node x outward extra_return} {
     global switch_y tie_y
     upvar #0 $section pi
     lassign $pi(shunt_res) res_width res_length
@@ -280,7 +259,7 @@ proc pi_leg {section node tail x outward extra_return} {
     lassign $::mos_geometry(XMH$name) mx my finger
     lassign [split_bars XMH$name] dx1 dy1 dx2 dy2 sx1 sy1 sx2 sy2
 
-    # series rppd above the switch
+    # Stack the shunt rppd on the drain bar
     set bottom_contact [expr {$my + $finger / 2.0 + 1.75}]
     set res_y [expr {$bottom_contact + $res_length / 2.0 + 0.28}]
     resistor XRH$name $x $res_y $res_width $res_length
@@ -288,14 +267,14 @@ proc pi_leg {section node tail x outward extra_return} {
     rect metal2 $dx1 $dy1 $dx2 $low_y
     lassign [res_end XRH$name 1] _ high_y
 
-    # node riser and island
+    # Raise the node
     set riser_y [expr {$high_y + 1.2}]
     rect metal2 [expr {$x - 1.0}] $high_y [expr {$x + 1.0}] $riser_y
     riser $x $riser_y
     island $node $x $riser_y $::pad_cap($node)
     set pad_bottom [expr {$riser_y + 1.8}]
 
-    # tail node riser and capacitor below the switch
+    # Hang the tail capacitor below the switch
     set tail_y [expr {$switch_y - $finger / 2.0 - 2.1}]
     rect metal2 $sx1 $tail_y $sx2 $sy2
     riser $x $tail_y
@@ -307,7 +286,7 @@ proc pi_leg {section node tail x outward extra_return} {
     set strap_x [expr {$x + $outward * 2.5}]
     rect metal4 [expr {$strap_x - 0.75}] $cap_y [expr {$strap_x + 0.75}] [expr {$pad_bottom + 0.5}]
 
-    # DC return of the tail node, then of the line node, on the inner side
+    # Return the tail node, and the line node where asked, on the inner side
     set inner [expr {-$outward}]
     set return_x [expr {$x + $inner * ($plate + 1.0)}]
     lassign $::return_res return_width return_length
@@ -325,14 +304,14 @@ proc pi_leg {section node tail x outward extra_return} {
         wire metal1 $extra_x [expr {$return_y - $return_length / 2.0 - 0.28}] $extra_x $tie_y 0.46
     }
 
-    # gate, substrate tap
+    # Take the gate outward and tie the substrate
     set gate_x [expr {$x + $outward * ($plate + 0.8)}]
     gate_wire $gate_x [gate_out XMH$name $gate_x]
     set tap_x [expr {$x + $outward * ([lindex [mos_edges XMH$name] 1] - $x + 1.1)}]
     ground_tap $tap_x $switch_y
     rect metal4 $tap_x [expr {$switch_y - 0.4}] $strap_x [expr {$switch_y + 0.4}]
 
-    # corner of the node's Metal2 path toward the series arm
+    # Turn the node toward the series arm
     set corner_x [expr {$x + $inner * ($res_width / 2.0 + 0.8)}]
     rect metal2 [expr {$x - $inner * 1.0}] [expr {$high_y - 0.3}] [expr {$corner_x + $inner * 0.5}] [expr {$high_y + 0.3}]
     rect metal2 [expr {$x - $res_width / 2.0 + 0.02}] [expr {$high_y - 0.3}] [expr {$x + $res_width / 2.0 - 0.02}] [expr {$high_y + 0.3}]
@@ -341,8 +320,8 @@ proc pi_leg {section node tail x outward extra_return} {
     return $result
 }
 
-# Series arm of a pi section between the corners of its two legs: the bridge switch,
-# and above it the series rppd with its held switch
+# Draw the series arm between the corners of the two legs: the bridge switch, and
+# above it the series rppd with its held switch
 proc overlap_x {first second} {
     return [list [expr {max([lindex $first 0], [lindex $second 0])}] [expr {min([lindex $first 1], [lindex $second 1])}]]
 }
@@ -357,14 +336,14 @@ proc pi_series {section x left right extra} {
     lassign $left left_x left_top
     lassign $right right_x right_top
 
-    # bridge switch, left node on its drains, right node on its sources
+    # Place the bridge switch, left node on its drains, right node on its sources
     mos XMS$name sg13_lv_nmos $x $switch_y $bridge_width $bridge_fingers 0 $::bridge_cover 0
     lassign $::mos_geometry(XMS$name) mx my finger
     lassign [split_bars XMS$name] dx1 dy1 dx2 dy2 sx1 sy1 sx2 sy2
     rect metal2 [expr {$left_x - 0.5}] $dy1 [expr {$left_x + 0.5}] $left_top
     rect metal2 [expr {$left_x - 0.5}] $dy1 $dx1 $dy2
 
-    # series rppd from the drain strap up
+    # Stack the series rppd on the drain bar
     set res_y [expr {$my + $finger / 2.0 + 1.75 + $res_length / 2.0 + 0.28}]
     resistor XRS$name $x $res_y $res_width $res_length
     set res_span [list [expr {$x - $res_width / 2.0 + 0.02}] [expr {$x + $res_width / 2.0 - 0.02}]]
@@ -373,7 +352,7 @@ proc pi_series {section x left right extra} {
     rect metal2 $x1 $dy1 $x2 $low_y
     lassign [res_end XRS$name 1] _ high_y
 
-    # held switch on top, its sources down to the rppd, its drains to the right node
+    # Stack the held switch on the rppd, its drains to the right node
     set held_finger [format %.2f [expr {double($held_width) / $held_fingers}]]
     set held_y [expr {$high_y + 1.005 + $held_finger / 2.0}]
     mos XMA$name sg13_lv_nmos $x $held_y $held_width $held_fingers 0 $::contact_cover 0
@@ -385,13 +364,13 @@ proc pi_series {section x left right extra} {
     rect metal2 [expr {$right_x - 0.5}] $sy1 [expr {$right_x + 0.5}] $top
     rect metal2 $sx2 $sy1 [expr {$right_x + 0.5}] $sy2
 
-    # extra DC return of the inner line node, up to its strap
+    # Join the inner line node's DC return
     if {[llength $extra]} {
         lassign $extra extra_x extra_top
         wire metal2 $extra_x $extra_top $extra_x [expr {$extra_x > $x ? $sy2 : $dy2}] 0.6
     }
 
-    # gates, substrate tap under the bridge switch
+    # Take both gates left and tie the substrate under the bridge switch
     lassign [mos_edges XMS$name] x1 x2
     set bridge_gate [expr {$x1 - 0.7}]
     gate_wire $bridge_gate [gate_out XMS$name $bridge_gate]
@@ -404,20 +383,20 @@ proc pi_series {section x left right extra} {
 }
 
 # 8 dB pi section
-set left [pi_leg pi8 IN T8A $pi8_leg_x -1 0]
-set right [pi_leg pi8 T8 T8B [expr {$pi8_leg_x + 2 * $pi8_pitch}] 1 1]
+set left [pi_leg pi8 IN $pi8_leg_x -1 0]
+set right [pi_leg pi8 T8 [expr {$pi8_leg_x + 2 * $pi8_pitch}] 1 1]
 set series_gates [pi_series pi8 [expr {$pi8_leg_x + $pi8_pitch}] [lrange $left 0 1] [lrange $right 0 1] [lrange $right 4 5]]
 array set gate_x [list XRGH8A [lindex $left 2] XRGH8B [lindex $right 2] XRGS8 [lindex $series_gates 0] XRGA8 [lindex $series_gates 1]]
 
 # 16 dB pi section
-set left [pi_leg pi16 T16 T16A $pi16_leg_x -1 1]
-set right [pi_leg pi16 OUT T16B [expr {$pi16_leg_x + 2 * $pi16_pitch}] 1 0]
+set left [pi_leg pi16 T16 $pi16_leg_x -1 1]
+set right [pi_leg pi16 OUT [expr {$pi16_leg_x + 2 * $pi16_pitch}] 1 0]
 set series_gates [pi_series pi16 [expr {$pi16_leg_x + $pi16_pitch}] [lrange $left 0 1] [lrange $right 0 1] [lrange $left 4 5]]
 array set gate_x [list XRGH16A [lindex $left 2] XRGH16B [lindex $right 2] XRGS16 [lindex $series_gates 0] XRGA16 [lindex $series_gates 1]]
 
 puts "kvga_att_core: placing the line legs and the replica"
 
-# Line legs, each a switch under its node's capacitor
+# Draw the line legs, each a switch under its node's capacitor
 set index 0
 foreach node {N1 N2 N3 N4 N5} x $line_x {
     incr index
@@ -437,7 +416,7 @@ foreach node {N1 N2 N3 N4 N5} x $line_x {
     gate_wire [expr {$x - 3.0}] [gate_out XMN$index [expr {$x - 3.0}]]
 }
 
-# Replica between N2 and N3, drawn as the legs are
+# Draw the replica between N2 and N3 as the legs are drawn
 set replica_x [expr {([lindex $line_x 1] + [lindex $line_x 2]) / 2.0}]
 mos XMREP sg13_lv_nmos $replica_x $switch_y {*}$replica 0 $contact_cover 0
 lassign $mos_geometry(XMREP) mx my finger
@@ -454,7 +433,7 @@ set bar_y [gate_out XMREP $replica_gate_x]
 
 puts "kvga_att_core: placing the gate resistors and the substrate tie"
 
-# Gate resistors under their gate wires, bottom ends down to the bit buses
+# Place the gate resistors under their gate wires, bottom ends on the bit buses
 array set gate_bus {XRGN1 ON2 XRGN2 ON1 XRGN3 ON2 XRGN4 ON1 XRGN5 ON0
     XRGS8 OFF3 XRGH8A ON3 XRGH8B ON3 XRGA8 VG XRGS16 OFF4 XRGH16A ON4 XRGH16B ON4 XRGA16 VG}
 array set bus_taps {}
@@ -469,7 +448,7 @@ foreach name [lsort [array names gate_bus]] {
     lappend bus_taps($gate_bus($name)) $x
 }
 
-# Substrate tie across the core, into the ground plane clear of the wires
+# Draw the substrate tie across the core
 set core_width [expr {$pi16_leg_x + 2 * $pi16_pitch + $pi16(tail_cap) / 2.0 + 2.6}]
 rect metal1 0.3 [expr {$tie_y - 0.5}] [expr {$core_width - 0.3}] [expr {$tie_y + 0.5}]
 rect psd 0.4 [expr {$tie_y - 0.4}] [expr {$core_width - 0.4}] [expr {$tie_y + 0.4}]
@@ -480,7 +459,7 @@ proc clear_of {x wires distance} {
     return 1
 }
 
-# Land each ground strap where no gate wire crosses the tie
+# Land each ground strap where no gate wire crosses the tie, then fill the gaps
 set tie_points {}
 foreach strap $straps {
     lassign $strap x1 x2
@@ -499,14 +478,14 @@ for {set x 0.8} {$x < $core_width - 0.5} {set x [expr {$x + 4.0}]} {
     if {[clear_of $x $crossings 1.2] && [clear_of $x $tie_points 1.5]} { stack 1 4 $x $tie_y 0.4 }
 }
 
-# Replica gate and drain down to the driver rows
+# Run the replica's gate and drain down to the driver rows
 wire metal3 $replica_gate_x $bar_y $replica_gate_x 9.8 0.3
 stack 2 3 $replica_gate_x 9.8
 wire metal3 $replica_drain_x [expr {($dy1 + $dy2) / 2.0}] $replica_drain_x 0.0 0.3
 
 puts "kvga_att_core: placing the bit drivers"
 
-# Driver rails: ground with its tie, VG on Metal2, VDD with the well tie
+# Draw the driver rails: ground with its tie, VG on Metal2, VDD with the well tie
 set driver_end [expr {$driver_x + 13 * $driver_pitch + 5 * 0.6}]
 rect metal1 0.3 1.0 $driver_end 2.0
 rect psd 0.4 1.1 $driver_end 1.9
@@ -518,11 +497,11 @@ rect metal1 0.3 10.6 $driver_end 11.4
 rect nsd 0.6 10.7 [expr {$driver_end - 0.3}] 11.3
 rect nsc 0.8 10.85 [expr {$driver_end - 0.5}] 11.15
 
-# Ground rail up to the substrate tie at the left edge, on Metal4
+# Join the ground rail to the substrate tie at the left edge
 stack 1 4 0.8 1.5 0.4
 rect metal4 0.3 1.0 1.3 $tie_y
 
-# One inverter: nMOS on ground, pMOS on VDD or VG, gate wire between them
+# Draw one inverter: nMOS on ground, pMOS on VDD or VG, gate wire between them
 set rows {4.4 5.4 6.4}
 set nmos_y 3.2
 set pmos_y 8.2
@@ -535,19 +514,19 @@ proc inverter {name x supply input_row} {
     set drain_x [expr {$x - 0.255}]
     set source_x [expr {$x + 0.255}]
 
-    # gate wire and input pad
+    # Join the gates and pad the input
     wire metal1 $x [expr {$nmos_y + 0.25 + 0.14}] $x [expr {$pmos_y - 0.5 - 0.14}] 0.26
     set row [lindex $rows $input_row]
     wire metal1 $x $row [expr {$x + 0.9}] $row 0.26
     stack 1 3 [expr {$x + 0.7}] $row
 
-    # output from drain to drain on Metal2
+    # Join the drains on Metal2
     wire metal1 $drain_x $nmos_y $drain_x [expr {$nmos_y - 0.7}] 0.26
     stack_rect 1 2 [expr {$drain_x - 0.13}] [expr {$nmos_y - 0.7}] [expr {$drain_x + 0.13}] [expr {$nmos_y - 0.4}]
     stack_rect 1 2 [expr {$drain_x - 0.13}] [expr {$pmos_y - 0.15}] [expr {$drain_x + 0.13}] [expr {$pmos_y + 0.15}]
     wire metal2 $drain_x [expr {$nmos_y - 0.7}] $drain_x $pmos_y 0.3
 
-    # sources to the rails
+    # Take the sources to their rails
     wire metal1 $source_x [expr {$nmos_y - 0.18}] $source_x 1.5 0.26
     if {$supply eq "VDD"} {
         wire metal1 $source_x [expr {$pmos_y + 0.43}] $source_x 11.0 0.26
@@ -558,7 +537,7 @@ proc inverter {name x supply input_row} {
     return [list [expr {$x + 0.7}] $drain_x]
 }
 
-# Bits 0 to 4: buffer on VDD, then on VG, and a third for the pi series switches
+# Drive bits 0 to 4: on VDD, then on VG, and a third stage for the bridge switches
 set x $driver_x
 foreach bit {0 1 2 3 4} {
     lassign [inverter D$bit $x VDD 0] input_x first_x
@@ -585,7 +564,7 @@ foreach bit {0 1 2 3 4} {
     set x [expr {$x + $driver_pitch + 0.6}]
 }
 
-# Bit buses between their taps
+# Run the bit buses between their taps
 foreach bus [array names bus_taps] {
     if {$bus eq "VG"} continue
     set taps [lsort -real $bus_taps($bus)]
@@ -594,7 +573,7 @@ foreach bus [array names bus_taps] {
 
 puts "kvga_att_core: drawing the islands and the ports"
 
-# Islands up to a common top edge, each node's port on it
+# Run the islands up to a common top edge, each node's port on it
 foreach entry $islands {
     lassign $entry node x bottom half top
     if {$top > $top_edge} { set top_edge $top }
@@ -606,7 +585,7 @@ foreach entry $islands {
     pin $node metal6 $x [expr {$top_edge - 0.5}] 0.4
 }
 
-# Supply ports at the left edge, REP at the bottom edge
+# Label the supplies at the left edge and REP at the bottom edge
 pin VSS metal1 0.8 1.5
 pin VDD metal1 0.8 11.0
 pin VG metal2 0.8 9.8
