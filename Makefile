@@ -29,7 +29,7 @@ $(BUILD)/layout/kvga_att_core.gds: layout/kvga_att_core.tcl layout/extblock.py
 	@if grep -i "error" $(BUILD)/layout/magic.log; then rm -f $@; exit 1; fi
 	$(PYTHON_EXE) layout/extblock.py $@
 
-# Picture of the core for the documents
+# Draw a picture of the core for the documents
 plots: doc/kvga_att_core_layout.png
 
 doc/kvga_att_core_layout.png: $(BUILD)/layout/kvga_att_core.gds layout/plot.py

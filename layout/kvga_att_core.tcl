@@ -19,7 +19,7 @@ set driver_pmos 1.0
 # columns by several fF, and the bridge switches sit across their own arms, so they
 # take the least cover that still leaves a via on each column.
 set contact_cover 50
-set bridge_cover 30
+set bridge_cover 25
 
 # Floorplan, in um
 set pi8_leg_x 10.5
