@@ -1,0 +1,597 @@
+# kvga_att_core layout
+
+# Device sizes, from the schematic (total width in um, fingers)
+set replica {8 4}
+set switch_length 0.13
+array set leg {N1 {14 7} N2 {6 3} N3 {14 7} N4 {8 4} N5 {6 3}}
+array set line_cap {N1 5.4 N2 9.83 N3 7.55 N4 8.55 N5 8.78}
+array set pad_cap {IN 4.03 T8 3.86 T16 4.49 OUT 4.19}
+array set pi8 {series_res {13.36 0.6} held_switch {20.3 10} bridge_switch {78.39 39}
+    shunt_res {8.26 0.6} shunt_switch {11.88 6} tail_cap 13.24}
+array set pi16 {series_res {5.68 0.6} held_switch {8.6 4} bridge_switch {59.4 30}
+    shunt_res {17.49 0.6} shunt_switch {24.7 13} tail_cap 15.92}
+set gate_res {0.5 9.46}
+set return_res {0.5 38.65}
+set driver_nmos 0.5
+set driver_pmos 1.0
+
+# Contact cover of each finger, in percent. Full contacts couple drain and source
+# columns by several fF, and the bridge switches sit across their own arms, so they
+# take the least cover that still leaves a via on each column.
+set contact_cover 50
+set bridge_cover 25
+
+# Floorplan, in um
+set pi8_leg_x 10.5
+set pi8_pitch 17.0
+set line_x {57.5 70.0 82.5 95.0 107.5}
+set pi16_leg_x 120.0
+set pi16_pitch 20.5
+set switch_y 78.0
+set tie_y 32.4
+set gate_res_y 25.0
+array set bus_y {ON0 12.6 ON1 13.6 ON2 14.6 ON3 15.6 ON4 16.6 OFF3 17.6 OFF4 18.6 VG 9.8}
+set driver_x 4.4
+set driver_pitch 2.2
+
+set out_dir build/layout
+file mkdir $out_dir
+random seed 1
+load kvga_att_core -force
+
+# Snap to the 5 nm grid and paint
+proc snap {value} { return [format %.3f [expr {round($value / 0.005) * 0.005}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+# Paint a vertical or horizontal wire of a given width
+proc wire {layer x1 y1 x2 y2 width} {
+    set half [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $half}] $y1 [expr {$x2 + $half}] $y2
+    } else {
+        rect $layer $x1 [expr {$y1 - $half}] $x2 [expr {$y2 + $half}]
+    }
+}
+
+set metals {metal1 metal2 metal3 metal4 metal5 metal6}
+set vias {via1 via2 via3 via4 via5}
+
+# Stack metals lo to hi with vias in a rectangle
+# TopVia1 needs 0.42 um of TopMetal1 around it, so its cut sits 0.5 um inside.
+proc stack_rect {lo hi x1 y1 x2 y2} {
+    global metals vias
+    for {set level $lo} {$level <= $hi} {incr level} {
+        rect [lindex $metals [expr {$level - 1}]] $x1 $y1 $x2 $y2
+    }
+    for {set level $lo} {$level < $hi} {incr level} {
+        if {$level == 5} {
+            set inset_x 0.5; set inset_y 0.5
+        } else {
+            set inset_x [expr {min(0.1, ($x2 - $x1 - 0.2) / 2.0)}]
+            set inset_y [expr {min(0.1, ($y2 - $y1 - 0.2) / 2.0)}]
+        }
+        rect [lindex $vias [expr {$level - 1}]] [expr {$x1 + $inset_x}] [expr {$y1 + $inset_y}] \
+            [expr {$x2 - $inset_x}] [expr {$y2 - $inset_y}]
+    }
+}
+
+proc stack {lo hi x y {half 0.2}} {
+    stack_rect $lo $hi [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Raise a signal node to TopMetal1
+proc riser {x y} { stack 2 6 $x $y 1.0 }
+
+# Tie the substrate up to Metal4
+proc ground_tap {x y} {
+    rect psd [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+    rect psc [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    stack 1 4 $x $y 0.4
+}
+
+# Place a generated device with its origin at x, y
+proc place {name device x y orient args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$device $name {*}$args
+    select cell $name
+    set def [instance list celldef $name]
+    delete
+    if {$orient eq ""} {
+        getcell $def child 0 0 parent [snap $x] [snap $y]
+    } else {
+        getcell $def $orient child 0 0 parent [snap $x] [snap $y]
+    }
+    catch {identify $name}
+    select clear
+}
+
+# Place a MOS with its fingers across x; mirror 1 puts the first drain on the right
+# Without its upper gate contact the generator centres the device 0.095 um higher.
+array set mos_geometry {}
+proc mos {name device x y width fingers {mirror 0} {cover 100} {upper 1}} {
+    global mos_geometry switch_length
+    set finger [format %.2f [expr {double($width) / $fingers}]]
+    place $name $device $x $y [expr {$mirror ? "h" : ""}] w $finger l $switch_length nf $fingers \
+        conn_gates 1 diffcov $cover topc $upper viasrc 0 viadrn 0 viagate 0 doports 0
+    set edge [expr {min($finger / 2.0 - 0.07, $cover / 200.0 * $finger - 0.03)}]
+    set center [expr {$upper ? $y : $y + 0.095}]
+    set mos_geometry($name) [list $x $center $finger $fingers $mirror [expr {$switch_length + 0.38}] $edge]
+}
+
+proc column_x {name column} {
+    global mos_geometry
+    lassign $mos_geometry($name) x y finger fingers mirror pitch
+    set offset [expr {($column - $fingers / 2.0) * $pitch}]
+    return [expr {$mirror ? $x - $offset : $x + $offset}]
+}
+
+proc mos_edges {name} {
+    global mos_geometry
+    lassign $mos_geometry($name) x y finger fingers mirror pitch
+    set half [expr {$fingers * $pitch / 2.0 + 0.13}]
+    return [list [expr {$x - $half}] [expr {$x + $half}]]
+}
+
+# Take drains up past the diffusion to a bar above, and sources down past the gate
+# contacts to a bar below, so that the two nodes never run side by side. Needs a
+# device drawn without its upper gate contact. Returns both bars.
+proc split_bars {name} {
+    global mos_geometry
+    lassign $mos_geometry($name) x y finger fingers mirror pitch edge
+    set top [expr {$y + $finger / 2.0}]
+    set bottom [expr {$y - $finger / 2.0}]
+    lassign [mos_edges $name] x1 x2
+    rect metal2 $x1 [expr {$top + 0.35}] $x2 [expr {$top + 1.15}]
+    rect metal2 $x1 [expr {$bottom - 1.25}] $x2 [expr {$bottom - 0.45}]
+    for {set column 0} {$column <= $fingers} {incr column} {
+        set cx [column_x $name $column]
+        if {$column % 2 == 0} {
+            rect metal1 [expr {$cx - 0.13}] [expr {$y + $edge - 0.1}] [expr {$cx + 0.13}] [expr {$top + 0.85}]
+            rect via1 [expr {$cx - 0.1}] [expr {$top + 0.45}] [expr {$cx + 0.1}] [expr {$top + 0.75}]
+        } else {
+            rect via1 [expr {$cx - 0.1}] [expr {$y - $edge + 0.1}] [expr {$cx + 0.1}] [expr {$y + $edge - 0.1}]
+            rect metal2 [expr {$cx - 0.13}] [expr {$bottom - 0.5}] [expr {$cx + 0.13}] [expr {$y + $edge - 0.05}]
+        }
+    }
+    return [list $x1 [expr {$top + 0.35}] $x2 [expr {$top + 1.15}] $x1 [expr {$bottom - 1.25}] $x2 [expr {$bottom - 0.45}]]
+}
+
+# Carry the lower gate bar out to a Metal3 gate wire at gate_x; returns the bar's y
+proc gate_out {name gate_x} {
+    global mos_geometry
+    lassign $mos_geometry($name) x y finger fingers mirror pitch
+    set bar_y [expr {$y - $finger / 2.0 - 0.22}]
+    lassign [mos_edges $name] x1 x2
+    set near [expr {$gate_x < $x ? $x1 + 0.3 : $x2 - 0.3}]
+    wire metal1 $gate_x $bar_y $near $bar_y 0.2
+    stack 1 3 $gate_x $bar_y
+    return $bar_y
+}
+
+# Place an rppd along y
+# An end is a Metal1 pad outward from its contact row, stacked up to metal top.
+array set res_geometry {}
+proc resistor {name x y width length} {
+    global res_geometry
+    place $name rppd $x $y "" w $width l $length bar 0 guard 0 vias 0 doports 0
+    set res_geometry($name) [list $x $y $width $length]
+}
+
+proc res_end {name side {top 2}} {
+    global res_geometry
+    lassign $res_geometry($name) x y width length
+    set contact [expr {$side * ($length / 2.0 + 0.28)}]
+    set inner [expr {$contact - $side * 0.08}]
+    set outer [expr {$contact + $side * 0.5}]
+    set across [expr {$width / 2.0 - 0.02}]
+    rect metal1 [expr {$x - $across}] [expr {$y + $inner}] [expr {$x + $across}] [expr {$y + $outer}]
+    set center [expr {$y + ($contact + $outer) / 2.0}]
+    if {$top > 1} {
+        stack_rect 1 $top [expr {$x - $across}] [expr {$center - 0.2}] [expr {$x + $across}] [expr {$center + 0.2}]
+    }
+    return [list $x $center]
+}
+
+# Place a MIM capacitor, its Metal5 plate on a Metal4 ground pad
+proc capacitor {name x y size} {
+    place $name cap_cmim $x $y "" w $size l $size doports 0
+    set plate [expr {$size / 2.0 + 0.6}]
+    rect metal4 [expr {$x - $plate}] [expr {$y - $plate}] [expr {$x + $plate}] [expr {$y + $plate}]
+    rect via4 [expr {$x - $plate + 0.3}] [expr {$y - $plate + 0.3}] [expr {$x + $plate - 0.3}] [expr {$y + $plate - 0.3}]
+    set top [expr {$size / 2.0 - 0.2}]
+    rect metal6 [expr {$x - $top}] [expr {$y - $top}] [expr {$x + $top}] [expr {$y + $top}]
+    return $plate
+}
+
+# Label a port on a layer at a point
+proc pin {name layer x y {half 0.2}} {
+    box [snap [expr {$x - $half}]]um [snap [expr {$y - $half}]]um [snap [expr {$x + $half}]]um [snap [expr {$y + $half}]]um
+    label $name FreeSans 0.5 0 0 0 c $layer
+    port make
+}
+
+set gate_wires {}
+set top_edge 0.0
+
+puts "kvga_att_core: placing the RF devices"
+
+# Run a gate wire from a switch down to the top of its gate resistor
+proc gate_wire {x bar_y} {
+    global gate_wires gate_res_y gate_res
+    set top [expr {$gate_res_y + [lindex $gate_res 1] / 2.0 + 0.28 + 0.29}]
+    wire metal3 $x $bar_y $x $top 0.3
+    lappend gate_wires $x
+}
+
+# Put a node's capacitor over its riser; the island to the top edge comes last
+set islands {}
+proc island {node x riser_y cap} {
+    global islands
+    set plate [capacitor C$node $x [expr {$riser_y + 1.8 + $cap / 2.0 + 0.6}] $cap]
+    lappend islands [list $node $x [expr {$riser_y - 1.0}] 1.0 [expr {$riser_y + 1.8 + $cap / 2.0 + 0.6 + $plate}]]
+}
+
+# Run a Metal4 ground strap down to the substrate tie
+set straps {}
+proc ground_strap {x1 x2 top} {
+    global tie_y straps
+    rect metal4 $x1 [expr {$tie_y - 0.4}] $x2 $top
+    lappend straps [list $x1 $x2]
+}
+
+# Draw a shunt leg of a pi section: rppd, switch, tail capacitor and DC return
+# outward is -1 for the left leg and +1 for the right leg.
+proc pi_leg {section node x outward extra_return} {
+    global switch_y tie_y
+    upvar #0 $section pi
+    lassign $pi(shunt_res) res_width res_length
+    lassign $pi(shunt_switch) switch_width fingers
+    set suffix [expr {$outward < 0 ? "A" : "B"}]
+    set name [string range $section 2 end]$suffix
+    set mirror [expr {$outward > 0}]
+    mos XMH$name sg13_lv_nmos $x $switch_y $switch_width $fingers $mirror $::contact_cover 0
+    lassign $::mos_geometry(XMH$name) mx my finger
+    lassign [split_bars XMH$name] dx1 dy1 dx2 dy2 sx1 sy1 sx2 sy2
+
+    # Stack the shunt rppd on the drain bar
+    set bottom_contact [expr {$my + $finger / 2.0 + 1.75}]
+    set res_y [expr {$bottom_contact + $res_length / 2.0 + 0.28}]
+    resistor XRH$name $x $res_y $res_width $res_length
+    lassign [res_end XRH$name -1] _ low_y
+    rect metal2 $dx1 $dy1 $dx2 $low_y
+    lassign [res_end XRH$name 1] _ high_y
+
+    # Raise the node
+    set riser_y [expr {$high_y + 1.2}]
+    rect metal2 [expr {$x - 1.0}] $high_y [expr {$x + 1.0}] $riser_y
+    riser $x $riser_y
+    island $node $x $riser_y $::pad_cap($node)
+    set pad_bottom [expr {$riser_y + 1.8}]
+
+    # Hang the tail capacitor below the switch
+    set tail_y [expr {$switch_y - $finger / 2.0 - 2.1}]
+    rect metal2 $sx1 $tail_y $sx2 $sy2
+    riser $x $tail_y
+    set cap $pi(tail_cap)
+    set cap_y [expr {$tail_y - 1.8 - $cap / 2.0 - 0.6}]
+    set plate [capacitor XCT$name $x $cap_y $cap]
+    rect metal6 [expr {$x - 1.0}] $cap_y [expr {$x + 1.0}] $tail_y
+    ground_strap [expr {$x - 1.0}] [expr {$x + 1.0}] $cap_y
+    set strap_x [expr {$x + $outward * 2.5}]
+    rect metal4 [expr {$strap_x - 0.75}] $cap_y [expr {$strap_x + 0.75}] [expr {$pad_bottom + 0.5}]
+
+    # Return the tail node, and the line node where asked, on the inner side
+    set inner [expr {-$outward}]
+    set return_x [expr {$x + $inner * ($plate + 1.0)}]
+    lassign $::return_res return_width return_length
+    set return_y [expr {$tail_y - $return_length / 2.0 - 0.28}]
+    resistor XRDT$name $return_x $return_y $return_width $return_length
+    res_end XRDT$name 1
+    rect metal2 $x [expr {$tail_y - 0.3}] $return_x [expr {$tail_y + 0.3}]
+    res_end XRDT$name -1 1
+    wire metal1 $return_x [expr {$return_y - $return_length / 2.0 - 0.28}] $return_x $tie_y 0.46
+    if {$extra_return} {
+        set extra_x [expr {$return_x + $inner * 1.5}]
+        resistor XRDT[string range $section 2 end] $extra_x $return_y $return_width $return_length
+        lassign [res_end XRDT[string range $section 2 end] 1] _ extra_top
+        res_end XRDT[string range $section 2 end] -1 1
+        wire metal1 $extra_x [expr {$return_y - $return_length / 2.0 - 0.28}] $extra_x $tie_y 0.46
+    }
+
+    # Take the gate outward and tie the substrate
+    set gate_x [expr {$x + $outward * ($plate + 0.8)}]
+    gate_wire $gate_x [gate_out XMH$name $gate_x]
+    set tap_x [expr {$x + $outward * ([lindex [mos_edges XMH$name] 1] - $x + 1.1)}]
+    ground_tap $tap_x $switch_y
+    rect metal4 $tap_x [expr {$switch_y - 0.4}] $strap_x [expr {$switch_y + 0.4}]
+
+    # Turn the node toward the series arm
+    set corner_x [expr {$x + $inner * ($res_width / 2.0 + 0.8)}]
+    rect metal2 [expr {$x - $inner * 1.0}] [expr {$high_y - 0.3}] [expr {$corner_x + $inner * 0.5}] [expr {$high_y + 0.3}]
+    rect metal2 [expr {$x - $res_width / 2.0 + 0.02}] [expr {$high_y - 0.3}] [expr {$x + $res_width / 2.0 - 0.02}] [expr {$high_y + 0.3}]
+    set result [list $corner_x $high_y $gate_x $return_x]
+    if {$extra_return} { lappend result $extra_x $extra_top }
+    return $result
+}
+
+# Draw the series arm between the corners of the two legs: the bridge switch, and
+# above it the series rppd with its held switch
+proc overlap_x {first second} {
+    return [list [expr {max([lindex $first 0], [lindex $second 0])}] [expr {min([lindex $first 1], [lindex $second 1])}]]
+}
+
+proc pi_series {section x left right extra} {
+    global switch_y
+    upvar #0 $section pi
+    set name [string range $section 2 end]
+    lassign $pi(bridge_switch) bridge_width bridge_fingers
+    lassign $pi(held_switch) held_width held_fingers
+    lassign $pi(series_res) res_width res_length
+    lassign $left left_x left_top
+    lassign $right right_x right_top
+
+    # Place the bridge switch, left node on its drains, right node on its sources
+    mos XMS$name sg13_lv_nmos $x $switch_y $bridge_width $bridge_fingers 0 $::bridge_cover 0
+    lassign $::mos_geometry(XMS$name) mx my finger
+    lassign [split_bars XMS$name] dx1 dy1 dx2 dy2 sx1 sy1 sx2 sy2
+    rect metal2 [expr {$left_x - 0.5}] $dy1 [expr {$left_x + 0.5}] $left_top
+    rect metal2 [expr {$left_x - 0.5}] $dy1 $dx1 $dy2
+
+    # Stack the series rppd on the drain bar
+    set res_y [expr {$my + $finger / 2.0 + 1.75 + $res_length / 2.0 + 0.28}]
+    resistor XRS$name $x $res_y $res_width $res_length
+    set res_span [list [expr {$x - $res_width / 2.0 + 0.02}] [expr {$x + $res_width / 2.0 - 0.02}]]
+    lassign [overlap_x [list $dx1 $dx2] $res_span] x1 x2
+    lassign [res_end XRS$name -1] _ low_y
+    rect metal2 $x1 $dy1 $x2 $low_y
+    lassign [res_end XRS$name 1] _ high_y
+
+    # Stack the held switch on the rppd, its drains to the right node
+    set held_finger [format %.2f [expr {double($held_width) / $held_fingers}]]
+    set held_y [expr {$high_y + 1.005 + $held_finger / 2.0}]
+    mos XMA$name sg13_lv_nmos $x $held_y $held_width $held_fingers 0 $::contact_cover 0
+    lassign [split_bars XMA$name] bx1 by1 bx2 by2 ax1 ay1 ax2 ay2
+    lassign [overlap_x [list $ax1 $ax2] $res_span] x1 x2
+    rect metal2 $x1 $high_y $x2 $ay2
+    rect metal2 $bx2 $by1 [expr {$right_x + 0.5}] $by2
+    set top [expr {max($right_top, $by2)}]
+    rect metal2 [expr {$right_x - 0.5}] $sy1 [expr {$right_x + 0.5}] $top
+    rect metal2 $sx2 $sy1 [expr {$right_x + 0.5}] $sy2
+
+    # Join the inner line node's DC return
+    if {[llength $extra]} {
+        lassign $extra extra_x extra_top
+        wire metal2 $extra_x $extra_top $extra_x [expr {$extra_x > $x ? $sy2 : $dy2}] 0.6
+    }
+
+    # Take both gates left and tie the substrate under the bridge switch
+    lassign [mos_edges XMS$name] x1 x2
+    set bridge_gate [expr {$x1 - 0.7}]
+    gate_wire $bridge_gate [gate_out XMS$name $bridge_gate]
+    set held_gate [expr {$bridge_gate - 1.4}]
+    gate_wire $held_gate [gate_out XMA$name $held_gate]
+    set tap_y [expr {$my - $finger / 2.0 - 2.1}]
+    ground_tap $x $tap_y
+    ground_strap [expr {$x - 0.75}] [expr {$x + 0.75}] $tap_y
+    return [list $bridge_gate $held_gate]
+}
+
+# 8 dB pi section
+set left [pi_leg pi8 IN $pi8_leg_x -1 0]
+set right [pi_leg pi8 T8 [expr {$pi8_leg_x + 2 * $pi8_pitch}] 1 1]
+set series_gates [pi_series pi8 [expr {$pi8_leg_x + $pi8_pitch}] [lrange $left 0 1] [lrange $right 0 1] [lrange $right 4 5]]
+array set gate_x [list XRGH8A [lindex $left 2] XRGH8B [lindex $right 2] XRGS8 [lindex $series_gates 0] XRGA8 [lindex $series_gates 1]]
+
+# 16 dB pi section
+set left [pi_leg pi16 T16 $pi16_leg_x -1 1]
+set right [pi_leg pi16 OUT [expr {$pi16_leg_x + 2 * $pi16_pitch}] 1 0]
+set series_gates [pi_series pi16 [expr {$pi16_leg_x + $pi16_pitch}] [lrange $left 0 1] [lrange $right 0 1] [lrange $left 4 5]]
+array set gate_x [list XRGH16A [lindex $left 2] XRGH16B [lindex $right 2] XRGS16 [lindex $series_gates 0] XRGA16 [lindex $series_gates 1]]
+
+puts "kvga_att_core: placing the line legs and the replica"
+
+# Draw the line legs, each a switch under its node's capacitor
+set index 0
+foreach node {N1 N2 N3 N4 N5} x $line_x {
+    incr index
+    lassign $leg($node) width fingers
+    mos XMN$index sg13_lv_nmos $x $switch_y $width $fingers 0 $contact_cover 0
+    lassign $mos_geometry(XMN$index) mx my finger
+    lassign [split_bars XMN$index] dx1 dy1 dx2 dy2 sx1 sy1 sx2 sy2
+    set riser_y [expr {$my + $finger / 2.0 + 1.7}]
+    rect metal2 $dx1 $dy1 $dx2 $riser_y
+    riser $x $riser_y
+    island $node $x $riser_y $line_cap($node)
+    set tap_x [expr {$sx2 + 1.1}]
+    rect metal2 $sx2 $sy1 [expr {$tap_x + 0.4}] $sy2
+    ground_tap $tap_x [expr {($sy1 + $sy2) / 2.0}]
+    ground_strap [expr {$tap_x - 0.4}] [expr {$tap_x + 2.5}] [expr {$riser_y + 1.8 + $line_cap($node) / 2.0}]
+    set gate_x(XRGN$index) [expr {$x - 3.0}]
+    gate_wire [expr {$x - 3.0}] [gate_out XMN$index [expr {$x - 3.0}]]
+}
+
+# Draw the replica between N2 and N3 as the legs are drawn
+set replica_x [expr {([lindex $line_x 1] + [lindex $line_x 2]) / 2.0}]
+mos XMREP sg13_lv_nmos $replica_x $switch_y {*}$replica 0 $contact_cover 0
+lassign $mos_geometry(XMREP) mx my finger
+lassign [split_bars XMREP] dx1 dy1 dx2 dy2 sx1 sy1 sx2 sy2
+set replica_drain_x [expr {$replica_x + 2.0}]
+rect metal2 $dx2 $dy1 [expr {$replica_drain_x + 0.2}] $dy2
+stack 2 3 $replica_drain_x [expr {($dy1 + $dy2) / 2.0}]
+set tap_y [expr {$sy1 - 0.9}]
+rect metal2 [expr {$replica_x - 0.4}] $tap_y [expr {$replica_x + 0.4}] $sy2
+ground_tap $replica_x $tap_y
+ground_strap [expr {$replica_x - 0.75}] [expr {$replica_x + 0.75}] $tap_y
+set replica_gate_x [expr {$replica_x - 2.0}]
+set bar_y [gate_out XMREP $replica_gate_x]
+
+puts "kvga_att_core: placing the gate resistors and the substrate tie"
+
+# Place the gate resistors under their gate wires, bottom ends on the bit buses
+array set gate_bus {XRGN1 ON2 XRGN2 ON1 XRGN3 ON2 XRGN4 ON1 XRGN5 ON0
+    XRGS8 OFF3 XRGH8A ON3 XRGH8B ON3 XRGA8 VG XRGS16 OFF4 XRGH16A ON4 XRGH16B ON4 XRGA16 VG}
+array set bus_taps {}
+foreach name [lsort [array names gate_bus]] {
+    set x $gate_x($name)
+    resistor $name $x $gate_res_y {*}$gate_res
+    res_end $name 1 3
+    lassign [res_end $name -1 3] _ low_y
+    set y $bus_y($gate_bus($name))
+    wire metal3 $x $low_y $x $y 0.3
+    stack 2 3 $x $y
+    lappend bus_taps($gate_bus($name)) $x
+}
+
+# Draw the substrate tie across the core
+set core_width [expr {$pi16_leg_x + 2 * $pi16_pitch + $pi16(tail_cap) / 2.0 + 2.6}]
+rect metal1 0.3 [expr {$tie_y - 0.5}] [expr {$core_width - 0.3}] [expr {$tie_y + 0.5}]
+rect psd 0.4 [expr {$tie_y - 0.4}] [expr {$core_width - 0.4}] [expr {$tie_y + 0.4}]
+rect psc 0.6 [expr {$tie_y - 0.2}] [expr {$core_width - 0.6}] [expr {$tie_y + 0.2}]
+set crossings [concat $gate_wires $replica_gate_x $replica_drain_x]
+proc clear_of {x wires distance} {
+    foreach wire_x $wires { if {abs($wire_x - $x) < $distance} { return 0 } }
+    return 1
+}
+
+# Land each ground strap where no gate wire crosses the tie, then fill the gaps
+set tie_points {}
+foreach strap $straps {
+    lassign $strap x1 x2
+    set center [expr {($x1 + $x2) / 2.0}]
+    for {set step 0} {$step < 40} {incr step} {
+        set x [expr {$center + ($step % 2 ? 1 : -1) * ($step / 2) * 0.1}]
+        if {$x > $x1 + 0.3 && $x < $x2 - 0.3 && [clear_of $x $crossings 0.9]} {
+            stack 1 4 $x $tie_y 0.4
+            lappend tie_points $x
+            break
+        }
+    }
+    if {$step == 40} { error "no room to tie the ground strap at $x1" }
+}
+for {set x 0.8} {$x < $core_width - 0.5} {set x [expr {$x + 4.0}]} {
+    if {[clear_of $x $crossings 1.2] && [clear_of $x $tie_points 1.5]} { stack 1 4 $x $tie_y 0.4 }
+}
+
+# Run the replica's gate and drain down to the driver rows
+wire metal3 $replica_gate_x $bar_y $replica_gate_x 9.8 0.3
+stack 2 3 $replica_gate_x 9.8
+wire metal3 $replica_drain_x [expr {($dy1 + $dy2) / 2.0}] $replica_drain_x 0.0 0.3
+
+puts "kvga_att_core: placing the bit drivers"
+
+# Draw the driver rails: ground with its tie, VG on Metal2, VDD with the well tie
+set driver_end [expr {$driver_x + 13 * $driver_pitch + 5 * 0.6}]
+rect metal1 0.3 1.0 $driver_end 2.0
+rect psd 0.4 1.1 $driver_end 1.9
+rect psc 0.6 1.3 [expr {$driver_end - 0.2}] 1.7
+set rail_end [lindex [lsort -real [concat $replica_gate_x $bus_taps(VG)]] end]
+rect metal2 0.3 9.4 [expr {$rail_end + 0.3}] 10.2
+rect nwell 0.3 7.0 $driver_end 11.7
+rect metal1 0.3 10.6 $driver_end 11.4
+rect nsd 0.6 10.7 [expr {$driver_end - 0.3}] 11.3
+rect nsc 0.8 10.85 [expr {$driver_end - 0.5}] 11.15
+
+# Join the ground rail to the substrate tie at the left edge
+stack 1 4 0.8 1.5 0.4
+rect metal4 0.3 1.0 1.3 $tie_y
+
+# Draw one inverter: nMOS on ground, pMOS on VDD or VG, gate wire between them
+set rows {4.4 5.4 6.4}
+set nmos_y 3.2
+set pmos_y 8.2
+proc inverter {name x supply input_row} {
+    global nmos_y pmos_y rows driver_nmos driver_pmos switch_length
+    place XN$name sg13_lv_nmos $x $nmos_y "" w $driver_nmos l $switch_length nf 1 botc 0 \
+        viasrc 0 viadrn 0 viagate 0 doports 0
+    place XP$name sg13_lv_pmos $x $pmos_y "" w $driver_pmos l $switch_length nf 1 topc 0 \
+        viasrc 0 viadrn 0 viagate 0 doports 0
+    set drain_x [expr {$x - 0.255}]
+    set source_x [expr {$x + 0.255}]
+
+    # Join the gates and pad the input
+    wire metal1 $x [expr {$nmos_y + 0.25 + 0.14}] $x [expr {$pmos_y - 0.5 - 0.14}] 0.26
+    set row [lindex $rows $input_row]
+    wire metal1 $x $row [expr {$x + 0.9}] $row 0.26
+    stack 1 3 [expr {$x + 0.7}] $row
+
+    # Join the drains on Metal2
+    wire metal1 $drain_x $nmos_y $drain_x [expr {$nmos_y - 0.7}] 0.26
+    stack_rect 1 2 [expr {$drain_x - 0.13}] [expr {$nmos_y - 0.7}] [expr {$drain_x + 0.13}] [expr {$nmos_y - 0.4}]
+    stack_rect 1 2 [expr {$drain_x - 0.13}] [expr {$pmos_y - 0.15}] [expr {$drain_x + 0.13}] [expr {$pmos_y + 0.15}]
+    wire metal2 $drain_x [expr {$nmos_y - 0.7}] $drain_x $pmos_y 0.3
+
+    # Take the sources to their rails
+    wire metal1 $source_x [expr {$nmos_y - 0.18}] $source_x 1.5 0.26
+    if {$supply eq "VDD"} {
+        wire metal1 $source_x [expr {$pmos_y + 0.43}] $source_x 11.0 0.26
+    } else {
+        wire metal1 $source_x [expr {$pmos_y + 0.43}] $source_x 10.0 0.26
+        stack 1 2 $source_x 9.8 0.15
+    }
+    return [list [expr {$x + 0.7}] $drain_x]
+}
+
+# Drive bits 0 to 4: on VDD, then on VG, and a third stage for the bridge switches
+set x $driver_x
+foreach bit {0 1 2 3 4} {
+    lassign [inverter D$bit $x VDD 0] input_x first_x
+    wire metal3 $input_x 0.0 $input_x [lindex $rows 0] 0.3
+    pin A$bit metal3 $input_x 0.2 0.15
+    set x [expr {$x + $driver_pitch}]
+    lassign [inverter G$bit $x VG 1] second_input second_x
+    stack 2 3 $first_x [lindex $rows 1] 0.15
+    wire metal3 $first_x [lindex $rows 1] $second_input [lindex $rows 1] 0.3
+    stack 2 3 $second_x $pmos_y 0.15
+    wire metal3 $second_x $pmos_y $second_x $bus_y(ON$bit) 0.3
+    stack 2 3 $second_x $bus_y(ON$bit)
+    lappend bus_taps(ON$bit) $second_x
+    if {$bit >= 3} {
+        set x [expr {$x + $driver_pitch}]
+        lassign [inverter F$bit $x VG 2] third_input third_x
+        stack 2 3 $second_x [lindex $rows 2] 0.15
+        wire metal3 $second_x [lindex $rows 2] $third_input [lindex $rows 2] 0.3
+        stack 2 3 $third_x $pmos_y 0.15
+        wire metal3 $third_x $pmos_y $third_x $bus_y(OFF$bit) 0.3
+        stack 2 3 $third_x $bus_y(OFF$bit)
+        lappend bus_taps(OFF$bit) $third_x
+    }
+    set x [expr {$x + $driver_pitch + 0.6}]
+}
+
+# Run the bit buses between their taps
+foreach bus [array names bus_taps] {
+    if {$bus eq "VG"} continue
+    set taps [lsort -real $bus_taps($bus)]
+    wire metal2 [expr {[lindex $taps 0] - 0.2}] $bus_y($bus) [expr {[lindex $taps end] + 0.2}] $bus_y($bus) 0.4
+}
+
+puts "kvga_att_core: drawing the islands and the ports"
+
+# Run the islands up to a common top edge, each node's port on it
+foreach entry $islands {
+    lassign $entry node x bottom half top
+    if {$top > $top_edge} { set top_edge $top }
+}
+set top_edge [expr {$top_edge + 0.5}]
+foreach entry $islands {
+    lassign $entry node x bottom half top
+    rect metal6 [expr {$x - $half}] $bottom [expr {$x + $half}] $top_edge
+    pin $node metal6 $x [expr {$top_edge - 0.5}] 0.4
+}
+
+# Label the supplies at the left edge and REP at the bottom edge
+pin VSS metal1 0.8 1.5
+pin VDD metal1 0.8 11.0
+pin VG metal2 0.8 9.8
+pin REP metal3 $replica_drain_x 0.2 0.15
+
+puts "kvga_att_core: writing $out_dir/kvga_att_core.gds"
+select top cell
+gds write $out_dir/kvga_att_core.gds
+quit -noprompt
