@@ -3,8 +3,15 @@
 # Device sizes, from the schematic (total width in um, fingers)
 set replica {8 4}
 set switch_length 0.13
-array set leg {N1 {14 7} N2 {6 3} N3 {14 7} N4 {8 4} N5 {6 3}}
-array set line_cap {N1 5.4 N2 9.83 N3 7.55 N4 8.55 N5 8.78}
+# Line legs of each node: name, total width, fingers and bit bus
+array set legs {
+    N1 {{4A 14 7 ON2}}
+    N2 {}
+    N3 {{4B 14 7 ON2} {2A 8 4 ON1}}
+    N4 {}
+    N5 {{2B 6 3 ON1} {1 6 3 ON0}}
+}
+array set line_cap {N1 5.99 N2 9.88 N3 7.20 N4 9.07 N5 8.60}
 array set pad_cap {IN 4.03 T8 3.86 T16 4.49 OUT 4.19}
 array set pi8 {series_res {13.36 0.6} held_switch {20.3 10} bridge_switch {78.39 39}
     shunt_res {8.26 0.6} shunt_switch {11.88 6} tail_cap 13.24}
@@ -24,7 +31,7 @@ set bridge_cover 25
 # Floorplan, in um
 set pi8_leg_x 10.5
 set pi8_pitch 17.0
-set line_x {57.5 70.0 82.5 95.0 107.5}
+set line_x {57.5 70.0 82.5 93.5 104.5}
 set pi16_leg_x 120.0
 set pi16_pitch 20.5
 set switch_y 78.0
@@ -230,11 +237,14 @@ proc gate_wire {x bar_y} {
 }
 
 # Put a node's capacitor over its riser; the island to the top edge comes last
+# A node with no leg has no riser, so its capacitor sits at y and its island starts there.
 set islands {}
-proc island {node x riser_y cap} {
+proc island {node x y cap {bare 0}} {
     global islands
-    set plate [capacitor C$node $x [expr {$riser_y + 1.8 + $cap / 2.0 + 0.6}] $cap]
-    lappend islands [list $node $x [expr {$riser_y - 1.0}] 1.0 [expr {$riser_y + 1.8 + $cap / 2.0 + 0.6 + $plate}]]
+    set cap_y [expr {$bare ? $y : $y + 1.8 + $cap / 2.0 + 0.6}]
+    set plate [capacitor C$node $x $cap_y $cap]
+    set bottom [expr {$bare ? $cap_y : $y - 1.0}]
+    lappend islands [list $node $x $bottom 1.0 [expr {$cap_y + $plate}]]
 }
 
 # Run a Metal4 ground strap down to the substrate tie
@@ -396,28 +406,74 @@ array set gate_x [list XRGH16A [lindex $left 2] XRGH16B [lindex $right 2] XRGS16
 
 puts "kvga_att_core: placing the line legs and the replica"
 
-# Draw the line legs, each a switch under its node's capacitor
-set index 0
-foreach node {N1 N2 N3 N4 N5} x $line_x {
-    incr index
-    lassign $leg($node) width fingers
-    mos XMN$index sg13_lv_nmos $x $switch_y $width $fingers 0 $contact_cover 0
-    lassign $mos_geometry(XMN$index) mx my finger
-    lassign [split_bars XMN$index] dx1 dy1 dx2 dy2 sx1 sy1 sx2 sy2
-    set riser_y [expr {$my + $finger / 2.0 + 1.7}]
-    rect metal2 $dx1 $dy1 $dx2 $riser_y
-    riser $x $riser_y
-    island $node $x $riser_y $line_cap($node)
-    set tap_x [expr {$sx2 + 1.1}]
-    rect metal2 $sx2 $sy1 [expr {$tap_x + 0.4}] $sy2
+# Draw a line leg: tap and ground strap on the outward side, gate wire at gate_x
+proc line_leg {name x width fingers outward gate_x strap_top} {
+    global switch_y contact_cover mos_geometry
+    mos XM$name sg13_lv_nmos $x $switch_y $width $fingers 0 $contact_cover 0
+    lassign [split_bars XM$name] dx1 dy1 dx2 dy2 sx1 sy1 sx2 sy2
+    if {$outward > 0} {
+        set tap_x [expr {$sx2 + 1.1}]
+        rect metal2 $sx2 $sy1 [expr {$tap_x + 0.4}] $sy2
+        ground_strap [expr {$tap_x - 0.4}] [expr {$tap_x + 1.6}] $strap_top
+    } else {
+        set tap_x [expr {$sx1 - 1.1}]
+        rect metal2 [expr {$tap_x - 0.4}] $sy1 $sx1 $sy2
+        ground_strap [expr {$tap_x - 1.6}] [expr {$tap_x + 0.4}] $strap_top
+    }
     ground_tap $tap_x [expr {($sy1 + $sy2) / 2.0}]
-    ground_strap [expr {$tap_x - 0.4}] [expr {$tap_x + 2.5}] [expr {$riser_y + 1.8 + $line_cap($node) / 2.0}]
-    set gate_x(XRGN$index) [expr {$x - 3.0}]
-    gate_wire [expr {$x - 3.0}] [gate_out XMN$index [expr {$x - 3.0}]]
+    gate_wire $gate_x [gate_out XM$name $gate_x]
+    return [list $dx1 $dy1 $dx2 $dy2 $tap_x]
 }
 
-# Draw the replica between N2 and N3 as the legs are drawn
-set replica_x [expr {([lindex $line_x 1] + [lindex $line_x 2]) / 2.0}]
+# Reach a node's capacitor plate from a ground strap beside it
+proc plate_jog {x strap_x cap_y} {
+    rect metal4 $strap_x [expr {$cap_y - 0.5}] $x [expr {$cap_y + 0.5}]
+}
+
+# Draw each node's legs under its capacitor
+# A lone leg has its gate on the left and its tap on the right. Two legs sit either
+# side of the riser with both gates between them and the taps outside.
+set gate_gap 1.5
+set finger [expr {double([lindex $replica 0]) / [lindex $replica 1]}]
+set riser_y [expr {$switch_y + $finger / 2.0 + 1.7}]
+foreach node {N1 N2 N3 N4 N5} x $line_x {
+    set cap_y [expr {$riser_y + 1.8 + $line_cap($node) / 2.0 + 0.6}]
+    set node_legs $legs($node)
+    if {[llength $node_legs] == 0} {
+        ground_strap [expr {$x + 2.6}] [expr {$x + 5.2}] $cap_y
+        plate_jog $x [expr {$x + 2.6}] $cap_y
+        island $node $x $cap_y $line_cap($node) 1
+        continue
+    }
+    if {[llength $node_legs] == 1} {
+        lassign [lindex $node_legs 0] name width fingers bus
+        set gate_x(XRG$name) [expr {$x - 3.0}]
+        set gate_bus(XRG$name) $bus
+        lassign [line_leg $name $x $width $fingers 1 [expr {$x - 3.0}] $cap_y] dx1 dy1 dx2 dy2
+        rect metal2 $dx1 $dy1 $dx2 $riser_y
+    } else {
+        set drain_x {}
+        foreach leg $node_legs side {-1 1} {
+            lassign $leg name width fingers bus
+            set half [expr {$fingers * ($switch_length + 0.38) / 2.0 + 0.13}]
+            set gate [expr {$x + $side * 0.7}]
+            set gate_x(XRG$name) $gate
+            set gate_bus(XRG$name) $bus
+            lassign [line_leg $name [expr {$x + $side * ($gate_gap + $half)}] $width $fingers $side $gate $cap_y] \
+                dx1 dy1 dx2 dy2 tap_x
+            lappend drain_x $dx1 $dx2
+            plate_jog $x [expr {$tap_x + $side * 1.6}] $cap_y
+        }
+        set drain_x [lsort -real $drain_x]
+        rect metal2 [lindex $drain_x 0] $dy1 [lindex $drain_x end] $dy2
+        rect metal2 [expr {$x - 1.0}] $dy1 [expr {$x + 1.0}] $riser_y
+    }
+    riser $x $riser_y
+    island $node $x $riser_y $line_cap($node)
+}
+
+# Draw the replica under N4, which carries no leg, as the legs are drawn
+set replica_x [lindex $line_x 3]
 mos XMREP sg13_lv_nmos $replica_x $switch_y {*}$replica 0 $contact_cover 0
 lassign $mos_geometry(XMREP) mx my finger
 lassign [split_bars XMREP] dx1 dy1 dx2 dy2 sx1 sy1 sx2 sy2
@@ -434,8 +490,7 @@ set bar_y [gate_out XMREP $replica_gate_x]
 puts "kvga_att_core: placing the gate resistors and the substrate tie"
 
 # Place the gate resistors under their gate wires, bottom ends on the bit buses
-array set gate_bus {XRGN1 ON2 XRGN2 ON1 XRGN3 ON2 XRGN4 ON1 XRGN5 ON0
-    XRGS8 OFF3 XRGH8A ON3 XRGH8B ON3 XRGA8 VG XRGS16 OFF4 XRGH16A ON4 XRGH16B ON4 XRGA16 VG}
+array set gate_bus {XRGS8 OFF3 XRGH8A ON3 XRGH8B ON3 XRGA8 VG XRGS16 OFF4 XRGH16A ON4 XRGH16B ON4 XRGA16 VG}
 array set bus_taps {}
 foreach name [lsort [array names gate_bus]] {
     set x $gate_x($name)
