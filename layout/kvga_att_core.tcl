@@ -11,12 +11,12 @@ array set legs {
     N4 {}
     N5 {{2B 6 3 ON1} {1 6 3 ON0}}
 }
-array set line_cap {N1 5.99 N2 9.88 N3 7.20 N4 9.07 N5 8.60}
-array set pad_cap {IN 4.03 T8 3.86 T16 4.49 OUT 4.19}
-array set pi8 {series_res {13.36 0.6} held_switch {20.3 10} bridge_switch {78.39 39}
-    shunt_res {8.26 0.6} shunt_switch {11.88 6} tail_cap 13.24}
-array set pi16 {series_res {5.68 0.6} held_switch {8.6 4} bridge_switch {59.4 30}
-    shunt_res {17.49 0.6} shunt_switch {24.7 13} tail_cap 15.92}
+array set line_cap {N1 5.59 N2 9.67 N3 7.17 N4 9.32 N5 8.45}
+array set pad_cap {IN 2.21 T8 2.00 T16 2.16 OUT 2.09}
+array set pi8 {series_res {12.27 0.6} held_switch {18.6 10} bridge_switch {78.39 39}
+    shunt_res {8.26 0.6} shunt_switch {11.88 6} tail_cap 9.72}
+array set pi16 {series_res {4.58 0.6} held_switch {6.92 4} bridge_switch {59.4 30}
+    shunt_res {17.49 0.6} shunt_switch {24.7 13} tail_cap 11.61}
 set gate_res {0.5 9.46}
 set return_res {0.5 38.65}
 set driver_nmos 0.5
@@ -34,6 +34,9 @@ set pi8_pitch 17.0
 set line_x {57.5 70.0 82.5 93.5 104.5}
 set pi16_leg_x 120.0
 set pi16_pitch 20.5
+# Gate wires and returns keep their place beside the tails, so the series arm's
+# wiring does not move when a tail is trimmed.
+array set tail_room {pi8 7.2 pi16 8.6}
 set switch_y 78.0
 set tie_y 32.4
 set gate_res_y 25.0
@@ -291,14 +294,16 @@ proc pi_leg {section node x outward extra_return} {
     set cap $pi(tail_cap)
     set cap_y [expr {$tail_y - 1.8 - $cap / 2.0 - 0.6}]
     set plate [capacitor XCT$name $x $cap_y $cap]
+    set room [expr {max($plate, $::tail_room($section))}]
     rect metal6 [expr {$x - 1.0}] $cap_y [expr {$x + 1.0}] $tail_y
     ground_strap [expr {$x - 1.0}] [expr {$x + 1.0}] $cap_y
     set strap_x [expr {$x + $outward * 2.5}]
     rect metal4 [expr {$strap_x - 0.75}] $cap_y [expr {$strap_x + 0.75}] [expr {$pad_bottom + 0.5}]
+    rect metal4 $x $pad_bottom $strap_x [expr {$pad_bottom + 0.5}]
 
     # Return the tail node, and the line node where asked, on the inner side
     set inner [expr {-$outward}]
-    set return_x [expr {$x + $inner * ($plate + 1.0)}]
+    set return_x [expr {$x + $inner * ($room + 1.0)}]
     lassign $::return_res return_width return_length
     set return_y [expr {$tail_y - $return_length / 2.0 - 0.28}]
     resistor XRDT$name $return_x $return_y $return_width $return_length
@@ -315,7 +320,7 @@ proc pi_leg {section node x outward extra_return} {
     }
 
     # Take the gate outward and tie the substrate
-    set gate_x [expr {$x + $outward * ($plate + 0.8)}]
+    set gate_x [expr {$x + $outward * ($room + 0.8)}]
     gate_wire $gate_x [gate_out XMH$name $gate_x]
     set tap_x [expr {$x + $outward * ([lindex [mos_edges XMH$name] 1] - $x + 1.1)}]
     ground_tap $tap_x $switch_y
@@ -449,8 +454,9 @@ foreach node {N1 N2 N3 N4 N5} x $line_x {
         lassign [lindex $node_legs 0] name width fingers bus
         set gate_x(XRG$name) [expr {$x - 3.0}]
         set gate_bus(XRG$name) $bus
-        lassign [line_leg $name $x $width $fingers 1 [expr {$x - 3.0}] $cap_y] dx1 dy1 dx2 dy2
+        lassign [line_leg $name $x $width $fingers 1 [expr {$x - 3.0}] $cap_y] dx1 dy1 dx2 dy2 tap_x
         rect metal2 $dx1 $dy1 $dx2 $riser_y
+        plate_jog $x [expr {$tap_x + 1.6}] $cap_y
     } else {
         set drain_x {}
         foreach leg $node_legs side {-1 1} {
