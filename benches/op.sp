@@ -14,7 +14,7 @@ op
 let q1_ma = 1e3 * @q.xch.xdut.xamp.xq1.qnpn13g2[ic]
 let q2_ma = 1e3 * @q.xch.xdut.xamp.xq2.qnpn13g2[ic]
 let reference_ma = 1e3 * @q.xch.xdut.xbias.xqref.qnpn13g2[ic]
-let iron_ua = 1e6 * @n.xch.xdut.xbias.xmpr.nsg13_lv_pmos[ids]
+let iron_ua = 1e6 * @n.xch.xdut.xbias.xmnrc.nsg13_lv_nmos[ids]
 let icc_ma = -1e3 * i(vcc)
 
 * headroom of the stage mirror output

@@ -4,7 +4,7 @@
 * enable inverters
 XMEN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMEP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
-* ENK drives the 1.2 pF PB kick, so this inverter is eight times wider
+* ENK drives the 1.2 pF kick on IRON, so this inverter is eight times wider
 XMKN ENK EN VSS VSS sg13_lv_nmos w=4u l=0.13u
 XMKP ENK EN VDD VDD sg13_lv_pmos w=8u l=0.13u
 
@@ -20,50 +20,39 @@ XMD1P ENDB ED VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMD2N ENDD ENDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMD2P ENDD ENDB VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* IRON sink
-* Each copy is a stacked pair whose lower device runs at the same drain voltage as in the
-* diode, so the copies hold whatever their outputs sit at. IRON stays near 0.5 V, below
-* the 0.7 V that the source in kvga_bias needs. The lower devices of XMN0 and XMN1 are long,
-* because their mismatch sets most of the error of the copy.
-XMN0A X0 IRON VSS VSS sg13_lv_nmos w=4u l=2u
-XMN0B IRON IRON X0 VSS sg13_lv_nmos w=10u l=1u ng=2
-XMN1A X1 IRON VSS VSS sg13_lv_nmos w=20u l=2u ng=5
-XMN1B PB IRON X1 VSS sg13_lv_nmos w=50u l=1u ng=10
-XMN2A X2 IRON VSS VSS sg13_lv_nmos w=4u l=1u
-XMN2B PC IRON X2 VSS sg13_lv_nmos w=10u l=1u ng=2
-
-* start kicks
-* IRON alone would take about 25 ns to charge the gates of the copies, and PB about 8 ns
-* to fall from VDD with the output stage on it. The IRON kick is sized between the slow
-* start of kvga_bias at ss_hot and an ideal 20 uA step, which settle VG within 3 mV at
-* 57 and 52 ns. The PB kick lands within 0.15 V of the operating point at every corner.
-XCKI EN IRON cap_cmim w=18.2u l=18.2u
-XCKPB PB ENK cap_cmim w=28.23u l=28.23u
+* start kick
+* IRON alone would take about 8 ns to pull the bias line down from VDD with the output
+* stage on it. The kick lands within 0.1 V of the operating point at every corner. A
+* smaller kick lets the OTA start before the replica current is valid, and VG then dips
+* 110 mV below its target at ss_cold.
+XCKPB IRON ENK cap_cmim w=32u l=32u
 
 * pMOS bias and cascode lines
-* PB carries five times IRON so that its gate line charges within a few ns of EN.
-XMP0 Y0 PB VDD VDD sg13_lv_pmos w=50u l=0.5u ng=10
-XMP0C PB PC Y0 VDD sg13_lv_pmos w=50u l=0.5u ng=10
+* IRON, a cascoded copy of IREF in kvga_bias, sinks straight from this diode.
+XMP0 Y0 IRON VDD VDD sg13_lv_pmos w=50u l=0.5u ng=10
+XMP0C IRON PC Y0 VDD sg13_lv_pmos w=50u l=0.5u ng=10
 * 1 um keeps PC low enough for both cascodes to stay saturated at 1.08 V
 XMPCB PC PC PCS VDD sg13_lv_pmos w=1u l=0.5u
 XMPCS PCS ENB VDD VDD sg13_lv_pmos w=2u l=0.13u
+* sink of 20 uA from the OTA's cascode bias
+XMNPS PC VCN VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 
 * hold the bias lines off while EN is low
-* PC waits at VSS rather than VDD, because its sink is only IRON and would take 20 ns
+* PC waits at VSS rather than VDD, because its sink is only 20 uA and would take 20 ns
 * to pull it down. XMPCS cuts the diode's current meanwhile.
-XMPOFB PB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMPOFB IRON EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMNOFC PC ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* replica current, fifteen times IRON
+* replica current, three times IRON
 * The cascode holds the ratio as VDD moves, because REP sits near VSS.
-XMPR Y1 PB VDD VDD sg13_lv_pmos w=150u l=0.5u ng=30
+XMPR Y1 IRON VDD VDD sg13_lv_pmos w=150u l=0.5u ng=30
 XMPRC REP PC Y1 VDD sg13_lv_pmos w=150u l=0.5u ng=30
 
 * bandgap core
 * The area ratio of 8 gives about 54 mV of delta VBE at equal currents. Four separate
 * devices a side average their area mismatch.
-XMPA VA PB VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
-XMPB VB PB VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
+XMPA VA IRON VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
+XMPB VB IRON VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
 XQA1 VA VA VSS VSS npn13G2 Nx=1
 XQA2 VA VA VSS VSS npn13G2 Nx=1
 XQA3 VA VA VSS VSS npn13G2 Nx=1
@@ -85,7 +74,7 @@ XR2 P VB VSS rppd w=0.5u l=159.11u b=0
 * OTA input stage
 * 20 um2 a side holds the pair's own offset near 0.7 mV sigma. The tail runs at 160 uA
 * to set the crossover near 20 MHz at typical with 0.9 pF of compensation.
-XMPT TS PB VDD VDD sg13_lv_pmos w=80u l=0.5u ng=8
+XMPT TS IRON VDD VDD sg13_lv_pmos w=80u l=0.5u ng=8
 XMPM DM M TS VDD sg13_lv_pmos w=40u l=0.5u ng=8
 XMPP O1 P TS VDD sg13_lv_pmos w=40u l=0.5u ng=8
 XMOFF O1 ENDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -100,14 +89,14 @@ XMNPC O1 VCN X VSS sg13_lv_nmos w=10u l=0.5u ng=2
 
 * cascode bias
 * 40 uA in a narrow diode holds X and Y between 0.11 and 0.17 V over the corners.
-XMPCN VCN PB VDD VDD sg13_lv_pmos w=20u l=0.5u
+XMPCN VCN IRON VDD VDD sg13_lv_pmos w=20u l=0.5u
 XMNCN VCN VCN VSS VSS sg13_lv_nmos w=1u l=0.5u
 
 * output stage
 * 390 uA gives XMNO about 4.5 mS. 54 um sets O1 about 50 mV below DM at typical,
 * the systematic offset that the divider fit takes in.
 XMNO VG O1 VSS VSS sg13_lv_nmos w=54u l=0.5u ng=8
-XMPO VG PB VDD VDD sg13_lv_pmos w=200u l=0.5u ng=20
+XMPO VG IRON VDD VDD sg13_lv_pmos w=200u l=0.5u ng=20
 
 * compensation
 * 2.7 kohm adds a zero near 65 MHz, which buys about 9 deg at the fast corner.
