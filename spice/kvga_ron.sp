@@ -63,13 +63,15 @@ XQB3 VB VB VSS VSS npn13G2 Nx=8
 XQB4 VB VB VSS VSS npn13G2 Nx=8
 
 * reference dividers
-* The loop sets P equal to M, which places REP at 0.22 VA minus 0.18 VB over 0.82. That is a
-* fixed fraction of VBE plus delta VBE, so REP is 51 mV with little temperature drift.
-* The ratios were fitted to hold the replica near 1333 ohm um over the corners.
-XR3 VA M VSS rppd w=0.5u l=150.93u b=0
-XR4 M VSS VSS rppd w=0.5u l=43.07u b=0
-XR1 REP P VSS rppd w=0.5u l=34.9u b=0
-XR2 P VB VSS rppd w=0.5u l=159.11u b=0
+* The loop sets P equal to M, which places REP at 0.273 VA minus 0.235 VB over 0.765, a
+* fixed fraction of VBE plus delta VBE near 51 mV. REP is a small difference of two large
+* divided voltages, so a ratio error of 0.4% moves it 2%, and 2 um wide resistors hold that
+* to 0.3% sigma. The ratios were fitted with the OTA offset over the corners and their
+* crossings, for 1330 ohm um.
+XR3 VA M VSS rppd w=2u l=563.83u b=0
+XR4 M VSS VSS rppd w=2u l=212.17u b=0
+XR1 REP P VSS rppd w=2u l=182.60u b=0
+XR2 P VB VSS rppd w=2u l=593.44u b=0
 
 * OTA input stage
 * 20 um2 a side holds the pair's own offset near 0.7 mV sigma. The tail runs at 160 uA
@@ -93,9 +95,10 @@ XMPCN VCN IRON VDD VDD sg13_lv_pmos w=20u l=0.5u
 XMNCN VCN VCN VSS VSS sg13_lv_nmos w=1u l=0.5u
 
 * output stage
-* 390 uA gives XMNO about 4.5 mS. 54 um sets O1 about 50 mV below DM at typical,
-* the systematic offset that the divider fit takes in.
-XMNO VG O1 VSS VSS sg13_lv_nmos w=54u l=0.5u ng=8
+* 24 um puts O1 about 40 mV above DM, where the systematic offset stays between 1.1 and
+* 1.8 mV over the corners and crossings. At 54 um it ran from 0.5 to 3.8 mV with
+* temperature and moved REP by up to 8%.
+XMNO VG O1 VSS VSS sg13_lv_nmos w=24u l=0.5u ng=4
 XMPO VG IRON VDD VDD sg13_lv_pmos w=200u l=0.5u ng=20
 
 * compensation
