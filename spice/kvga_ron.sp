@@ -4,7 +4,7 @@
 * enable inverters
 XMEN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMEP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
-* ENK drives the 1.2 pF kick on IRON, so this inverter is eight times wider
+* ENK drives the 1.5 pF kick on IRON, so this inverter is eight times wider
 XMKN ENK EN VSS VSS sg13_lv_nmos w=4u l=0.13u
 XMKP ENK EN VDD VDD sg13_lv_pmos w=8u l=0.13u
 
@@ -34,7 +34,9 @@ XMP0C IRON PC Y0 VDD sg13_lv_pmos w=50u l=0.5u ng=10
 * 1 um keeps PC low enough for both cascodes to stay saturated at 1.08 V
 XMPCB PC PC PCS VDD sg13_lv_pmos w=1u l=0.5u
 XMPCS PCS ENB VDD VDD sg13_lv_pmos w=2u l=0.13u
-* sink of 20 uA from the OTA's cascode bias
+* PC sinks 20 uA into the OTA's cascode bias, which hangs from this line. That
+* loop can't rest without current, because IRON is forced from kvga_bias and pulls
+* the line down whatever PC does.
 XMNPS PC VCN VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 
 * hold the bias lines off while EN is low
