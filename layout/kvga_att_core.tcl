@@ -11,12 +11,12 @@ array set legs {
     N4 {}
     N5 {{2B 6 3 ON1} {1 6 3 ON0}}
 }
-array set line_cap {N1 5.59 N2 9.67 N3 7.17 N4 9.32 N5 8.45}
-array set pad_cap {IN 2.21 T8 2.00 T16 2.16 OUT 2.09}
-array set pi8 {series_res {12.27 0.6} held_switch {18.6 10} bridge_switch {78.39 39}
-    shunt_res {8.26 0.6} shunt_switch {11.88 6} tail_cap 9.72}
-array set pi16 {series_res {4.58 0.6} held_switch {6.92 4} bridge_switch {59.4 30}
-    shunt_res {17.49 0.6} shunt_switch {24.7 13} tail_cap 11.61}
+array set line_cap {N1 5.52 N2 9.27 N3 6.91 N4 9.15 N5 8.39}
+array set pad_cap {IN 2.01 T8 2.00 T16 2.02 OUT 2.00}
+array set pi8 {series_res {12.01 0.6} held_switch {18.2 10} bridge_switch {78.39 39}
+    shunt_res {8.26 0.6} shunt_switch {11.88 6} tail_cap 9.30}
+array set pi16 {series_res {4.00 0.6} held_switch {6.04 4} bridge_switch {59.4 30}
+    shunt_res {17.49 0.6} shunt_switch {24.7 13} tail_cap 10.26}
 set gate_res {0.5 9.46}
 set return_res {0.5 38.65}
 set driver_nmos 0.5

@@ -8,11 +8,11 @@ XLOUT COUT OUT kvga_ind l=146p
 
 * line sections
 XL1 T8 N1 kvga_ind l=218p
-XL2 N1 N2 kvga_ind l=204p
-XL3 N2 N3 kvga_ind l=181p
-XL4 N3 N4 kvga_ind l=125p
-XL5 N4 N5 kvga_ind l=214p
-XL6 N5 T16 kvga_ind l=350p
+XL2 N1 N2 kvga_ind l=206p
+XL3 N2 N3 kvga_ind l=184p
+XL4 N3 N4 kvga_ind l=131p
+XL5 N4 N5 kvga_ind l=217p
+XL6 N5 T16 kvga_ind l=374p
 
 XCORE CIN COUT T8 N1 N2 N3 N4 N5 T16 A0 A1 A2 A3 A4 VG REP VDD VSS kvga_att_core
 .ends

@@ -42,45 +42,45 @@ XFP4 OFF4 ON4 VG VDD sg13_lv_pmos w=1u l=0.13u
 * XMA8 and XMA16 are held on at VG in both states.
 
 * 8 dB pi section
-* series arm 19 ohm of rppd and 67 ohm of switch, bridged by 15.8 ohm in the reference state
-XRS8 IN M8 VSS rppd w=12.27u l=0.6u b=0
+* series arm 19 ohm of rppd and 68 ohm of switch, bridged by 15.8 ohm in the reference state
+XRS8 IN M8 VSS rppd w=12.01u l=0.6u b=0
 XRGA8 VG GA8 VSS rppd w=0.5u l=9.46u b=0
-XMA8 M8 GA8 T8 VSS sg13_lv_nmos w=18.6u l=0.13u ng=10
+XMA8 M8 GA8 T8 VSS sg13_lv_nmos w=18.2u l=0.13u ng=10
 XRGS8 OFF3 GS8 VSS rppd w=0.5u l=9.46u b=0
 XMS8 IN GS8 T8 VSS sg13_lv_nmos w=78.39u l=0.13u ng=39
 
 * shunt legs, 27 ohm of rppd and 104 ohm of switch
-* 143 fF tails centre the phase step over the cap_cmim spread.
+* 131 fF tails centre the drawn section's phase step over the cap_cmim spread.
 XRH8A IN D8A VSS rppd w=8.26u l=0.6u b=0
 XRGH8A ON3 GH8A VSS rppd w=0.5u l=9.46u b=0
 XMH8A D8A GH8A T8A VSS sg13_lv_nmos w=11.88u l=0.13u ng=6
-XCT8A T8A VSS cap_cmim w=9.72u l=9.72u
+XCT8A T8A VSS cap_cmim w=9.30u l=9.30u
 XRDT8A T8A VSS VSS rppd w=0.5u l=38.65u b=0
 XRH8B T8 D8B VSS rppd w=8.26u l=0.6u b=0
 XRGH8B ON3 GH8B VSS rppd w=0.5u l=9.46u b=0
 XMH8B D8B GH8B T8B VSS sg13_lv_nmos w=11.88u l=0.13u ng=6
-XCT8B T8B VSS cap_cmim w=9.72u l=9.72u
+XCT8B T8B VSS cap_cmim w=9.30u l=9.30u
 XRDT8B T8B VSS VSS rppd w=0.5u l=38.65u b=0
 
 * 16 dB pi section
-* series arm 50 ohm of rppd and 180 ohm of switch, bridged by 21 ohm in the reference state
-XRS16 T16 M16 VSS rppd w=4.58u l=0.6u b=0
+* series arm 57 ohm of rppd and 206 ohm of switch, bridged by 21 ohm in the reference state
+XRS16 T16 M16 VSS rppd w=4.00u l=0.6u b=0
 XRGA16 VG GA16 VSS rppd w=0.5u l=9.46u b=0
-XMA16 M16 GA16 OUT VSS sg13_lv_nmos w=6.92u l=0.13u ng=4
+XMA16 M16 GA16 OUT VSS sg13_lv_nmos w=6.04u l=0.13u ng=4
 XRGS16 OFF4 GS16 VSS rppd w=0.5u l=9.46u b=0
 XMS16 T16 GS16 OUT VSS sg13_lv_nmos w=59.4u l=0.13u ng=30
 
 * shunt legs, 12.9 ohm of rppd and 50 ohm of switch
-* 204 fF tails centre the phase step over the cap_cmim spread.
+* 160 fF tails centre the drawn section's phase step over the cap_cmim spread.
 XRH16A T16 D16A VSS rppd w=17.49u l=0.6u b=0
 XRGH16A ON4 GH16A VSS rppd w=0.5u l=9.46u b=0
 XMH16A D16A GH16A T16A VSS sg13_lv_nmos w=24.7u l=0.13u ng=13
-XCT16A T16A VSS cap_cmim w=11.61u l=11.61u
+XCT16A T16A VSS cap_cmim w=10.26u l=10.26u
 XRDT16A T16A VSS VSS rppd w=0.5u l=38.65u b=0
 XRH16B OUT D16B VSS rppd w=17.49u l=0.6u b=0
 XRGH16B ON4 GH16B VSS rppd w=0.5u l=9.46u b=0
 XMH16B D16B GH16B T16B VSS sg13_lv_nmos w=24.7u l=0.13u ng=13
-XCT16B T16B VSS cap_cmim w=11.61u l=11.61u
+XCT16B T16B VSS cap_cmim w=10.26u l=10.26u
 XRDT16B T16B VSS VSS rppd w=0.5u l=38.65u b=0
 
 * line legs
@@ -108,17 +108,19 @@ XM1 N5 G1 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
 
 * line capacitors
 * Each node is trimmed on its own, because the finger counts leave the bits up to 4% off.
-* The trim also nulls each bit's phase step at tt.
-XCN1 N1 VSS cap_cmim w=5.59u l=5.59u
-XCN2 N2 VSS cap_cmim w=9.67u l=9.67u
-XCN3 N3 VSS cap_cmim w=7.17u l=7.17u
-XCN4 N4 VSS cap_cmim w=9.32u l=9.32u
-XCN5 N5 VSS cap_cmim w=8.45u l=8.45u
-* small pads complete the end sections at the pi nodes
-XCCA8 IN VSS cap_cmim w=2.21u l=2.21u
+* The trim also nulls each bit's phase step at tt. The sizes are trimmed on the extracted
+* core, so each leaves room for its node's own wiring (2 to 6 fF).
+XCN1 N1 VSS cap_cmim w=5.52u l=5.52u
+XCN2 N2 VSS cap_cmim w=9.27u l=9.27u
+XCN3 N3 VSS cap_cmim w=6.91u l=6.91u
+XCN4 N4 VSS cap_cmim w=9.15u l=9.15u
+XCN5 N5 VSS cap_cmim w=8.39u l=8.39u
+* small pads complete the end sections at the pi nodes, where the wiring already carries
+* 7 to 9 fF. XCCB8 and XCCB16 are the kit's smallest cap_cmim.
+XCCA8 IN VSS cap_cmim w=2.01u l=2.01u
 XCCB8 T8 VSS cap_cmim w=2.00u l=2.00u
-XCCA16 T16 VSS cap_cmim w=2.16u l=2.16u
-XCCB16 OUT VSS cap_cmim w=2.09u l=2.09u
+XCCA16 T16 VSS cap_cmim w=2.02u l=2.02u
+XCCB16 OUT VSS cap_cmim w=2.00u l=2.00u
 
 * line DC returns
 * The leg nodes return through the line inductors to these two. A return on each leg
