@@ -51,29 +51,39 @@ XMPR Y1 IRON VDD VDD sg13_lv_pmos w=150u l=0.5u ng=30
 XMPRC REP PC Y1 VDD sg13_lv_pmos w=150u l=0.5u ng=30
 
 * bandgap core
-* The area ratio of 8 gives about 54 mV of delta VBE at equal currents. Four separate
-* devices a side average their area mismatch.
-XMPA VA IRON VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
-XMPB VB IRON VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
+* The area ratio of 8 gives about 54 mV of delta VBE at equal currents. The kit draws
+* a 10% area error for each HBT instance whatever its Nx, so eight separate devices a
+* side are placed to average it. Each side runs at 80 uA, which keeps the current
+* density, and so the temperature slope of REP, of four devices at 40 uA.
+XMPA VA IRON VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
+XMPB VB IRON VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 XQA1 VA VA VSS VSS npn13G2 Nx=1
 XQA2 VA VA VSS VSS npn13G2 Nx=1
 XQA3 VA VA VSS VSS npn13G2 Nx=1
 XQA4 VA VA VSS VSS npn13G2 Nx=1
+XQA5 VA VA VSS VSS npn13G2 Nx=1
+XQA6 VA VA VSS VSS npn13G2 Nx=1
+XQA7 VA VA VSS VSS npn13G2 Nx=1
+XQA8 VA VA VSS VSS npn13G2 Nx=1
 XQB1 VB VB VSS VSS npn13G2 Nx=8
 XQB2 VB VB VSS VSS npn13G2 Nx=8
 XQB3 VB VB VSS VSS npn13G2 Nx=8
 XQB4 VB VB VSS VSS npn13G2 Nx=8
+XQB5 VB VB VSS VSS npn13G2 Nx=8
+XQB6 VB VB VSS VSS npn13G2 Nx=8
+XQB7 VB VB VSS VSS npn13G2 Nx=8
+XQB8 VB VB VSS VSS npn13G2 Nx=8
 
 * reference dividers
-* The loop sets P equal to M, which places REP at 0.273 VA minus 0.235 VB over 0.765, a
+* The loop sets P equal to M, which places REP at 0.270 VA minus 0.232 VB over 0.768, a
 * fixed fraction of VBE plus delta VBE near 51 mV. REP is a small difference of two large
 * divided voltages, so a ratio error of 0.4% moves it 2%, and 2 um wide resistors hold that
 * to 0.3% sigma. The ratios were fitted with the OTA offset over the corners and their
 * crossings, for 1330 ohm um.
-XR3 VA M VSS rppd w=2u l=563.83u b=0
-XR4 M VSS VSS rppd w=2u l=212.17u b=0
-XR1 REP P VSS rppd w=2u l=182.60u b=0
-XR2 P VB VSS rppd w=2u l=593.44u b=0
+XR3 VA M VSS rppd w=2u l=566.61u b=0
+XR4 M VSS VSS rppd w=2u l=209.39u b=0
+XR1 REP P VSS rppd w=2u l=179.71u b=0
+XR2 P VB VSS rppd w=2u l=596.33u b=0
 
 * OTA input stage
 * 20 um2 a side holds the pair's own offset near 0.7 mV sigma. The tail runs at 160 uA
