@@ -36,8 +36,8 @@ XMPCB PC PC PCS VDD sg13_lv_pmos w=1u l=0.5u
 XMPCS PCS ENB VDD VDD sg13_lv_pmos w=2u l=0.13u
 * PC sinks 20 uA into the OTA's cascode bias, which hangs from this line. That
 * loop can't rest without current, because IRON is forced from kvga_bias and pulls
-* the line down whatever PC does.
-XMNPS PC VCN VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+* the line down whatever PC does. Its length follows XMNCN, so it stays half the diode.
+XMNPS PC VCN VSS VSS sg13_lv_nmos w=0.5u l=0.65u
 
 * hold the bias lines off while EN is low
 * PC waits at VSS rather than VDD, because its sink is only 20 uA and would take 20 ns
@@ -80,10 +80,10 @@ XQB8 VB VB VSS VSS npn13G2 Nx=8
 * divided voltages, so a ratio error of 0.4% moves it 2%, and 2 um wide resistors hold that
 * to 0.3% sigma. The ratios were fitted with the OTA offset over the corners and their
 * crossings, for 1330 ohm um.
-XR3 VA M VSS rppd w=2u l=566.61u b=0
-XR4 M VSS VSS rppd w=2u l=209.39u b=0
-XR1 REP P VSS rppd w=2u l=179.71u b=0
-XR2 P VB VSS rppd w=2u l=596.33u b=0
+XR3 VA M VSS rppd w=2u l=563.43u b=0
+XR4 M VSS VSS rppd w=2u l=212.57u b=0
+XR1 REP P VSS rppd w=2u l=183.33u b=0
+XR2 P VB VSS rppd w=2u l=592.71u b=0
 
 * OTA input stage
 * 20 um2 a side holds the pair's own offset near 0.7 mV sigma. The tail runs at 160 uA
@@ -102,9 +102,12 @@ XMNMC DM VCN Y VSS sg13_lv_nmos w=10u l=0.5u ng=2
 XMNPC O1 VCN X VSS sg13_lv_nmos w=10u l=0.5u ng=2
 
 * cascode bias
-* 40 uA in a narrow diode holds X and Y between 0.11 and 0.17 V over the corners.
+* 40 uA in a narrow diode holds X and Y between 0.13 and 0.20 V over the corners. The
+* 0.65 um length lifts them about 15 mV above a 0.5 um diode, which takes the load's
+* mirror further from triode and cuts the cascodes' share of the offset. A 1 um diode
+* cuts it more, but VG's wake at tt then runs past 60 ns.
 XMPCN VCN IRON VDD VDD sg13_lv_pmos w=20u l=0.5u
-XMNCN VCN VCN VSS VSS sg13_lv_nmos w=1u l=0.5u
+XMNCN VCN VCN VSS VSS sg13_lv_nmos w=1u l=0.65u
 
 * output stage
 * 24 um puts O1 about 40 mV above DM, where the systematic offset stays between 1.1 and
