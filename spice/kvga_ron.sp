@@ -75,7 +75,7 @@ XQB7 VB VB VSS VSS npn13G2 Nx=8
 XQB8 VB VB VSS VSS npn13G2 Nx=8
 
 * reference dividers
-* The loop sets P equal to M, which places REP at 0.270 VA minus 0.232 VB over 0.768, a
+* The loop sets P equal to M, which places REP at 0.274 VA minus 0.236 VB over 0.764, a
 * fixed fraction of VBE plus delta VBE near 51 mV. REP is a small difference of two large
 * divided voltages, so a ratio error of 0.4% moves it 2%, and 2 um wide resistors hold that
 * to 0.3% sigma. The ratios were fitted with the OTA offset over the corners and their
