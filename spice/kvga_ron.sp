@@ -36,8 +36,8 @@ XMPCB PC PC PCS VDD sg13_lv_pmos w=1u l=0.5u
 XMPCS PCS ENB VDD VDD sg13_lv_pmos w=2u l=0.13u
 * PC sinks 20 uA into the OTA's cascode bias, which hangs from this line. That
 * loop can't rest without current, because IRON is forced from kvga_bias and pulls
-* the line down whatever PC does.
-XMNPS PC VCN VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+* the line down whatever PC does. Its length follows XMNCN, so it stays half the diode.
+XMNPS PC VCN VSS VSS sg13_lv_nmos w=0.5u l=0.65u
 
 * hold the bias lines off while EN is low
 * PC waits at VSS rather than VDD, because its sink is only 20 uA and would take 20 ns
@@ -51,29 +51,39 @@ XMPR Y1 IRON VDD VDD sg13_lv_pmos w=150u l=0.5u ng=30
 XMPRC REP PC Y1 VDD sg13_lv_pmos w=150u l=0.5u ng=30
 
 * bandgap core
-* The area ratio of 8 gives about 54 mV of delta VBE at equal currents. Four separate
-* devices a side average their area mismatch.
-XMPA VA IRON VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
-XMPB VB IRON VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
+* The area ratio of 8 gives about 54 mV of delta VBE at equal currents. The kit draws
+* a 10% area error for each HBT instance whatever its Nx, so eight separate devices a
+* side are placed to average it. Each side runs at 80 uA, which keeps the current
+* density, and so the temperature slope of REP, of four devices at 40 uA.
+XMPA VA IRON VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
+XMPB VB IRON VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 XQA1 VA VA VSS VSS npn13G2 Nx=1
 XQA2 VA VA VSS VSS npn13G2 Nx=1
 XQA3 VA VA VSS VSS npn13G2 Nx=1
 XQA4 VA VA VSS VSS npn13G2 Nx=1
+XQA5 VA VA VSS VSS npn13G2 Nx=1
+XQA6 VA VA VSS VSS npn13G2 Nx=1
+XQA7 VA VA VSS VSS npn13G2 Nx=1
+XQA8 VA VA VSS VSS npn13G2 Nx=1
 XQB1 VB VB VSS VSS npn13G2 Nx=8
 XQB2 VB VB VSS VSS npn13G2 Nx=8
 XQB3 VB VB VSS VSS npn13G2 Nx=8
 XQB4 VB VB VSS VSS npn13G2 Nx=8
+XQB5 VB VB VSS VSS npn13G2 Nx=8
+XQB6 VB VB VSS VSS npn13G2 Nx=8
+XQB7 VB VB VSS VSS npn13G2 Nx=8
+XQB8 VB VB VSS VSS npn13G2 Nx=8
 
 * reference dividers
-* The loop sets P equal to M, which places REP at 0.273 VA minus 0.235 VB over 0.765, a
+* The loop sets P equal to M, which places REP at 0.274 VA minus 0.236 VB over 0.764, a
 * fixed fraction of VBE plus delta VBE near 51 mV. REP is a small difference of two large
 * divided voltages, so a ratio error of 0.4% moves it 2%, and 2 um wide resistors hold that
 * to 0.3% sigma. The ratios were fitted with the OTA offset over the corners and their
 * crossings, for 1330 ohm um.
-XR3 VA M VSS rppd w=2u l=563.83u b=0
-XR4 M VSS VSS rppd w=2u l=212.17u b=0
-XR1 REP P VSS rppd w=2u l=182.60u b=0
-XR2 P VB VSS rppd w=2u l=593.44u b=0
+XR3 VA M VSS rppd w=2u l=563.43u b=0
+XR4 M VSS VSS rppd w=2u l=212.57u b=0
+XR1 REP P VSS rppd w=2u l=183.33u b=0
+XR2 P VB VSS rppd w=2u l=592.71u b=0
 
 * OTA input stage
 * 20 um2 a side holds the pair's own offset near 0.7 mV sigma. The tail runs at 160 uA
@@ -92,9 +102,12 @@ XMNMC DM VCN Y VSS sg13_lv_nmos w=10u l=0.5u ng=2
 XMNPC O1 VCN X VSS sg13_lv_nmos w=10u l=0.5u ng=2
 
 * cascode bias
-* 40 uA in a narrow diode holds X and Y between 0.11 and 0.17 V over the corners.
+* 40 uA in a narrow diode holds X and Y between 0.13 and 0.20 V over the corners. The
+* 0.65 um length lifts them about 15 mV above a 0.5 um diode, which takes the load's
+* mirror further from triode and cuts the cascodes' share of the offset. A 1 um diode
+* cuts it more, but VG's wake at tt then runs past 60 ns.
 XMPCN VCN IRON VDD VDD sg13_lv_pmos w=20u l=0.5u
-XMNCN VCN VCN VSS VSS sg13_lv_nmos w=1u l=0.5u
+XMNCN VCN VCN VSS VSS sg13_lv_nmos w=1u l=0.65u
 
 * output stage
 * 24 um puts O1 about 40 mV above DM, where the systematic offset stays between 1.1 and
