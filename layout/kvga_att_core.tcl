@@ -13,10 +13,10 @@ array set legs {
 }
 array set line_cap {N1 5.52 N2 9.27 N3 6.91 N4 9.15 N5 8.39}
 array set pad_cap {IN 2.01 T8 2.00 T16 2.02 OUT 2.00}
-array set pi8 {series_res {12.01 0.6} held_switch {18.2 10} bridge_switch {78.39 39}
-    shunt_res {8.26 0.6} shunt_switch {11.88 6} tail_cap 9.30}
-array set pi16 {series_res {4.00 0.6} held_switch {6.04 4} bridge_switch {59.4 30}
-    shunt_res {17.49 0.6} shunt_switch {24.7 13} tail_cap 10.26}
+array set pi8 {series_res {12.01 0.6} held_switch {18.2 10} bridge_switch {80.34 39}
+    shunt_res {8.55 0.6} shunt_switch {12.3 6} tail_cap 9.30}
+array set pi16 {series_res {4.00 0.6} held_switch {6.04 4} bridge_switch {61.5 30}
+    shunt_res {18.28 0.6} shunt_switch {25.87 13} tail_cap 10.26}
 set gate_res {0.5 9.46}
 set return_res {0.5 38.65}
 set driver_nmos 0.5

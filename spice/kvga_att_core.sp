@@ -42,44 +42,46 @@ XFP4 OFF4 ON4 VG VDD sg13_lv_pmos w=1u l=0.13u
 * XMA8 and XMA16 are held on at VG in both states.
 
 * 8 dB pi section
-* series arm 19 ohm of rppd and 68 ohm of switch, bridged by 15.8 ohm in the reference state
+* series arm 19 ohm of rppd and 68 ohm of switch, bridged by 15.4 ohm in the reference state
 XRS8 IN M8 VSS rppd w=12.01u l=0.6u b=0
 XRGA8 VG GA8 VSS rppd w=0.5u l=9.46u b=0
 XMA8 M8 GA8 T8 VSS sg13_lv_nmos w=18.2u l=0.13u ng=10
 XRGS8 OFF3 GS8 VSS rppd w=0.5u l=9.46u b=0
-XMS8 IN GS8 T8 VSS sg13_lv_nmos w=78.39u l=0.13u ng=39
+XMS8 IN GS8 T8 VSS sg13_lv_nmos w=80.34u l=0.13u ng=39
 
-* shunt legs, 27 ohm of rppd and 104 ohm of switch
-* 131 fF tails centre the drawn section's phase step over the cap_cmim spread.
-XRH8A IN D8A VSS rppd w=8.26u l=0.6u b=0
+* shunt legs, 26 ohm of rppd and 100 ohm of switch
+* 131 fF tails give the lag that the bridge's lead needs on the drawn core. The bridge
+* and legs are sized so the bit sits 0.13 dB high at tt, in the middle of its corner spread.
+XRH8A IN D8A VSS rppd w=8.55u l=0.6u b=0
 XRGH8A ON3 GH8A VSS rppd w=0.5u l=9.46u b=0
-XMH8A D8A GH8A T8A VSS sg13_lv_nmos w=11.88u l=0.13u ng=6
+XMH8A D8A GH8A T8A VSS sg13_lv_nmos w=12.3u l=0.13u ng=6
 XCT8A T8A VSS cap_cmim w=9.30u l=9.30u
 XRDT8A T8A VSS VSS rppd w=0.5u l=38.65u b=0
-XRH8B T8 D8B VSS rppd w=8.26u l=0.6u b=0
+XRH8B T8 D8B VSS rppd w=8.55u l=0.6u b=0
 XRGH8B ON3 GH8B VSS rppd w=0.5u l=9.46u b=0
-XMH8B D8B GH8B T8B VSS sg13_lv_nmos w=11.88u l=0.13u ng=6
+XMH8B D8B GH8B T8B VSS sg13_lv_nmos w=12.3u l=0.13u ng=6
 XCT8B T8B VSS cap_cmim w=9.30u l=9.30u
 XRDT8B T8B VSS VSS rppd w=0.5u l=38.65u b=0
 
 * 16 dB pi section
-* series arm 57 ohm of rppd and 206 ohm of switch, bridged by 21 ohm in the reference state
+* series arm 57 ohm of rppd and 206 ohm of switch, bridged by 20.3 ohm in the reference state
 XRS16 T16 M16 VSS rppd w=4.00u l=0.6u b=0
 XRGA16 VG GA16 VSS rppd w=0.5u l=9.46u b=0
 XMA16 M16 GA16 OUT VSS sg13_lv_nmos w=6.04u l=0.13u ng=4
 XRGS16 OFF4 GS16 VSS rppd w=0.5u l=9.46u b=0
-XMS16 T16 GS16 OUT VSS sg13_lv_nmos w=59.4u l=0.13u ng=30
+XMS16 T16 GS16 OUT VSS sg13_lv_nmos w=61.5u l=0.13u ng=30
 
-* shunt legs, 12.9 ohm of rppd and 50 ohm of switch
-* 160 fF tails centre the drawn section's phase step over the cap_cmim spread.
-XRH16A T16 D16A VSS rppd w=17.49u l=0.6u b=0
+* shunt legs, 12.3 ohm of rppd and 48 ohm of switch
+* 160 fF tails give the lag that the bridge's lead needs on the drawn core. The bridge
+* and legs are sized so the bit sits 0.14 dB high at tt, in the middle of its corner spread.
+XRH16A T16 D16A VSS rppd w=18.28u l=0.6u b=0
 XRGH16A ON4 GH16A VSS rppd w=0.5u l=9.46u b=0
-XMH16A D16A GH16A T16A VSS sg13_lv_nmos w=24.7u l=0.13u ng=13
+XMH16A D16A GH16A T16A VSS sg13_lv_nmos w=25.87u l=0.13u ng=13
 XCT16A T16A VSS cap_cmim w=10.26u l=10.26u
 XRDT16A T16A VSS VSS rppd w=0.5u l=38.65u b=0
-XRH16B OUT D16B VSS rppd w=17.49u l=0.6u b=0
+XRH16B OUT D16B VSS rppd w=18.28u l=0.6u b=0
 XRGH16B ON4 GH16B VSS rppd w=0.5u l=9.46u b=0
-XMH16B D16B GH16B T16B VSS sg13_lv_nmos w=24.7u l=0.13u ng=13
+XMH16B D16B GH16B T16B VSS sg13_lv_nmos w=25.87u l=0.13u ng=13
 XCT16B T16B VSS cap_cmim w=10.26u l=10.26u
 XRDT16B T16B VSS VSS rppd w=0.5u l=38.65u b=0
 
