@@ -108,3 +108,56 @@ Second review
      - high
      - Reset sets the latched code to 5'b11111, so a channel enabled before its first frame strobe stays at 31 dB.
      - ``rtl/kvga_seq.sv``. The logic bench case that enables after reset with no strobe comes with the logic bench, which is not built yet and is listed in ``signoff/pending``.
+
+Corner closure review
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The pi series arms were rppd alone beside shunt legs that were mostly loop-held switch, so 10% of sheet resistance scaled each section unevenly, about 0.45 dB on the 16 dB bit and 0.37 dB on the 8 dB bit. The locked corners pair the resistor and switch corners so that they cancel.
+     - high
+     - Every arm of both sections carries the same 21% share of rppd at one length, and the rest is a switch on VG. The series arms take an always-on switch in series with their rppd.
+     - The crossings configuration (``signoff/genkvga_crossings.toml``), and the tt runs with rppd alone at bcs and wcs in the crossing sweep (``make crossings``), recorded in the design notes.
+   * - R17
+     - cap_cmim at its ends moved the line bits by about 5% (the 4 dB bit from 3.81 to 4.13 dB), worth about 0.2 dB RMS by itself, the largest single term.
+     - high
+     - The term is paid for rather than removed. The line bits are centred at tt on the drawn core within 0.012 dB and the loop holds the on-resistance within about 2%, so the cap_cmim term has room. The 4 dB bit still moves from 3.88 to 4.13 dB over cap_cmim.
+     - Rows ``rms_atten_error`` at every corner and in the crossings configuration (tt with cap_cmim alone at each end), and the recorded bits at cap_cmim bcs, typical and wcs.
+   * - R18
+     - The replica's current followed a copy of IREF that moved -4.8% to +4.5%, so the replica's on-resistance moved -5.7% to +8.1%, and mismatch added 2.6% sigma.
+     - high
+     - IREF's diode and every copy sit below cascodes, and the copy that feeds the loop is 1:1. The replica now stays within -1.7% and +1.9% over the corners and 64 crossings. Mismatch is 2.7% sigma, short of the 1.5% aimed at, and stands on the pending list.
+     - The recorded replica on-resistance at every corner and crossing (``make crossings``, bench ``op``), the recorded mismatch run, and row ``rms_phase_error_mismatch``.
+   * - R19
+     - At tt the bits read 1.065, 2.046, 3.966, 8.149 and 15.937 dB with phase steps up to 1.58 deg, and the line nodes sat near 43 ohm.
+     - medium
+     - The line bits are centred at tt on the drawn core within 0.012 dB and 0.31 deg. The pi bits are set 0.13 and 0.14 dB high at tt, so they sit in the middle of their spread over the corners.
+     - The recorded state table at tt, and rows ``rms_atten_error`` and ``rms_phase_error``.
+   * - R20
+     - Equal rppd shares hold the pi loss but not its phase step, because the tail capacitors and the bridge's off capacitance don't scale with rppd (about 0.85 deg on the 16 dB bit for 10% of rppd).
+     - medium
+     - The rppd share is the same low 21% in every arm and the tails give the lag that the bridge's lead needs. On the drawn core the 16 dB phase step still moves -4.3 to +4.1 deg over corners and crossings, because its tails must cancel about 23 deg of lead and follow cap_cmim. The RMS phase holds within 5 deg but not within the 3.5 deg aimed at.
+     - Row ``rms_phase_error`` at every corner and in the crossings configuration.
+   * - R21
+     - A cascode bias taken from the line it carries has a stable state with no current.
+     - medium
+     - The cascodes of IREF's copies take their gate from their own copy of IREF and a long diode, and never carry that copy's current, so no block is self-biased.
+     - Rows ``wake_time`` and ``function`` at every corner.
+   * - R22
+     - Every crossing of process, both supplies, temperature, rppd, cap_cmim and hbt in CI would add 23 to 38 minutes.
+     - medium
+     - CI runs six crossings in ``signoff/genkvga_crossings.toml``. The full set of 128 crossings, with tt and one passive at each end, is ``make crossings``, recorded in the design notes.
+     - The CI time of each landing.
+   * - R23
+     - The swapped-bit fault patched the core's schematic, which no simulation reads once the core is drawn.
+     - high
+     - The fault now swaps A0 and A1 where kvga_att wires the core, a level that stays a schematic. The drawn core's own fault draws the replica with another finger width in the layout script.
+     - The faults check of ``signoff run`` on both configurations.

@@ -7,7 +7,7 @@ genkvga is a 5-bit K-band variable-gain amplifier for one channel of a 22.0 to 2
                |            |
               L1           L2                               A[4:0]
                |            |                                  |
-RFIN --LIN--[ Q1 ---Cc--- Q2 ]--Co--[ 8 dB pi | L | 4 2 4 2 1 dB legs on a lumped line | L | 16 dB pi ]-- RFOUT
+RFIN --LIN--[ Q1 ---Cc--- Q2 ]--Co--[ 8 dB pi | L | legs 4, -, 4+2, -, 2+1 dB on a lumped line | L | 16 dB pi ]-- RFOUT
               kvga_amp  ^                        kvga_att_core and its inductors (kvga_att)
                         | VBIAS
   IREF, EN ---> kvga_bias --IRON--> kvga_ron --VG, REP--> switch drivers and replica
@@ -16,10 +16,10 @@ RFIN --LIN--[ Q1 ---Cc--- Q2 ]--Co--[ 8 dB pi | L | 4 2 4 2 1 dB legs on a lumpe
 
 | Cell | Contents |
 |---|---|
-| kvga_bias | nMOS copies of IREF, pMOS mirrors that set the stage reference (VBIAS) and IRON, enable inverter and clamps |
+| kvga_bias | cascoded nMOS copies of IREF with their own cascode bias, the pMOS mirror that sets the stage reference (VBIAS), the IRON sink, enable inverters and clamps |
 | kvga_amp | two Nx=4 npn13G2 stages with shunt RC feedback, load capacitors, DC blocks and base feeds |
 | kvga_ron | HBT bandgap core, OTA that servoes VG so the replica drops a fixed voltage, VG decoupling and pull-up to VDD while EN is low |
-| kvga_att_core | switches, rppd and tail capacitors of both pi sections, line legs and capacitors, bit drivers on VG, replica switch |
+| kvga_att_core | switches, rppd and tail capacitors of both pi sections, line legs and capacitors, bit drivers on VG, replica switch; drawn by `layout/kvga_att_core.tcl` |
 | kvga_ind, kvga_att, kvga | lumped inductor (Q of 15 at 22.8 GHz), attenuator with its inductors, whole chain |
 | kvga_seq | wake sequencer, run with the chain through ngspice d_cosim (Icarus) |
 
