@@ -598,6 +598,19 @@ proc inverter {name x supply input_row} {
     return [list [expr {$x + 0.7}] $drain_x]
 }
 
+# Chain a driver stage on from the output at from_x, and tap its bus
+proc drive_stage {name x kind from_x bus} {
+    global rows pmos_y bus_y bus_taps
+    lassign [inverter $name $x VG $kind] input output
+    stack 2 3 $from_x [lindex $rows $kind] 0.15
+    wire metal3 $from_x [lindex $rows $kind] $input [lindex $rows $kind] 0.3
+    stack 2 3 $output $pmos_y 0.15
+    wire metal3 $output $pmos_y $output $bus_y($bus) 0.3
+    stack 2 3 $output $bus_y($bus)
+    lappend bus_taps($bus) $output
+    return $output
+}
+
 # Drive bits 0 to 4: on VDD, then on VG, and a third stage for the bridge switches
 set x $driver_x
 foreach bit {0 1 2 3 4} {
@@ -605,22 +618,10 @@ foreach bit {0 1 2 3 4} {
     wire metal3 $input_x 0.0 $input_x [lindex $rows 0] 0.3
     pin A$bit metal3 $input_x 0.2 0.15
     set x [expr {$x + $driver_pitch}]
-    lassign [inverter G$bit $x VG 1] second_input second_x
-    stack 2 3 $first_x [lindex $rows 1] 0.15
-    wire metal3 $first_x [lindex $rows 1] $second_input [lindex $rows 1] 0.3
-    stack 2 3 $second_x $pmos_y 0.15
-    wire metal3 $second_x $pmos_y $second_x $bus_y(ON$bit) 0.3
-    stack 2 3 $second_x $bus_y(ON$bit)
-    lappend bus_taps(ON$bit) $second_x
+    set second_x [drive_stage G$bit $x 1 $first_x ON$bit]
     if {$bit >= 3} {
         set x [expr {$x + $driver_pitch}]
-        lassign [inverter F$bit $x VG 2] third_input third_x
-        stack 2 3 $second_x [lindex $rows 2] 0.15
-        wire metal3 $second_x [lindex $rows 2] $third_input [lindex $rows 2] 0.3
-        stack 2 3 $third_x $pmos_y 0.15
-        wire metal3 $third_x $pmos_y $third_x $bus_y(OFF$bit) 0.3
-        stack 2 3 $third_x $bus_y(OFF$bit)
-        lappend bus_taps(OFF$bit) $third_x
+        drive_stage F$bit $x 2 $second_x OFF$bit
     }
     set x [expr {$x + $driver_pitch + 0.6}]
 }

@@ -84,9 +84,11 @@ Set up the Python packages and print the 32-state table at the typical corner:
     python3 -m pip install pytest numpy
     make table
 
-Run what CI runs (the build, the tests of the measurement code, then `signoff run` on every configuration in `signoff/` and the pending list):
+Run what CI runs (the build, which draws the core into `build/`, the tests of the measurement code, then `signoff run` on every configuration in `signoff/` and the pending list):
 
     make check
+
+Outside CI, `make crossings` runs the ac, ron and op benches at all 128 crossings of process, both supplies, temperature, rppd, cap_cmim and hbt (about 25 minutes on 8 cores), and `make plots` redraws the picture of the core.
 
 ## Layout of the repository
 
@@ -94,8 +96,9 @@ Run what CI runs (the build, the tests of the measurement code, then `signoff ru
 |---|---|
 | spice/ | one subcircuit a file |
 | benches/ | ngspice testbenches and their shared fixture |
+| layout/ | Magic script that draws the attenuator core, the EXTBlock step and the picture script |
 | rtl/ | wake sequencer and its co-simulation wrapper |
-| scripts/ | measurement code that the benches run after each simulation |
+| scripts/ | measurement code that the benches run after each simulation, and the writer of the crossing sweep's configuration |
 | tests/ | tests of the measurement code, with their inputs in tests/cases/ and planted faults in tests/faults/ |
-| signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
-| doc/ | design review, design notes and the ideal-line script |
+| signoff/ | sign-off configurations (the chain, its crossings and the drawn core), the copies of the locked limits, and the pending list |
+| doc/ | design review, design notes, the ideal-line script and the picture of the core |
