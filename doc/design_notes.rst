@@ -1,17 +1,203 @@
 Design notes
 ============
 
-These notes keep the runs that set the first cut of the chain, and every design failure met on the way with its cause and fix. Every figure is from the schematic (no block is drawn yet). Figures named after a project bench come from ``signoff sim signoff/genkvga.toml BENCH --corner CORNER`` or from the CI run named with them. Figures of a single block come from block testbenches that were run during design and are not kept in the repository.
+These notes keep the runs that set the chain, and every design failure met on the way with its cause and fix. The attenuator core is drawn (``layout/kvga_att_core.tcl``), and every configuration simulates its extracted netlist, capacitance only, while the other blocks stay schematics. Each figure below says whether it comes from the schematic or the extracted core. Figures named after a project bench come from ``signoff sim CONFIG BENCH --corner CORNER --samples 0`` at the commit that landed with these notes, or from the CI run named with them. Figures of a single block come from block testbenches that were run during design and are not kept in the repository.
 
 Ideal line
 ----------
 
-``doc/ideal_line.py`` works the attenuator out with ideal R, L and C and per-micron switch figures taken at the loop's gate level. It prints the return loss and the error of every combined code. With the legs split as built (4, 2, 4, 2 and 1 dB legs from the 8 dB end, each bit's halves two sections apart) it gives 0.070 dB and 1.28 deg RMS and 18.3 dB of input return loss. One leg a bit gives 1.02 dB RMS, 10.7 dB of return loss and steps from 0.20 to 2.73 dB, which is the failure that the split removes. The transistor core started from these values and was trimmed by a few percent in simulation.
+``doc/ideal_line.py`` works the attenuator out with ideal R, L and C, per-micron switch figures taken at the loop's gate level, and the pi sections' equal rppd shares. With the legs as built (4 dB legs on N1 and N3, 2 dB legs on N3 and N5, the 1 dB leg on N5) it gives 0.211 dB and 1.42 deg RMS and 16.4 dB of input return loss. One leg a bit gives 1.03 dB RMS and 10.4 dB of return loss, which is the failure that the split removes. It also prints the lean of the combined codes for the legs as built and interleaved (code 7 at -0.71 deg against -3.22 deg), and the bits at cap_cmim 0.9, 1.0 and 1.1 times typical. It uses a uniform line, so it shows the mechanisms but not the trimmed values, which were set on the transistors and then on the drawn core.
+
+Attenuator on the drawn core
+----------------------------
+
+Pi sections
+~~~~~~~~~~~
+
+Every arm of both pi sections carries the same share of rppd (21%, every resistor 0.6 um long), and the rest of each arm is a switch whose gate sits at VG. The series arms take an always-on switch in series with their rppd (XMA8, XMA16), bridged in the reference state by a large switch (XMS8 80.3 um, XMS16 61.5 um). So rppd's spread scales each section as a whole, and the loop holds the rest.
+
+Drawn, the bridges lead strongly in the attenuating state. Their off capacitance and the coupling inside the device (4.1 fF from IN to T8 and 3.1 fF from T16 to OUT) sit across a series arm of 87 and 263 ohm. With tails far too large to act, the 16 dB section leads 23 deg and the 8 dB section 9 deg. The tails (131 and 160 fF) cancel that lead, and a tenth of it (about 2 deg) follows cap_cmim. So the pi bits keep a corner spread that the equal shares can't remove, and both are set 0.14 dB high at tt, in the middle of that spread, rather than on the typical bit budget.
+
+The runs with rppd alone at its ends are in the crossing sweep below (corners tt_res_bcs and tt_res_wcs).
+
+Line
+~~~~
+
+The 1, 2 and 4 dB legs are switches alone on the nodes of the lumped line, 2 um fingers at 0.13 um like the replica, so a leg of n fingers is four n-ths of the replica's on-resistance. No bit sits inside another bit's span (see the design failures), so N2 and N4 carry capacitors only. The node capacitors, end pads and line inductors were trimmed on the extracted core, so each node carries what it needs after its own wiring.
+
+.. list-table:: Bits at 22.8 GHz with cap_cmim at its ends, tt otherwise, extracted core, ac bench (dB / deg of phase step)
+   :header-rows: 1
+
+   * - cap_cmim
+     - 1 dB
+     - 2 dB
+     - 4 dB
+     - 8 dB
+     - 16 dB
+   * - bcs (tt_cap_bcs)
+     - 0.993 / -0.19
+     - 2.098 / +0.35
+     - 4.132 / +0.04
+     - 8.015 / -1.15
+     - 15.788 / -1.89
+   * - typical (tt)
+     - 0.990 / -0.19
+     - 2.006 / +0.31
+     - 4.004 / +0.20
+     - 8.136 / -0.31
+     - 16.144 / -0.26
+   * - wcs (tt_cap_wcs)
+     - 0.990 / -0.11
+     - 1.933 / +0.29
+     - 3.891 / +0.42
+     - 8.228 / +0.54
+     - 16.425 / +1.40
+
+The typical row is from the CI run below, and the cap_cmim rows from ``signoff run signoff/genkvga_crossings.toml``. The 1 dB bit hardly moves with cap_cmim, and the 2 and 4 dB bits move about ±3%. The line bits at tt are within 0.010 dB of their weights. The 2 dB phase step (+0.31 deg) is 0.01 deg over its budget, and the pi bits are set off their budget on purpose (above).
+
+.. list-table:: Bits at 22.8 GHz at the four corners, extracted core, ac bench (dB / deg of phase step)
+   :header-rows: 1
+
+   * - Corner
+     - 1 dB
+     - 2 dB
+     - 4 dB
+     - 8 dB
+     - 16 dB
+   * - tt
+     - 0.990 / -0.19
+     - 2.006 / +0.31
+     - 4.004 / +0.20
+     - 8.136 / -0.31
+     - 16.144 / -0.26
+   * - ss_hot
+     - 0.946 / +0.21
+     - 1.899 / +0.30
+     - 3.772 / +0.99
+     - 8.324 / +1.35
+     - 16.428 / +3.43
+   * - ss_cold
+     - 0.997 / +0.02
+     - 1.970 / +0.32
+     - 3.934 / +0.68
+     - 8.302 / +0.83
+     - 16.476 / +1.99
+   * - ff_cold
+     - 0.979 / -0.54
+     - 2.097 / +0.51
+     - 4.198 / -0.66
+     - 7.803 / -1.61
+     - 15.654 / -4.13
+
+These are from the CI run below. The 16 dB phase step moves -4.1 to +3.4 deg over the locked corners, which is most of the RMS phase error there.
+
+Drawn core
+----------
+
+``make layout`` runs ``layout/kvga_att_core.tcl`` in Magic, which places every device from the kit's generators, paints the wires and labels the ports, and then ``layout/extblock.py`` adds the EXTBlock layer over each rppd that Magic leaves off. The RF path runs straight from IN to OUT with the line nodes in order, each pi section is mirrored about its series arm, and the replica sits under N4 among the line legs with their finger width, length and orientation. The bit drivers and gate resistors sit below a substrate tie, away from the RF path. Ground runs on Metal4 straps, because a full plane breaks the slit rule.
+
+``signoff run signoff/kvga_att_core.toml`` in the CI run: DRC 0 errors in the kit's deck, LVS match (76 devices, 18 ports), area 15,941 um2, core_range 30.90, 31.02, 31.29 and 30.61 dB at tt, ss_hot, ss_cold and ff_cold, and the planted layout fault (replica drawn with 2.25 um fingers) caught by LVS. The picture in ``doc/kvga_att_core_layout.png`` comes from ``make plots``.
+
+.. list-table:: Wiring capacitance of the RF nodes, from the extracted netlist (fF)
+   :header-rows: 1
+
+   * - Node
+     - To VSS
+     - To other nets
+   * - IN
+     - 6.94
+     - 8.01
+   * - T8
+     - 7.52
+     - 9.30
+   * - N1
+     - 4.76
+     - 0.46
+   * - N2
+     - 1.76
+     - 0.48
+   * - N3
+     - 6.00
+     - 0.98
+   * - N4
+     - 1.73
+     - 0.83
+   * - N5
+     - 5.24
+     - 0.73
+   * - T16
+     - 8.22
+     - 7.04
+   * - OUT
+     - 8.74
+     - 7.25
+
+These were read from ``build/extracted/kvga_att_core.spice`` before the last resize of the bridges and shunt legs, which moved them by less than a few percent. Before the core was centred on its layout, extraction cost about 0.6 dB of range at ss_hot, about 0.22 dB from the finger-by-finger simulation of the extracted RF transistors and about 0.37 dB from the wiring.
+
+The bridges run at 25% contact cover, the least that leaves one contact on each column, because full contacts couple drain and source by several fF. Each column then has one contact (17 ohm in Magic's extraction rules) against three at 50%, which adds about 7% to the bridges' on-resistance, 1.1 ohm (8 dB) and 1.5 ohm (16 dB). A capacitance-only extraction doesn't see it. By estimate, not simulated, the reference state then loses about 0.1 and 0.13 dB more, so the real 8 and 16 dB bits and the code 0 gain read that much low.
+
+Constant-Ron loop
+-----------------
+
+The replica's on-resistance is REP over the replica's current, and both came from copies that moved with the corner. The copy of IREF that feeds the loop is now cascoded (attempt 3 on the RMS attenuation error). IREF's nMOS diode and every copy of it in kvga_bias sit below cascodes on one gate (VC), so the drains of the diode and its copies stay within a few mV of each other. VC comes from its own copy of IREF and a long diode, and no current through a cascode that it biases, so the state with no current that R21 describes can't hold. An inverter kicks VC at EN, and VC is clamped while EN is low. IRON is now a 1:1 copy of about 100 uA that sinks straight from the pMOS bias line of kvga_ron, and the replica takes three times IRON (300 uA). The reference dividers are 2 um wide and their ratios were refitted over the four locked corners and 64 crossings. The bandgap core has eight HBTs a side, because the kit gives every HBT instance its own 10% area error whatever its Nx, so only more instances average it down.
+
+The pMOS line's own cascode gate (PC) inside kvga_ron sinks 20 uA from VCN, which the line itself biases. That loop can't rest without current, because IRON is forced from kvga_bias and pulls the line down, and the file says so beside the device.
+
+Run: ``signoff sim signoff/genkvga.toml op --corner CORNER`` and ``signoff sim signoff/genkvga.toml ron --corner CORNER`` at the landed commit, extracted core and schematic loop. The first cut's figures are from its own op runs, schematic.
+
+.. list-table:: Replica on-resistance and the loop at the four corners
+   :header-rows: 1
+
+   * - Corner
+     - Replica (ohm um), first cut
+     - Replica (ohm um), now
+     - IRON (uA)
+     - VG (V)
+     - REP (mV)
+     - Loop phase margin (deg)
+   * - tt
+     - 1283
+     - 1329.9
+     - 99.63
+     - 0.878
+     - 50.88
+     - 60.1
+   * - ss_hot
+     - 1387 (+8.1%)
+     - 1354.0 (+1.81%)
+     - 99.25
+     - 0.940
+     - 51.37
+     - 77.0
+   * - ss_cold
+     - 1359 (+5.9%)
+     - 1334.8 (+0.37%)
+     - 99.31
+     - 0.926
+     - 50.97
+     - 59.9
+   * - ff_cold
+     - 1210 (-5.7%)
+     - 1314.8 (-1.14%)
+     - 99.91
+     - 0.829
+     - 50.77
+     - 53.2
+
+Over 64 crossings (ss and ff, -40 and 85 C, VCC and VDD each at 1.08 and 1.32 V, rppd and cap_cmim together at bcs or wcs, hbt at bcs or wcs), run from a configuration of block runs that is not kept (schematic core), the replica stays within -1.67% and +1.87% of tt and the phase margin is at least 52.7 deg (worst at ff, -40 C, VDD 1.32 V). The copy of IREF alone moves -0.44% to +0.58%, against -4.8% to +4.5% in the first cut. The largest term left is the hbt corner (about 1.1% from bcs to wcs), which is VBE in the bandgap fraction and can't be fitted out without a trim. The mirror ratio moves about 0.25% with VDD and the rppd corner about 0.6% through the divider current into REP. The full sweep of ``make crossings`` (below) repeats these figures with the drawn core.
+
+A leg's resistance at 22.8 GHz, over the replica's DC on-resistance, reads 0.861 to 0.898 over the corners and crossings (0.879 at tt), about 2% lower cold than hot, in block runs of one leg and the replica that are not kept. So the legs move about ±2% even with an exact replica. REP stays at 51 mV, because a larger REP moves the replica further from the legs' small-signal resistance.
+
+The stage currents moved a little, because the stage copy is now drain-matched too: +2% at ss_hot, +1.6% at ss_cold, -2.5% at ff_cold, unchanged at tt (3.18 mA). The stage mirror keeps 148 mV of headroom at ss_cold. The VCC current at code 0 at tt is 7.37 mA (op bench).
+
+Wake, from block transients of kvga_bias, kvga_ron and kvga_att that are not kept: IRON settles within 0.5% in 9.5 to 14.9 ns and VBIAS within 1.5 mV in 13.5 to 21 ns. VG comes within 3 mV of its target at 59.5, 40.0, 34.7 and 50.1 ns (tt, ss_hot, ss_cold, ff_cold), against a block budget of 60 ns, so tt has only 0.5 ns in hand. The whole chain's wake row is in the CI table below. VG is held at VDD while EN is low, and the power-down current at ff and 85 C is 0.34 uA.
+
+Mismatch of the replica, over 20 fixed seeds (1 to 20) at tt, from a configuration of block runs that is not kept: 2.68% sigma of on-resistance, against 3.6% for the first cut's loop on the same seeds and the 1.5% that the plan asks for. REP has 1.20 mV sigma. Measured one group at a time on the design before its last two changes, the largest shares were the OTA's input pair (1.5%), the HBTs (1.0%), the load cascodes (1.0%), the load mirror (1.0%), the ratio mirror (0.6%), IRON (0.6%) and the dividers (0.5%). The levers that were left (a larger input pair, longer mirrors, more HBTs) each broke the wake or the phase margin (see the design failures), so the target is not met and stands on the pending list.
 
 Operating point at the four corners
 -----------------------------------
 
-Run: ``signoff sim signoff/genkvga.toml op --corner CORNER --schematic`` (chain enabled at code 0). The on-resistance is the replica's drain voltage over its own channel current, times its 8 um width.
+Run: ``signoff sim signoff/genkvga.toml op --corner CORNER`` at the landed commit (chain enabled at code 0, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -22,56 +208,39 @@ Run: ``signoff sim signoff/genkvga.toml op --corner CORNER --schematic`` (chain 
      - IRON (uA)
      - VCC current (mA)
      - VCC minus VBIAS (mV)
-     - VG (V)
-     - REP (mV)
-     - Replica (ohm um)
    * - tt
      - 3.18, 3.18
      - 0.755
-     - 20.46
-     - 7.44
+     - 99.6
+     - 7.37
      - 326
-     - 0.864
-     - 51.3
-     - 1283
    * - ss_hot
-     - 2.87, 2.87
-     - 0.702
-     - 19.47
-     - 6.78
-     - 225
-     - 0.904
-     - 51.6
-     - 1387
+     - 2.93, 2.93
+     - 0.716
+     - 99.3
+     - 6.84
+     - 223
    * - ss_cold
-     - 2.75, 2.75
-     - 0.668
-     - 19.72
-     - 6.48
-     - 149
-     - 0.896
-     - 51.3
-     - 1359
+     - 2.80, 2.79
+     - 0.680
+     - 99.3
+     - 6.52
+     - 148
    * - ff_cold
-     - 3.58, 3.58
-     - 0.801
-     - 21.38
-     - 8.30
-     - 412
-     - 0.831
-     - 51.6
-     - 1210
+     - 3.49, 3.49
+     - 0.781
+     - 99.9
+     - 8.02
+     - 413
 
-The stage currents follow the reference with a ratio of 4.1 to 4.5, above the device ratio of 4, because the Nx=4 stages heat more than the reference. The stage mirror's pMOS output (XMPO) has 149 mV at ss_cold against a VDSAT of about 127 mV read in a block run, a margin of 22 mV.
+The stage currents follow the reference with a ratio of 4.1 to 4.5, above the device ratio of 4, because the Nx=4 stages heat more than the reference. The stage mirror's pMOS output (XMPO) has 148 mV at ss_cold against a VDSAT of about 127 mV.
 
-The replica loop holds REP within 0.6% over the corners, but the replica's on-resistance spreads from -5.7% (ff_cold) to +8.1% (ss_hot) about typical. Most of the spread follows IRON, which moves from -4.8% (ss_hot) to +4.5% (ff_cold) about typical although IREF is the same 100 uA at every corner. The on-resistance is therefore only as exact as the copy of IREF in kvga_bias, and that copy is the first place to look when the corner term of the attenuation error is to be cut.
+Chain in CI
+-----------
 
-Recorded chain runs
--------------------
+The CI run of ``make check`` in a fresh clone, on 8 cores, gives the figures of every locked row at the four corners, all on the extracted core. The README's table lists them. The ac bench reads:
 
-The ac bench runs at every corner and on ten fixed-seed mismatch samples at tt in every CI run. The figures below are from the CI run of ``make check`` that the README quotes.
-
-.. list-table:: ac bench, whole chain, schematic
+.. list-table:: ac bench, whole chain, extracted core, CI run
    :header-rows: 1
 
    * - Run
@@ -83,38 +252,38 @@ The ac bench runs at every corner and on ten fixed-seed mismatch samples at tt i
      - Match (dB)
    * - tt
      - 31
-     - 31.35
-     - 0.250
-     - 1.36
-     - 13.29
-     - -14.06
+     - 30.94
+     - 0.201
+     - 1.77
+     - 13.36
+     - -9.86
    * - ss_hot
      - 28
-     - 30.41
-     - 0.481
-     - 3.39
-     - 10.39
-     - -14.30
+     - 31.15
+     - 0.387
+     - 4.32
+     - 10.92
+     - -10.03
    * - ss_cold
-     - 29
-     - 31.22
-     - 0.313
-     - 3.50
-     - 12.79
-     - -14.39
+     - 31
+     - 31.38
+     - 0.469
+     - 3.02
+     - 13.22
+     - -9.95
    * - ff_cold
-     - 28
-     - 31.92
-     - 0.676
-     - 4.81
-     - 16.50
-     - -13.41
+     - 29
+     - 30.47
+     - 0.436
+     - 4.59
+     - 16.03
+     - -9.35
 
-The corner term of the attenuation error is large at the two extremes and of opposite sign. At ff_cold the 1, 2 and 4 dB bits read 1.22, 2.32 and 4.47 dB at 22.8 GHz, and at ss_hot 0.86, 1.78 and 3.47 dB, while the 8 and 16 dB pi bits stay within 0.1 dB at both. The replica's on-resistance moves -5.7% and +8.1% at those corners (table above), which accounts for about half of the leg error. The rest is not traced yet.
+The steps row is judged at tt only. At ss_hot and ff_cold the steps into codes 8, 16 and 24 fall outside 0.5 to 1.5 dB, where the pi bits' corner spread lands.
 
-Mismatch samples at tt (the same run). Every sample keeps 31 steps. The attenuation error is recorded beside the phase error, because only the phase error has a row.
+Mismatch samples at tt (the same run, fixed seeds 1 to 10). Every sample keeps 31 steps. The attenuation error is recorded beside the phase error, because only the phase error has a row.
 
-.. list-table:: ac bench, fixed-seed mismatch samples at tt, schematic
+.. list-table:: ac bench, fixed-seed mismatch samples at tt, extracted core, CI run
    :header-rows: 1
 
    * - Sample
@@ -122,55 +291,202 @@ Mismatch samples at tt (the same run). Every sample keeps 31 steps. The attenuat
      - RMS phase (deg)
      - Range (dB)
    * - 1
-     - 0.123
-     - 1.55
-     - 31.05
+     - 0.155
+     - 2.05
+     - 30.82
    * - 2
-     - 0.229
-     - 1.87
-     - 30.70
+     - 0.319
+     - 2.15
+     - 31.12
    * - 3
-     - 0.240
-     - 1.86
-     - 30.67
+     - 0.345
+     - 3.36
+     - 31.12
    * - 4
-     - 0.160
-     - 1.60
-     - 31.22
+     - 0.138
+     - 2.03
+     - 30.75
    * - 5
-     - 0.180
-     - 1.48
-     - 31.21
+     - 0.144
+     - 1.38
+     - 30.81
    * - 6
-     - 0.253
-     - 1.68
-     - 31.35
+     - 0.310
+     - 2.15
+     - 31.10
    * - 7
-     - 0.826
-     - 1.64
-     - 32.36
+     - 0.175
+     - 1.89
+     - 30.88
    * - 8
-     - 0.363
-     - 1.35
-     - 31.55
+     - 0.156
+     - 1.36
+     - 30.69
    * - 9
-     - 0.193
-     - 1.56
-     - 31.27
+     - 0.190
+     - 1.88
+     - 30.64
    * - 10
-     - 0.207
-     - 1.56
-     - 30.74
+     - 0.136
+     - 2.01
+     - 30.72
 
-Sample 7 reads 0.83 dB, more than the corner term. The replica loop was measured at 2.6% sigma of on-resistance in block runs, against the 1.5% that the plan allows, and its OTA offset (1.1 mV sigma) is the largest part.
+The worst sample reads 0.345 dB, against 0.826 dB (sample 7) with the first cut's loop. The transient rows read 33.1, 25.0, 29.1 and 30.1 ns of wake, 0.00076, 0.00021, 0.00076 and 0.00100 mV of idle ringing and no failed function check at tt, ss_hot, ss_cold and ff_cold, 7.47 mA of VCC current at code 0 at tt, and 0.343 uA with EN low at ff and 85 C.
+
+Crossings
+---------
+
+The configuration ``signoff/genkvga_crossings.toml`` runs the ac bench in every CI run at six crossings where the terms add with one sign: slow transistors cold and fast transistors hot at the low supply, each with the passives (rppd, cap_cmim, hbt) at the opposite end, the same two at the other temperature with the supplies split, and tt with cap_cmim alone at each end. Its rows are the specification's range, RMS error, RMS phase, reference gain and match.
+
+Run: ``signoff run signoff/genkvga_crossings.toml`` at the landed commit, extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Range (dB)
+     - RMS error (dB)
+     - RMS phase (deg)
+     - Code 0 gain (dB)
+     - Match (dB)
+   * - ss_cold_fastpass (ss, 1.08 V, -40 C, passives bcs)
+     - 30.86
+     - 0.273
+     - 4.94
+     - 15.25
+     - -9.59
+   * - ss_cold_fastpass_high (ss, 1.32 V, -40 C, passives bcs)
+     - 30.85
+     - 0.287
+     - 5.11, missed
+     - 15.95
+     - -9.52
+   * - ff_hot_slowpass (ff, 1.08 V, 85 C, passives wcs)
+     - 30.90
+     - 0.255
+     - 4.42
+     - 11.10
+     - -10.03
+   * - ss_cold_cap_wcs (ss, VCC 1.08 V, VDD 1.32 V, -40 C, cap_cmim wcs, rppd and hbt bcs)
+     - 31.30
+     - 0.494
+     - 2.33
+     - 15.16
+     - -9.81
+   * - tt_cap_bcs
+     - 30.73
+     - 0.249
+     - 3.26
+     - 13.43
+     - -9.86
+   * - tt_cap_wcs
+     - 31.10
+     - 0.355
+     - 2.43
+     - 13.28
+     - -9.92
+
+The RMS phase row is missed at ss_cold_fastpass_high and stands on the pending list with its best figure. Three attempts were recorded on it: the core centred at tt alone on its layout (5.14 deg at ff_hot_slowpass, 0.594 dB at ff_cold), a multi-corner solve of the pi sizes that halved the 16 dB bit's loss spread over cap_cmim but not its phase spread (not kept), and the bridges and shunt legs sized to centre the pi bits over the corners (as landed). Two crossings of the first version of this configuration (ss at 85 C with the passives at bcs and the supplies split, ff at -40 C with the passives at wcs and the supplies split), which read about 4.2 and 3.5 deg in runs before the loop's last change, were replaced by the two worst crossings of the sweep below.
+
+``make crossings`` runs the shortest bench of each block (ac for the attenuator and the amplifier, ron for the loop, op for the bias) at all 128 crossings of process (ss, ff), VCC and VDD (1.08, 1.32 V), temperature (-40, 85 C), rppd, cap_cmim and hbt (bcs, wcs), and at tt with each passive alone at each end. It writes its configuration with ``scripts/crossings.py`` and takes about 23 minutes on 8 cores.
+
+Results of ``make crossings`` at the landed commit, extracted core, 134 corners (``build/signoff/genkvga_crossings_full.sim.ac+ron+op/spec/table.md``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Range over the 134 corners
+     - Worst corner
+   * - Attenuation range (dB)
+     - at least 30
+     - 30.44 to 31.41
+     - ff, VCC 1.32 V, VDD 1.08 V, 85 C, rppd, cap_cmim and hbt bcs
+   * - RMS attenuation error (dB)
+     - at most 0.5
+     - 0.141 to 0.494
+     - ss, VCC 1.08 V, VDD 1.32 V, -40 C, rppd bcs, cap_cmim wcs, hbt bcs
+   * - RMS phase error (deg)
+     - at most 5
+     - 1.44 to 5.11, missed at 2 corners
+     - ss, VCC 1.32 V, VDD 1.32 V, -40 C, rppd, cap_cmim and hbt bcs
+   * - Code 0 gain at 23.6 GHz (dB)
+     - at least 3
+     - 9.23 to 17.71
+     - ss, 1.08 V, 85 C, rppd bcs, cap_cmim and hbt wcs
+   * - Worse of S11 and S22 (dB)
+     - at most -8
+     - -10.08 to -9.35
+     - ff, 1.32 V, -40 C, rppd, cap_cmim and hbt bcs
+   * - Loop phase margin (deg)
+     - at least 45
+     - 50.3 to 81.4
+     - ff, 1.32 V, -40 C, rppd wcs, cap_cmim bcs, hbt wcs
+   * - Replica on-resistance (ohm um)
+     - 
+     - 1307.7 to 1354.8 (-1.67% to +1.87% of tt)
+     - 
+   * - VG (V)
+     - 
+     - 0.825 to 0.951
+     - 
+
+The RMS phase error is missed at the two crossings of ss at -40 C with every passive at bcs and VDD at 1.32 V (5.11 and 5.10 deg), and ten more read 4.5 to 5 deg, all at ss and -40 C with cap_cmim at bcs. The worst of them is now a row of the crossings configuration and stands on the pending list. At those crossings the 16 dB bit's phase step is -4.6 deg and the 8 dB bit's -1.9 deg, because the tails that cancel the bridges' lead follow cap_cmim, and the bridges' off capacitance follows process and temperature. The steps row holds at tt, as the specification asks, but 73 of the 134 corners have one to three steps outside 0.5 to 1.5 dB, all of them the steps into codes 8, 16 and 24, where the pi bits' corner spread lands.
+
+.. list-table:: Bits at 22.8 GHz at tt with one passive at its end, extracted core (dB / deg of phase step)
+   :header-rows: 1
+
+   * - Corner
+     - 1 dB
+     - 2 dB
+     - 4 dB
+     - 8 dB
+     - 16 dB
+   * - tt_res_bcs
+     - 0.988 / -0.25
+     - 2.006 / +0.32
+     - 4.012 / +0.11
+     - 8.108 / -0.76
+     - 16.146 / -1.35
+   * - tt_res_wcs
+     - 0.992 / -0.13
+     - 2.006 / +0.31
+     - 3.995 / +0.29
+     - 8.163 / +0.14
+     - 16.142 / +0.79
+   * - tt_hbt_bcs
+     - 0.982 / -0.30
+     - 2.005 / +0.34
+     - 4.017 / -0.02
+     - 8.081 / -0.35
+     - 16.162 / -0.72
+   * - tt_hbt_wcs
+     - 0.996 / -0.09
+     - 2.003 / +0.28
+     - 3.987 / +0.39
+     - 8.183 / -0.25
+     - 16.129 / +0.23
+
+With rppd alone at either end, each pi bit stays within 0.03 dB of its typical value, so the equal shares hold the loss. Their phase steps move -1.35 to +0.79 deg (16 dB) and -0.76 to +0.14 deg (8 dB), because the tails and the bridges' off capacitance don't scale with rppd.
 
 Attempts on the RMS attenuation error
 -------------------------------------
 
-The row ``rms_atten_error`` (at most 0.5 dB) is missed at ff_cold and stands on the pending list.
+The row ``rms_atten_error`` (at most 0.5 dB) was missed at ff_cold by the first cut.
 
-1. First cut, as built: 0.250, 0.481, 0.313 and 0.676 dB at tt, ss_hot, ss_cold and ff_cold (CI run above).
-2. Cascoded copy of IRON in kvga_bias (block runs of kvga_bias with kvga_ron's input, not kept). The nMOS copy's current moves about 13% a volt of drain voltage at 3 and 6 um alike, and the drains of the copy and the diode can't be made equal at 1.08 V, because the nMOS and pMOS diodes need 0.75 V and 0.62 V together. A weak-inversion cascode (800/1 um) on the copy, gated from IREF, with stacked pMOS pairs held IRON to 1.15% over the corners with unchanged mismatch (0.69% sigma over 20 seeds), but its gate load on IREF slowed IRON's wake to 44 to 83 ns against the 15 to 20 ns that VG's wake needs. A 200/1 um cascode gave 1.9% and 26 to 46 ns. Neither was kept, so the figures of attempt 1 stand. Gating the cascode from its own bias node, fed from the pMOS line with its own start kick, is the next attempt.
+1. First cut, as built: 0.250, 0.481, 0.313 and 0.676 dB at tt, ss_hot, ss_cold and ff_cold (schematic, the first CI run).
+2. Cascoded copy of IRON in kvga_bias, gated from IREF (block runs, not kept). It held IRON to 1.15% over the corners, but its gate load on IREF slowed IRON's wake to 44 to 83 ns, so it was not kept.
+3. Cascodes on IREF's diode and every copy, biased from a copy of their own (``Constant-Ron loop`` above), with the pi sections on equal rppd shares, the line legs reordered, and the core drawn and centred on its extracted netlist. The row is met at every locked corner on the extracted core (table above), and the row leaves the pending list.
+
+Plan targets not reached
+------------------------
+
+These are targets of the plan, not rows of the specification. Each stands on the pending list with its best figure.
+
+- The replica's mismatch is 2.68% sigma against 1.5% (``Constant-Ron loop``).
+- The design aims at 0.35 dB and 3.5 deg RMS at every corner and crossing, so that the drawn core keeps room within 0.5 dB and 5 deg. On the drawn core the worst figures are 0.469 dB (ss_cold) and 4.59 deg (ff_cold) at the locked corners, and 0.494 dB and 5.11 deg over the crossing sweep. The 16 dB section's phase step, which follows cap_cmim and process through the tails that cancel its bridge's lead, is the largest term.
+- The pi bits are both set 0.14 dB high at tt to centre their corner spread, outside the typical bit budget of 0.025 and 0.04 dB, and the 2 dB phase step is 0.31 deg against 0.3.
 
 
 Design failures
@@ -193,6 +509,12 @@ Attenuator
 - Switch capacitances from the usual per-micron figures gave the wrong sign of phase step, because an on leg has more capacitance than an off leg when its gate floats behind 5 kohm. The switch two-port was measured at the loop's gate level and those figures went into the ideal line.
 - DC returns of 20 to 100 kohm on each leg node loaded the line through the rppd substrate capacitance, and the RMS error rose to 0.26 dB. The leg nodes now return through the line inductors to the two returns at the pi nodes.
 - The pi shunt rppd were first shorter than the 0.5 um minimum length (rule Rppd.e). They were widened to 10 and 16 um.
+- The first equal-share pi sections kept the line on 1 um fingers for the replica and moved the 16 dB bit by +0.23 dB and -3.5 deg, because the narrow-width effect moved the loop's target. Every switch of the core now has fingers near 2 um, so each leg is the replica's on-resistance times its finger count ratio.
+- A line trim that looked only at codes 1, 2 and 4 pushed the pi bits to 8.15 and 16.47 dB. The line and pi sections are now trimmed together over all 31 states.
+- With the legs of the 2 and 4 dB bits interleaved (4, 2, 4, 2 and 1 dB on N1 to N5), codes 6 and 7 read -2.3 and -2.5 deg at tt although every single bit's phase was nulled. A wave reflected between a 2 dB leg and a 4 dB leg 45 deg apart travels 90 deg there and back, which turns the product of the two reflections into lag. A bit's two legs cancel their interaction with any leg outside their span but not with a leg between them. The legs now sit as 4 dB on N1 and N3, 2 dB on N3 and N5 and 1 dB on N5, and N2 and N4 carry capacitors only. The RMS phase at tt fell from 2.09 to 1.52 deg on the schematic.
+- Centred at tt alone on the drawn core, the pi sections needed more lag, and the trim took the tails down to 131 and 160 fF. With a tail's reactance a large part of its leg, the 16 dB bit then spread 0.6 dB and 3.3 deg over cap_cmim, and rms_atten_error read 0.594 dB at ff_cold. The bridges and shunt legs were then sized so that both pi bits sit in the middle of their spread over the corners (both 0.14 dB high at tt).
+- No resize of the present pi topology held a pi bit within 0.1 dB and 1 deg over cap_cmim on the drawn core. With tails far too large to act, the 16 dB section leads 23 deg and the 8 dB section 9 deg, all from the bridge's off capacitance and coupling across a high series arm. Towards a matched pi with a smaller bridge the lead falls, but the loss falls to 14 to 15 dB and S22 to -8.1 dB. A lag that does not follow cap_cmim (a capacitance at M8 and M16 that only shows when the bridge is off, or a 16 dB bit of two sections) needs a change of topology and is left open.
+
 
 Constant-Ron loop
 ~~~~~~~~~~~~~~~~~
@@ -203,6 +525,26 @@ Constant-Ron loop
 - The replica's mismatch sigma was first 4.6%. Four separate HBTs a side in the bandgap core and longer lower nMOS in the IRON copies brought it to 2.6%.
 - VG dipped 65 to 84 mV for 20 to 36 ns on every code change, because the switch gates charged from 1 pF of decoupling. The function bench then read code 16 at 14.99 dB against 15.93 dB in .ac. VG now carries 20 pF, and the dip is 4 to 7 mV at every corner. The Miller-compensated OTA could not drive 20 pF (crossover 8 to 9 MHz at ss_hot, wake 73 to 86 ns), so it was replaced by cascode compensation.
 - With the faster loop, VG crashed 150 to 250 mV below its target in the first few ns after EN, because the bandgap and cascode lines were not yet valid. An RC delay now releases the OTA 4 to 7 ns after EN, the cascode line is held at VSS while EN is low, and a kick onto the pMOS bias line speeds the start.
+- With 8/3 um bottom devices below the cascodes, IRON stayed 2.2% low at ss_hot, because their overdrive gives a slope of 40% a volt at 0.45 V of drain. They are now 12/2.25 um with wider cascodes.
+- The cascode gate VC first settled in 33 to 48 ns, IREF waited for it, and VG dipped 85 to 180 mV. VC now has its own 25 uA copy and a kick from EN.
+- With a 1.2 pF kick on IRON, VG dipped 110 mV at ss_cold, because the OTA was released before the replica current was valid. The kick is 1.5 pF.
+- An output stage matched in density to the load, or cascoded, cut the offset but took the phase margin to 19 to 36 deg. Longer replica mirrors made VG limit-cycle by 500 mV at wake. Speed-up capacitors across the dividers with a larger input pair reached 1.54% sigma and 76 deg, but VG fell to 0.3 V at wake with REP at 1 V, because the capacitive ratio differs from the resistive one and P starts tens of mV off. None of these was kept.
+- Sixteen HBTs a side cut their share of the mismatch to 0.65%, but VB charged its larger junction capacitance too slowly and VG dipped 172 mV at ss_cold (wake 75 ns). Eight a side at the old current moved VBE's slope and widened the corner spread to 2%, so the bandgap pMOS were doubled with them.
+- An 80/1 um input pair reached 1.67% sigma, but the pole of its gate capacitance on the 18 kohm divider node took the phase margin to 35 deg at ff_cold.
+
+
+Layout
+~~~~~~
+
+- A Tcl procedure named ``port`` shadowed Magic's own ``port make``. It is named ``pin``.
+- A ground via stack landed on the gate wire of a 16 dB shunt switch where it crossed the substrate tie. The stacks are placed clear of every wire that crosses the tie.
+- Uneven finger widths left slivers on the gate metal, so every finger width is a multiple of 10 nm. Without its upper gate contact the generator centres a device 0.095 um higher, which the script allows for. The generator puts the small drivers' gate contact closer than the script expected, which broke Metal1 spacing until the wires were moved.
+- rppd drawn with ``vias 0`` has Metal1 pads under the minimum area, so pads are painted over them. A series rppd whose pSD overlapped the bridge's gate made stray devices, so it was moved up.
+- A full Metal4 ground plane broke the 30 um slit rule (Slt.c.M4). Ground runs on Metal4 straps.
+- The bridges first coupled their arms by 14.1 fF (IN to T8). Drain and source bars on either side of each device and 25% contact cover brought it to 4.1 fF. A comb of Metal2 stubs was worse (6.5 fF). Most of what is left is inside the device, on the contacts of each finger.
+- N5's second leg first shorted the 16 dB section's gate wire to VSS. N4 and N5 moved 1.5 and 3 um left.
+- A 1.86 um cap_cmim failed LVS against the 2.0 um that the generator draws at least. The end pads at T8 and OUT are 2.0 um.
+
 
 Benches
 ~~~~~~~
@@ -214,8 +556,10 @@ Benches
 - The p1db reference at -30 dBm was already 0.15 dB compressed. The sweep now starts at -40 dBm.
 - The configuration first set reltol to 1e-4 for every simulation. The wake bench took 31 minutes at tt and hit signoff's default time limit. At the default reltol a 12 ns probe of the same deck ran 2.4 times faster, and the whole wake bench at tt took 8.3 minutes, so reltol was left at its default.
 - The idle figure (about 0.1 uV) is far below 1 mV, which signoff takes for a missing unit prefix. The bench lists it under ``as_printed``.
+- The op bench read the replica's current from XMREP by name, which the extracted core splits into four fingers under other names. It now takes the replica's current on the loop's side of REP, from the cascoded mirror and the divider.
+
 
 CI time
 -------
 
-Two full runs of ``.ci/run``, each in a fresh clone with an empty HOME on 8 cores, gave the same figures in every row. The first took 15.1 minutes (103 CPU-minutes) and the second 21.9 minutes (143 CPU-minutes), against the plan's 15 to 20 minutes. The transient benches take most of it: 9 to 14 minutes a corner for the wake and idle benches, which carry two chains in one transient each, 4.5 to 6 minutes a corner for the function bench and 4 to 6 minutes for p1db at tt. The ac and stability benches take under half a minute a run, and the planted fault 22 to 32 seconds. The same runs were 1.5 times slower in the second CI run, which shows how much the time depends on the load of the machine.
+The first two CI runs of the schematic chain took 15.1 and 21.9 minutes on 8 cores (103 and 143 CPU-minutes). With the drawn core in every configuration, the one CI run of ``.ci/run`` at the landed work, in a fresh clone with an empty HOME on 8 cores, took 57.2 minutes, past the 30 minutes that CI aims at. The transient benches take most of it: the idle bench took 34 to 37 minutes a corner and the wake bench 32 to 34, against 9 to 14 minutes each with the schematic core, because signoff simulates the extracted RF transistors finger by finger (39 and 30 fingers for the two bridges alone) and the two chains of each transient carry every finger. The ac runs take under a minute each, and the crossings configuration and the drawn core's configuration (DRC, LVS, extraction and four att runs) add a few minutes. The sweep of ``make crossings`` took about 23 minutes on 8 cores, with other runs on the machine.

@@ -129,7 +129,7 @@ Corner closure review
    * - R17
      - cap_cmim at its ends moved the line bits by about 5% (the 4 dB bit from 3.81 to 4.13 dB), worth about 0.2 dB RMS by itself, the largest single term.
      - high
-     - The term is paid for rather than removed. The line bits are centred at tt on the drawn core within 0.012 dB and the loop holds the on-resistance within about 2%, so the cap_cmim term has room. The 4 dB bit still moves from 3.88 to 4.13 dB over cap_cmim.
+     - The term is paid for rather than removed. The line bits are centred at tt on the drawn core within 0.010 dB and the loop holds the on-resistance within about 2%, so the cap_cmim term has room. The 4 dB bit still moves from 3.89 to 4.13 dB over cap_cmim.
      - Rows ``rms_atten_error`` at every corner and in the crossings configuration (tt with cap_cmim alone at each end), and the recorded bits at cap_cmim bcs, typical and wcs.
    * - R18
      - The replica's current followed a copy of IREF that moved -4.8% to +4.5%, so the replica's on-resistance moved -5.7% to +8.1%, and mismatch added 2.6% sigma.
@@ -139,7 +139,7 @@ Corner closure review
    * - R19
      - At tt the bits read 1.065, 2.046, 3.966, 8.149 and 15.937 dB with phase steps up to 1.58 deg, and the line nodes sat near 43 ohm.
      - medium
-     - The line bits are centred at tt on the drawn core within 0.012 dB and 0.31 deg. The pi bits are set 0.13 and 0.14 dB high at tt, so they sit in the middle of their spread over the corners.
+     - The line bits are centred at tt on the drawn core within 0.010 dB and 0.31 deg. The pi bits are both set 0.14 dB high at tt, so they sit in the middle of their spread over the corners.
      - The recorded state table at tt, and rows ``rms_atten_error`` and ``rms_phase_error``.
    * - R20
      - Equal rppd shares hold the pi loss but not its phase step, because the tail capacitors and the bridge's off capacitance don't scale with rppd (about 0.85 deg on the 16 dB bit for 10% of rppd).

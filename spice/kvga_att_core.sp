@@ -51,7 +51,7 @@ XMS8 IN GS8 T8 VSS sg13_lv_nmos w=80.34u l=0.13u ng=39
 
 * shunt legs, 26 ohm of rppd and 100 ohm of switch
 * 131 fF tails give the lag that the bridge's lead needs on the drawn core. The bridge
-* and legs are sized so the bit sits 0.13 dB high at tt, in the middle of its corner spread.
+* and legs are sized so the bit sits 0.14 dB high at tt, in the middle of its corner spread.
 XRH8A IN D8A VSS rppd w=8.55u l=0.6u b=0
 XRGH8A ON3 GH8A VSS rppd w=0.5u l=9.46u b=0
 XMH8A D8A GH8A T8A VSS sg13_lv_nmos w=12.3u l=0.13u ng=6

@@ -25,28 +25,31 @@ RFIN --LIN--[ Q1 ---Cc--- Q2 ]--Co--[ 8 dB pi | L | legs 4, -, 4+2, -, 2+1 dB on
 
 ## Results
 
-Every figure below is from the schematics (no block is drawn yet), from the CI run of `make check` on 8 cores, at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the slow or fast resistors, capacitors and bipolars at the extremes. The verdict of that run is SIGNOFF OPEN. One binding row is missed and stands in `signoff/pending`, and so do the rows whose parts are not built yet (the model, the sequencer's own bench and its flow).
+The attenuator core is drawn (`layout/kvga_att_core.tcl`, 15,941 um2, picture in `doc/kvga_att_core_layout.png`), and every figure below is simulated with its extracted netlist (capacitance only) and the other blocks as schematics. The figures are from the CI run of `make check` in a fresh clone on 8 cores, at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the slow or fast resistors, capacitors and bipolars at the extremes. The verdict of that run is SIGNOFF OPEN. Every locked row of the chain is met on the extracted core. The pending list (`signoff/pending`) holds the rows whose parts are not built yet (the model, the sequencer's own bench and its flow), the RMS phase at one crossing of the project's own crossings configuration, and the plan targets that are not reached.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | Steps of 0.5 to 1.5 dB at 22.8 GHz | at least 31 | 31 | | | | met (tt only) |
-| Attenuation range (dB) | at least 30 | 31.35 | 30.41 | 31.22 | 31.92 | met |
-| RMS attenuation error (dB) | at most 0.5 | 0.250 | 0.481 | 0.313 | 0.676 | missed at ff_cold, pending |
-| RMS phase error (deg) | at most 5 | 1.36 | 3.39 | 3.50 | 4.81 | met |
-| RMS phase error, 10 mismatch samples (deg) | at most 5 | 1.35 to 1.87 | | | | met |
-| Code 0 gain at 23.6 GHz (dB) | at least 3 | 13.29 | 10.39 | 12.79 | 16.50 | met |
-| Worse of S11 and S22, all states (dB) | at most -8 | -14.06 | -14.30 | -14.39 | -13.41 | met |
-| Least Rollett K, 1 to 50 GHz | at least 1 | 4.68 | 6.07 | 4.95 | 3.81 | met |
-| Largest abs(delta), 1 to 50 GHz | at most 1 | 0.800 | 0.768 | 0.775 | 0.827 | met |
-| Constant-Ron loop phase margin (deg) | at least 45 | 63.0 | 71.7 | 60.9 | 56.9 | met |
-| Idle ringing, 150 to 200 ns (mV) | at most 1 | 0.00013 | 0.00023 | 0.00027 | 0.00022 | met |
-| Wake time (ns) | at most 100 | 36.1 | 26.5 | 24.9 | 33.7 | met |
+| Attenuation range (dB) | at least 30 | 30.94 | 31.15 | 31.38 | 30.47 | met |
+| RMS attenuation error (dB) | at most 0.5 | 0.201 | 0.387 | 0.469 | 0.436 | met |
+| RMS phase error (deg) | at most 5 | 1.77 | 4.32 | 3.02 | 4.59 | met |
+| RMS phase error, 10 mismatch samples (deg) | at most 5 | 1.36 to 3.36 | | | | met |
+| Code 0 gain at 23.6 GHz (dB) | at least 3 | 13.36 | 10.92 | 13.22 | 16.03 | met |
+| Worse of S11 and S22, all states (dB) | at most -8 | -9.86 | -10.03 | -9.95 | -9.35 | met |
+| Least Rollett K, 1 to 50 GHz | at least 1 | 4.50 | 5.35 | 4.49 | 3.92 | met |
+| Largest abs(delta), 1 to 50 GHz | at most 1 | 0.801 | 0.776 | 0.782 | 0.824 | met |
+| Constant-Ron loop phase margin (deg) | at least 45 | 60.1 | 77.0 | 59.9 | 53.2 | met |
+| Idle ringing, 150 to 200 ns (mV) | at most 1 | 0.00076 | 0.00021 | 0.00076 | 0.00100 | met |
+| Wake time (ns) | at most 100 | 33.1 | 25.0 | 29.1 | 30.1 | met |
 | Function checks failed | 0 | 0 | 0 | 0 | 0 | met |
-| VCC current, code 0 (mA) | at most 13 | 7.57 | | | | met (tt only) |
-| Output P1dB at 22.8 GHz (dBm), stretch | at least -10 | -9.18 | | | | met (tt only) |
-| VCC plus IREF current, EN low (uA), stretch | at most 2 | | | | 0.418 at 85 C | met (fast process, 85 C) |
+| VCC current, code 0 (mA) | at most 13 | 7.47 | | | | met (tt only) |
+| Output P1dB at 22.8 GHz (dBm), stretch | at least -10 | -7.26 | | | | met (tt only) |
+| VCC plus IREF current, EN low (uA), stretch | at most 2 | | | | 0.343 at 85 C | met (fast process, 85 C) |
+| Core range, drawn core alone (dB) | at least 30 | 30.90 | 31.02 | 31.29 | 30.61 | met |
 
-Not measured yet: the model's agreement with the transistors, the sequencer's self-checking bench and reset test, and its routed flow (rows `model_agreement` and `sequencer_*`). The attenuator core is not drawn yet, so no figure here comes from an extracted layout.
+The last row is the drawn core's own configuration (`signoff/kvga_att_core.toml`: DRC, LVS, extraction and the range of the core with its inductors between 50 ohm ports). The crossings configuration (`signoff/genkvga_crossings.toml`) runs the ac bench at six crossings of process, supply, temperature and the passives, at the same limits. Its RMS phase reads 5.11 deg at ss and -40 C with the supplies at 1.32 V and every passive at bcs, and is pending. `doc/design_notes.rst` gives these runs, the full sweep of 128 crossings, and every attempt on a missed figure.
+
+Not measured yet: the model's agreement with the transistors, the sequencer's self-checking bench and reset test, and its routed flow (rows `model_agreement` and `sequencer_*`).
 
 ## Ports
 
