@@ -20,7 +20,7 @@ $(BUILD):
 	mkdir -p $@
 
 # Draw the attenuator core, then add the EXTBlock that Magic leaves off rppd
-layout: $(BUILD)/layout/kvga_att_core.gds
+layout: $(BUILD)/layout/kvga_att_core.gds $(BUILD)/layout/kvga_att_core.spice
 
 $(BUILD)/layout/kvga_att_core.gds: layout/kvga_att_core.tcl layout/extblock.py
 	mkdir -p $(BUILD)/layout
@@ -28,6 +28,14 @@ $(BUILD)/layout/kvga_att_core.gds: layout/kvga_att_core.tcl layout/extblock.py
 	$(MAGIC) layout/kvga_att_core.tcl > $(BUILD)/layout/magic.log 2>&1
 	@if grep -i "error" $(BUILD)/layout/magic.log; then rm -f $@; exit 1; fi
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# Extract the core with capacitance, and merge each transistor's fingers
+$(BUILD)/layout/kvga_att_core.spice: $(BUILD)/layout/kvga_att_core.gds layout/extract.tcl layout/merge_fingers.py
+	rm -rf $(BUILD)/layout/extract $@
+	mkdir -p $(BUILD)/layout/extract
+	CORE_GDS=$< EXTRACT_DIR=$(BUILD)/layout/extract $(MAGIC) layout/extract.tcl > $(BUILD)/layout/extract.log 2>&1
+	@if grep -i "error" $(BUILD)/layout/extract.log; then exit 1; fi
+	$(PYTHON_EXE) layout/merge_fingers.py $(BUILD)/layout/extract/kvga_att_core_flat.spice $@
 
 # Draw a picture of the core for the documents
 plots: doc/kvga_att_core_layout.png
