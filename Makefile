@@ -3,7 +3,7 @@
 BUILD := build
 RTL := rtl/kvga_seq.sv rtl/kvga_seq_cosim.sv
 
-.PHONY: all cosim layout plots test table crossings signoff check clean
+.PHONY: all cosim layout plots test table logic flow crossings signoff check clean
 
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -43,6 +43,14 @@ test:
 table: all
 	signoff sim signoff/genkvga.toml ac --corner tt
 	python3 scripts/sparams.py table $(BUILD)/signoff/genkvga.sim.ac/spec/ac/tt
+
+# Run the sequencer's logic bench and reset test, and its routed flow (outside signoff)
+logic: | $(BUILD)
+	mkdir -p $(BUILD)/logic
+	python3 scripts/logic_bench.py $(BUILD)/logic
+
+flow: | $(BUILD)
+	flow/run.sh $(BUILD)/flow
 
 # Run the shortest bench of each block at all 128 crossings (outside CI)
 crossings: all
