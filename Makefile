@@ -3,7 +3,7 @@
 BUILD := build
 RTL := rtl/kvga_seq.sv rtl/kvga_seq_cosim.sv
 
-.PHONY: all cosim layout plots test table logic flow crossings signoff check clean
+.PHONY: all cosim layout plots test table logic flow crossings signoff datasheet-table check clean
 
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -80,6 +80,16 @@ signoff: all
 	echo "Pending (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status
+
+# Write the datasheet's results table from the last `make signoff`
+SIGNOFF_RUNS ?= $(BUILD)/signoff
+datasheet-table:
+	python3 scripts/datasheet_table.py \
+		signoff/genkvga.toml $(SIGNOFF_RUNS)/genkvga/spec/values.csv \
+		signoff/genkvga_crossings.toml $(SIGNOFF_RUNS)/genkvga_crossings/spec/values.csv \
+		signoff/kvga_att_core.toml $(SIGNOFF_RUNS)/kvga_att_core/spec/values.csv \
+		> $(BUILD)/datasheet_results.rst
+	mv $(BUILD)/datasheet_results.rst doc/datasheet_results.rst
 
 # Build, test the measurement code, then sign off
 check: all test signoff
