@@ -136,6 +136,19 @@ These were read from ``build/extracted/kvga_att_core.spice`` before the last res
 
 The bridges run at 25% contact cover, the least that leaves one contact on each column, because full contacts couple drain and source by several fF. Each column then has one contact (17 ohm in Magic's extraction rules) against three at 50%, which adds about 7% to the bridges' on-resistance, 1.1 ohm (8 dB) and 1.5 ohm (16 dB). A capacitance-only extraction doesn't see it. By estimate, not simulated, the reference state then loses about 0.1 and 0.13 dB more, so the real 8 and 16 dB bits and the code 0 gain read that much low.
 
+
+Extraction with merged fingers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic writes every finger of a transistor as a device of its own, 173 devices in all for the core's 38 transistors, and ngspice spends most of a transient evaluating them (a perf profile of the wake bench put 40% of the time in the PSP model). ``make layout`` therefore extracts the core itself (``layout/extract.tcl``, flattened, capacitance to every net), and ``layout/merge_fingers.py`` folds the fingers of one width that share gate, bulk and both diffusion nets into one device with m copies. Each diffusion net keeps the junction area and perimeter that it had, averaged over the copies, and every merged device carries ``pre_layout=0`` as Magic's own netlist does, so the kit's estimate of overlap and fringe capacitance is not added to the extracted one. Every configuration names this netlist under ``extracted``, and signoff matches it to the schematic by LVS (76 devices, 18 ports) and counts its wiring (339.3 fF, the same as Magic's netlist for signoff).
+
+The merge is exact. On a bench of the core alone with its inductors between 50 ohm ports at tt (VG at 0.85 V), codes 0, 1, 2, 4, 8, 16 and 31 gave the same S21 to every printed digit (for example -4.25947 dB and 64.06 deg at code 0) with signoff's finger-by-finger netlist and with the merged one, and the ac bench of the chain at tt gave 0.20077 dB RMS error and 1.7738 deg RMS phase in both. The wake bench at tt took 11.5 minutes against 32 to 34 minutes before, with the same figures (33.06 ns, 7.467 mA). Mismatch draws follow the kit's formulas, which scale the threshold and mobility terms with m times the area, so the merged device keeps the mismatch of its fingers taken together. Its 4 nm width term is drawn once for all copies, where separate fingers would average it, which overstates that small term.
+
+Two tries failed first:
+
+- The kit's ``ng`` in place of ``m`` changed the off admittance of a 39-finger switch at 22.8 GHz from 9.56 to 7.33 mS, because the model divides its fringe capacitance by ng. With m it matches the separate fingers exactly.
+- Without ``pre_layout=0`` the kit adds its own overlap and fringe capacitance on top of the extracted wiring, and the RMS phase at tt read 4.34 deg in place of 1.77.
+
 Constant-Ron loop
 -----------------
 

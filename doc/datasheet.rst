@@ -1,0 +1,313 @@
+genkvga datasheet
+=================
+
+genkvga is a 5-bit variable-gain amplifier for one channel of a 22.0 to 23.6 GHz phased-array transceiver in IHP SG13G2. Two npn13G2 common-emitter stages with RC feedback give about 13 dB of gain between 50 ohm ports, and a step attenuator sets the gain 0 to 31 dB below that in 1 dB steps with a small phase error. The 8 and 16 dB bits are pi sections whose shunt legs end in cap_cmim tail capacitors, which cancel the phase step of the large switches. The 1, 2 and 4 dB bits are switches on the nodes of a lumped line. A replica loop holds every switch at an absolute on-resistance, and a wake sequencer holds the attenuator at 31 dB while the channel wakes from power-down, so the channel never passes through full gain.
+
+The attenuator core is drawn and simulated from its extracted layout. The amplifier, the bias and the constant-Ron loop are schematics, and the inductors are lumped with a Q of 15. Every figure in this datasheet says which of these it comes from.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Form
+   * - kvga_amp
+     - two Nx=4 npn13G2 stages with shunt RC feedback (rppd and cap_cmim), load capacitors, DC blocks and base feeds
+     - schematic
+   * - kvga_bias
+     - HBT mirror from IREF for the stages (VBIAS), cascoded copies of IREF, the bias current of the loop (IRON), enable and clamps
+     - schematic
+   * - kvga_ron
+     - constant-Ron gate supply: HBT bandgap core, OTA that drives VG so the replica switch has a fixed on-resistance, 20 pF of decoupling, VG pulled to VDD while EN is low
+     - schematic
+   * - kvga_att_core
+     - every switch of the attenuator, the pi sections' rppd and tail capacitors, the line legs, the bit drivers on VG and the replica switch
+     - drawn (``layout/kvga_att_core.tcl``)
+   * - kvga_ind, kvga_att, kvga
+     - lumped inductor, attenuator with its eight inductors, whole chain with its three inductors
+     - levels above
+   * - kvga_seq
+     - wake sequencer
+     - SystemVerilog, routed in the sg13g2_stdcell flow
+   * - kvga_model
+     - real-number model of the chain
+     - SystemVerilog
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - RFIN, RFOUT
+     - RF
+     - 50 ohm, DC at 0 V
+     - input of the first stage and output of the attenuator
+   * - VCC
+     - supply
+     - 1.08 to 1.32 V
+     - collectors through the load inductors, and the bias mirrors
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+     - bit drivers, enable logic, constant-Ron loop and sequencer
+   * - VSS
+     - ground
+     - 0 V
+     - common ground
+   * - IREF
+     - input
+     - 100 uA into the pin
+     - reference current, from a source that is not VCC and that is off while EN is low
+   * - EN
+     - input
+     - VDD logic
+     - high enables the bias at once and starts the sequencer's hold
+   * - A[4:0]
+     - input
+     - VDD logic
+     - attenuator bits, driven by kvga_seq (A0 1 dB, A1 2 dB, A2 4 dB, A3 8 dB, A4 16 dB)
+
+kvga_seq has these ports:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - bench clock, 200 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - en
+     - input
+     - asynchronous enable, synchronised by two flip-flops
+   * - frame
+     - input
+     - one clk cycle high latches code
+   * - code[4:0]
+     - input
+     - attenuation in dB
+   * - hold[5:0]
+     - input
+     - clk cycles at 31 dB after the synchronised en rises
+   * - att[4:0]
+     - output, registered
+     - drives A[4:0]
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - VCC and VDD, each
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - IREF
+     - 100 uA
+   * - Band
+     - 22.0 to 23.6 GHz, 50 ohm source and load
+   * - Clock of kvga_seq
+     - 200 MHz
+
+Operation
+---------
+
+The attenuation is the code on A[4:0], counted against code 0 (all bits off), which is the reference state of every error in this datasheet. You set the code through kvga_seq. A frame strobe latches code at the next clk edge in any state. While en is low, and after reset, att is 5'b11111 (31 dB) and the latched code is 5'b11111 too, so enabling before the first frame strobe holds 31 dB.
+
+When en rises, the bias, the stages and the gate supply start at once, and kvga_seq holds 31 dB for hold cycles after its synchroniser, then applies the latched code. Later frame strobes take effect at the next edge. The chain settles within 0.5 dB of its final level within the wake time below, counted from the enable edge with a hold of 0, so a hold of 24 cycles (120 ns) covers the wake at every corner with margin. When en falls, att returns to 31 dB at the next edge and the chain powers down. If en falls close to a clk edge, a flip-flop of att can resolve either way for one cycle, but each bit then reads either the latched code's bit or 1, so the attenuation never falls below the latched code.
+
+IREF sets the on-resistance of every switch, because the loop makes the replica drop a fixed fraction of a bandgap voltage at a current copied from IREF. An error of IREF therefore scales every switch and moves every bit. With IREF 1% high the replica's on-resistance falls 0.95% and the RMS attenuation error at tt rises from 0.201 to 0.236 dB. With IREF 1% low it rises 0.97% and the error falls to 0.169 dB, because the bits sit slightly high at tt. You should hold IREF within about 2% of 100 uA to keep the RMS attenuation error at tt below 0.3 dB (``make iref``, ``signoff sim`` of the op and ac benches at tt with IREF scaled, extracted core).
+
+Results
+-------
+
+Every row of the specification is judged by ``signoff run`` in CI at four corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the slow or fast resistors, capacitors and bipolars at the slow and fast corners. The table below is generated from the values of that run (``make datasheet-table``) and names the source of each figure:
+
+- transistors, extracted core: ngspice with the attenuator core from its drawn layout (Magic's capacitance extraction, each transistor's fingers merged into copies) and the other blocks as schematics.
+- model against transistors: the largest difference at 22.8 GHz between the real-number model and a transient of the transistors, extracted core, over the 32 states.
+- RTL in Icarus: the sequencer's self-checking testbench and reset test.
+- routed sg13g2_stdcell layout: the sequencer after the stock OpenROAD flow, timed at the slow and fast Liberty corners with a 5% derate.
+
+Rows marked stretch are printed and gate nothing. Errors are taken against code 0 over the other 31 states, at the worst of 22.0, 22.8 and 23.6 GHz. The mismatch row is the worst of 10 fixed-seed samples at tt. The crossings configuration runs the ac bench at six crossings of process, supply, temperature and the passives where the terms add with one sign. The drawn core's configuration checks DRC and LVS of the layout and the range of the core alone between 50 ohm ports.
+
+.. include:: datasheet_results.rst
+
+Pending figures
+~~~~~~~~~~~~~~~
+
+These figures are not met and stand on the pending list, which CI prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - Best figure
+     - Reason
+   * - RMS phase error at the crossing ss, -40 C, VCC and VDD 1.32 V, every passive at bcs
+     - at most 5 deg (specification)
+     - 5.11 deg
+     - the 16 dB section's tails cancel about 23 deg of the bridge's lead and follow cap_cmim, so its phase step reads -4.6 deg there
+   * - replica on-resistance with mismatch
+     - 1.5% sigma (plan)
+     - 2.68% sigma over 20 seeds
+     - the OTA's input pair, the HBTs and the load mirrors take most of it
+   * - RMS error and phase at every corner and crossing
+     - 0.35 dB and 3.5 deg (plan)
+     - 0.494 dB and 5.11 deg
+     - the pi sections' corner spread
+   * - typical bit errors of the pi bits
+     - 0.025 and 0.04 dB (plan)
+     - 0.14 dB high, on purpose
+     - centred over their corner spread
+
+Plots
+-----
+
+.. figure:: kvga_errors_typical.png
+
+   Attenuation error and phase error of codes 1 to 31 against code 0 across the band at tt. ``make datasheet-plots`` from the ac runs of ``signoff sim``, extracted core.
+
+.. figure:: kvga_errors_worst_phase.png
+
+   The same at ff_cold, the locked corner with the worst RMS phase error.
+
+.. figure:: kvga_wake.png
+
+   Envelope of the 22.8 GHz output at codes 0 and 31 after the enable edge, hold 0, at tt and ss_cold. ``make datasheet-plots`` from the wake runs of ``signoff sim``, extracted core.
+
+.. figure:: kvga_att_core_layout.png
+
+   The drawn attenuator core (``make plots``).
+
+S-parameters
+------------
+
+``make touchstone`` writes the S-parameters of the 32 states at each corner of the last ``make signoff`` as Touchstone files, ``build/touchstone/CORNER/kvga_codeNN.s2p`` (22.0 to 23.6 GHz in 0.2 GHz steps, 50 ohm, real and imaginary). scikit-rf and RF tools read them. They are not kept in the repository.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise figure is an estimate from .noise of the enabled chain at its operating point (``make noise``, ``benches/noise.sp``, extracted core). The attenuator's switches are static, so the estimate holds for a fixed code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - NF at code 0, 22.0 / 22.8 / 23.6 GHz (dB)
+     - NF at code 31, 22.0 / 22.8 / 23.6 GHz (dB)
+   * - tt
+     - 4.72 / 4.71 / 4.70
+     - 17.58 / 17.78 / 18.00
+   * - ss_hot
+     - 5.90 / 5.88 / 5.86
+     - 20.88 / 21.06 / 21.28
+
+Real-number model
+-----------------
+
+``model/kvga_model.sv`` holds the S21 of each state at 22.0, 22.8 and 23.6 GHz and a wake time constant. It takes its parameters from a file that the model bench writes at each corner from the chain's own .ac and transient runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - en
+     - input
+     - EN of the chain
+   * - att[4:0]
+     - input
+     - A[4:0]
+   * - frequency_hz
+     - input, real
+     - carrier, 22.0 to 23.6 GHz
+   * - in_re, in_im
+     - input, real
+     - incident wave at RFIN (V peak), half the 50 ohm source's open-circuit voltage
+   * - out_re, out_im
+     - output, real
+     - output across the 50 ohm load (V peak)
+
+The output is the input times the state's S21, interpolated by a quadratic through the three frequencies, times the wake factor 1 - exp(-(t - t_EN - delay)/tau), which is 0 before the delay and while EN is low. tau and the delay are fitted to the rise of the chain's output after the enable edge. The rise is about 2 ns (tau 1.91 ns and delay 7.4 ns from the model bench at tt, extracted core), but the chain then overshoots about 0.4 dB near 20 ns and settles over tens of ns, which a single pole doesn't carry. So the model settles within 0.5 dB about 13 ns after the edge at tt, while the chain's wake figure is 33 ns. Use the wake row, not the model, to choose the hold.
+
+At -30 dBm the transistors read 0.07 to 0.15 dB below .ac, more with the 8 and 16 dB sections switched in, which the linear model does not carry.
+
+Area
+----
+
+The drawn core is 15,941 um2 (``signoff run signoff/kvga_att_core.toml``). The rest of the chain is not drawn. ``scripts/chain_area.py`` estimates the chain at about 0.18 mm2: the core, eleven inductors as two-turn octagonal spirals (6 um trace, 2 um spacing, 25 um keep-out, sized by the modified Wheeler expression), and the other blocks as 1.5 times their cap_cmim area. The inductors take about 130,000 um2 and the 20 pF of the gate supply's decoupling about 13,000 um2. The routed sequencer is 1,885 um2 of cells at 48% utilisation.
+
+Departures from the 65 nm CMOS form
+-----------------------------------
+
+The architecture follows "Design of K-Band CMOS Variable Gain Amplifier Using Amplification Stage and Variable Attenuation Stage" (J. Yang, S. Jang, C. Park), which builds it in 65 nm RF CMOS. It departs from that form as follows.
+
+HBT gain stages
+   Section II.A of the paper uses two common-source stages of 40 um total gate width (Table I). genkvga uses Nx=4 npn13G2 stages at about 3.2 mA each, whose fT near 290 GHz gives the gain at 1.08 V with RC feedback of 370 and 240 ohm. The HBTs need a bias mirror from IREF with an enable, where the paper sets the gates from fixed voltages.
+
+Switches sized by on-resistance and off-capacitance
+   The paper's switch widths (Table II) fit its 65 nm devices. Every switch here was sized from its own on-resistance and off-capacitance at the gate level that the loop holds, with 2 um fingers at 0.13 um like the replica. The unit switch's figures (``make switch``, schematic device at the corner's VG) are:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - VG (V)
+        - Ron (ohm um)
+        - Coff (fF/um)
+        - Ron Coff (fs)
+        - 1/(2 pi Ron Coff) (THz)
+      * - tt
+        - 0.878
+        - 1203
+        - 0.191
+        - 229
+        - 0.694
+      * - ss_hot
+        - 0.940
+        - 1235
+        - 0.182
+        - 225
+        - 0.708
+      * - ss_cold
+        - 0.926
+        - 1184
+        - 0.188
+        - 223
+        - 0.715
+      * - ff_cold
+        - 0.829
+        - 1180
+        - 0.201
+        - 238
+        - 0.670
+
+   The loop moves VG from 0.829 V (ff_cold) to 0.940 V (ss_hot), so the unit switch's on-resistance stays within -1.9% and +2.7% of tt.
+
+Resized tail capacitors
+   The paper uses 400 and 800 fF tails on its 8 and 16 dB sections (Table II). Here the series arms are bridged by large switches whose off capacitance makes the sections lead, and the tails supply the lag that cancels that lead on the drawn core: 131 fF on each 8 dB leg and 160 fF on each 16 dB leg. Every arm of both sections carries the same 21% share of rppd, so rppd's spread scales each section as a whole.
+
+Constant-Ron gate supply
+   The paper drives its switch gates from 0 and 1 V control levels (Section III). Here every gate that is on sits at VG, which kvga_ron sets so that a replica switch has a fixed absolute on-resistance over process, supply and temperature. A common scale error of the bits costs about 0.18 dB of RMS attenuation error a percent, so the switches can't be left to follow the corners.
+
+Split legs of the line bits
+   The paper treats the capacitance of its small 1 and 2 dB switches as one lumped capacitance of the distributed line and removes the inductor between them (Section II.B). Here the 4 dB bit has legs on N1 and N3, the 2 dB bit on N3 and N5 and the 1 dB bit on N5, so each bit's two legs cancel each other's reflection and no bit sits inside another bit's span. One leg a bit gives about 1 dB of RMS error on the ideal line.
+
+The paper reports RMS phase and attenuation errors below 2.25 deg and 0.22 dB in simulation and below 6.40 deg and 1.24 dB measured (Sections III and IV). genkvga holds 5 deg and 0.5 dB at the four locked corners, untrimmed, on its extracted core, and misses 5 deg by 0.11 deg at one crossing (Pending figures).

@@ -77,6 +77,8 @@ You need these tools on the PATH, at these versions or later:
 | Netgen | 1.5.321 | LVS of the core |
 | KLayout, with its Python module | 0.30.8 | DRC of the core and the layout picture |
 | Python, with numpy and pytest | 3.11 | measurement code and its tests |
+| OpenROAD-flow-scripts, with Yosys and OpenROAD | as installed under `FLOW_HOME` (OpenROAD 26Q2, Yosys 0.69) | the sequencer's routed flow on sg13g2_stdcell |
+| matplotlib | any recent | the datasheet's plots only (`make datasheet-plots`), not CI |
 | IHP SG13G2 PDK | 0.3.0, under `PDK_ROOT` | device models, Magic generators and DRC deck |
 | signoff | 1.6c | the project's sign-off command, which is installed apart from this repository |
 
@@ -91,7 +93,16 @@ Run what CI runs (the build, which draws the core into `build/`, the tests of th
 
     make check
 
-Outside CI, `make crossings` runs the ac, ron and op benches at all 128 crossings of process, both supplies, temperature, rppd, cap_cmim and hbt (about 25 minutes on 8 cores), and `make plots` redraws the picture of the core.
+The user guide is `doc/datasheet.rst`. These targets run outside CI and print records that the datasheet and the design notes quote:
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | ac, ron and op at all 128 crossings of process, both supplies, temperature, rppd, cap_cmim and hbt (about 25 minutes on 8 cores) |
+| `make p1db-corners` | the p1db bench at the four locked corners |
+| `make mismatch-yield` | the ac bench at tt with 300 fixed-seed mismatch samples, and the yield over every ac row |
+| `make noise`, `make iref`, `make switch` | noise figure from .noise, the effect of IREF 1% high and low, the unit switch's on-resistance and off-capacitance |
+| `make logic`, `make flow` | the sequencer's testbench and reset test, and its routed flow |
+| `make touchstone`, `make datasheet-plots`, `make datasheet-table`, `make plots` | Touchstone files of the last `make signoff`, the datasheet's plots and results table, and the picture of the core |
 
 ## Layout of the repository
 
@@ -99,9 +110,12 @@ Outside CI, `make crossings` runs the ac, ron and op benches at all 128 crossing
 |---|---|
 | spice/ | one subcircuit a file |
 | benches/ | ngspice testbenches and their shared fixture |
-| layout/ | Magic script that draws the attenuator core, the EXTBlock step and the picture script |
+| layout/ | Magic scripts that draw and extract the attenuator core, the EXTBlock and finger-merging steps, and the picture script |
 | rtl/ | wake sequencer and its co-simulation wrapper |
+| model/ | real-number model of the chain and the testbench that drives it from the model bench's stimulus |
+| tb/ | self-checking testbench and reset test of the sequencer |
+| flow/ | the sequencer's OpenROAD flow script, its configuration and constraints |
 | scripts/ | measurement code that the benches run after each simulation, and the writer of the crossing sweep's configuration |
 | tests/ | tests of the measurement code, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | sign-off configurations (the chain, its crossings and the drawn core), the copies of the locked limits, and the pending list |
-| doc/ | design review, design notes, the ideal-line script and the picture of the core |
+| doc/ | datasheet and its results table and plots, design review, design notes, the ideal-line script and the picture of the core |
