@@ -3,9 +3,14 @@
 BUILD := build
 RTL := rtl/kvga_seq.sv rtl/kvga_seq_cosim.sv
 
-.PHONY: all cosim layout plots test table crossings signoff check clean
+.PHONY: all cosim layout plots test table crossings signoff check clean touchstone datasheet-plots noise iref switch
 
 PYTHON_EXE ?= python3
+RUN ?= $(BUILD)/signoff/genkvga
+WAKE_RUN ?= $(RUN)
+RECORDS := $(BUILD)/records
+RECORDS_CONFIG := $(RECORDS)/genkvga_records.toml
+comma := ,
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: cosim layout
@@ -34,6 +39,37 @@ plots: doc/kvga_att_core_layout.png
 
 doc/kvga_att_core_layout.png: $(BUILD)/layout/kvga_att_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+# Write each corner's 32 states of an ac run as Touchstone files
+touchstone:
+	rm -rf $(BUILD)/touchstone
+	python3 scripts/touchstone.py $(RUN) $(BUILD)/touchstone
+
+# Draw the datasheet's error and wake plots from the runs
+datasheet-plots: touchstone
+	python3 scripts/datasheet_plots.py $(BUILD)/touchstone $(WAKE_RUN) doc
+
+# Run the main configuration with the records' benches and corners added (outside CI)
+define record
+	python3 scripts/records.py config $(RECORDS_CONFIG)
+	signoff sim $(RECORDS_CONFIG) $(1) --samples 0 -j 2 --corner $(2) --out $(RECORDS)/$(3) \
+		> $(RECORDS)/$(3).log 2>&1 || { tail -20 $(RECORDS)/$(3).log; exit 1; }
+endef
+
+# Print the noise figure at codes 0 and 31
+noise: all
+	$(call record,noise,tt$(comma)ss_hot,noise)
+	python3 scripts/noise_figure.py table $(RECORDS)/noise
+
+# Print the replica on-resistance and ac figures with IREF 1% high and low
+iref: all
+	$(call record,ac op,tt$(comma)tt_iref_high$(comma)tt_iref_low,iref)
+	python3 scripts/records.py iref $(RECORDS)/iref
+
+# Print the unit switch's figures of merit at every corner
+switch: all
+	$(call record,switch,tt$(comma)ss_hot$(comma)ss_cold$(comma)ff_cold,switch)
+	python3 scripts/switch_figures.py table $(RECORDS)/switch
 
 # Run the measurement tests
 test:

@@ -13,8 +13,10 @@ VDD VDD 0 {vdig}
 .param code=0
 
 * Reference current that follows EN, with an ammeter into IREF
+* A corner may set iref, because the signoff parameters come after this default.
+.param iref=100u
 .subckt kvga_reference EN IREF
-GREF 0 SOURCE EN 0 {100u/vdig}
+GREF 0 SOURCE EN 0 {iref/vdig}
 RSHUNT SOURCE 0 1meg
 VSENSE SOURCE IREF 0
 .ends
