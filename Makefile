@@ -56,9 +56,9 @@ define record
 		> $(RECORDS)/$(3).log 2>&1 || { tail -20 $(RECORDS)/$(3).log; exit 1; }
 endef
 
-# Print the noise figure at codes 0 and 31
+# Print the noise figure at codes 0 and 31 at every corner
 noise: all
-	$(call record,noise,tt$(comma)ss_hot,noise)
+	$(call record,noise,tt$(comma)ss_hot$(comma)ss_cold$(comma)ff_cold,noise)
 	python3 scripts/noise_figure.py table $(RECORDS)/noise
 
 # Print the replica on-resistance and ac figures with IREF 1% high and low

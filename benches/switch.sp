@@ -20,14 +20,17 @@ VDOFF DOFF 0 DC 0 AC 1
 VSOFF SOFF 0 DC 0
 
 .control
-* Through admittance at 1 MHz for Ron and at the band centre for Coff
 op
 let vg_v = v(xch.xdut.vg)
 print vg_v
 set wr_singlescale
 set wr_vecnames
-ac lin 2 1meg 22.8g
-wrdata switch.txt i(vson) i(vsoff)
+
+* Through admittance at 1 MHz for Ron, then at the band centre for Coff
+ac lin 1 1meg 1meg
+wrdata switch_on.txt i(vson) i(vsoff)
+ac lin 1 22.8g 22.8g
+wrdata switch_off.txt i(vson) i(vsoff)
 .endc
 
 .end

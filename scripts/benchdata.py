@@ -66,6 +66,12 @@ def nearest_index(scale, value, tolerance):
     return index
 
 
+def corner_order(name):
+    """Sort key that puts the locked corners first, in the specification's order."""
+    locked = ("tt", "ss_hot", "ss_cold", "ff_cold")
+    return (locked.index(name), "") if name in locked else (len(locked), name)
+
+
 def progress(tool, text):
     print(f"{tool}: {text}", flush=True)
 

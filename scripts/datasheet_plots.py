@@ -14,7 +14,7 @@ from wake import OUTPUTS, SETTLED_WINDOW, wake_time
 TYPICAL = "tt"
 FIGURE_INCHES = (8.0, 5.0)
 DPI = 100
-WAKE_SPAN_NS = (-5.0, 150.0)
+WAKE_SPAN_NS = (0.0, 150.0)
 PLOT_STEP = 8
 PALETTE_COLOURS = 64
 
@@ -61,7 +61,7 @@ def worst_other(scores, typical=TYPICAL):
 
 
 def caption(kind, core):
-    return f"{kind}, {'extracted' if core == 'extracted' else 'schematic'} core"
+    return f"{kind}, {core} core"
 
 
 def plot_errors(plt, corner, frequency, s21, source, note, path):
@@ -78,8 +78,7 @@ def plot_errors(plt, corner, frequency, s21, source, note, path):
         axes.grid(True, linewidth=0.3)
     scale = plt.cm.ScalarMappable(cmap="viridis", norm=plt.Normalize(1, STATES - 1))
     figure.colorbar(scale, ax=(upper, lower), label="Code", ticks=(1, 8, 16, 24, 31))
-    figure.suptitle(f"Attenuation and phase error of codes 1 to 31 against code 0 at {corner}{note}\n"
-                    f"{caption(*source)}", fontsize=10)
+    figure.suptitle(f"Errors of codes 1 to 31 against code 0 at {corner}\n{note}{caption(*source)}", fontsize=10)
     save(plt, figure, path)
 
 
@@ -107,8 +106,7 @@ def load_wake(root):
 
 def dbm(amplitude):
     """Power of a sine of this amplitude into 50 ohm."""
-    with np.errstate(divide="ignore"):
-        return 10.0 * np.log10(np.maximum(amplitude, 1e-12) ** 2 / 100.0 / 1e-3)
+    return 10.0 * np.log10(np.maximum(amplitude, 1e-12) ** 2 / 100.0 / 1e-3)
 
 
 def plot_wake(plt, corners, kind, path):
@@ -125,15 +123,15 @@ def plot_wake(plt, corners, kind, path):
             axes.plot(time[::PLOT_STEP] * 1e9, dbm(amplitude[::PLOT_STEP]), style, color=colour, linewidth=0.9,
                       label=f"{corner}, code {code}, settled after {delay * 1e9:.1f} ns")
     cores = {corners[corner][1] for corner in shown}
-    core = cores.pop() if len(cores) == 1 else "mixed"
+    core = " and ".join(sorted(cores))
     axes.set_xlim(*WAKE_SPAN_NS)
     axes.set_ylim(-75, -5)
     axes.set_xlabel("Time after the enable edge (ns)")
     axes.set_ylabel("Output envelope (dBm)")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8, loc="lower right")
-    slowest = f", {shown[1]} the slowest other corner" if len(shown) > 1 else ", no other corner in the run"
-    axes.set_title(f"Wake at {CARRIER_HZ / 1e9:g} GHz, -30 dBm in, {TYPICAL}{slowest}\n{caption(kind, core)}",
+    corners_shown = f"{TYPICAL} and {shown[1]}, the slowest corner besides {TYPICAL}" if len(shown) > 1 else f"{TYPICAL} alone"
+    axes.set_title(f"Wake at {CARRIER_HZ / 1e9:g} GHz, -30 dBm in, at {corners_shown}\n{caption(kind, core)}",
                    fontsize=10)
     save(plt, figure, path)
 
@@ -154,6 +152,8 @@ def run(arguments):
     if len(arguments) != 3:
         raise BenchDataError("usage: datasheet_plots.py TOUCHSTONE_FOLDER WAKE_RUN_FOLDER OUT_FOLDER")
     touchstone, wake_root, out = arguments
+
+    # Import matplotlib here, so that the tests of the data run where it isn't installed
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -176,7 +176,7 @@ def run(arguments):
     # Draw the errors at tt and at the worst corner, then the wake
     os.makedirs(out, exist_ok=True)
     for corner, name, note in ((TYPICAL, "typical", ""),
-                               (worst, "worst_phase", f", worst RMS phase error besides {TYPICAL} ({phase[worst]:.2f} deg)")):
+                               (worst, "worst_phase", f"worst RMS phase error besides {TYPICAL} ({phase[worst]:.2f} deg), ")):
         frequency, s, source = corners[corner]
         plot_errors(plt, corner, frequency, s["s_2_1"], source, note, os.path.join(out, f"kvga_errors_{name}.png"))
     plot_wake(plt, load_wake(wake_root), run_kind(wake_root), os.path.join(out, "kvga_wake.png"))

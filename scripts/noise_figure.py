@@ -5,7 +5,8 @@ import os
 
 import numpy as np
 
-from benchdata import BenchDataError, main, nearest_index, progress, read_table, report, run_folder
+from benchdata import BenchDataError, corner_order, main, nearest_index, progress, read_table, report, run_folder
+from touchstone import core_netlist, run_kind
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
@@ -49,16 +50,20 @@ def figures(folder):
 
 
 def print_table(root):
-    folders = sorted(path for path in glob.glob(os.path.join(root, "spec", "noise", "*")) if os.path.isdir(path))
+    folders = sorted((path for path in glob.glob(os.path.join(root, "spec", "noise", "*")) if os.path.isdir(path)),
+                     key=lambda path: corner_order(os.path.basename(path)))
     if not folders:
         raise BenchDataError(f"{root} holds no spec/noise/CORNER folder")
+    rows = [(os.path.basename(folder), figures(folder)) for folder in folders]
     heads = [f"NF code {code}, {target / 1e9:.1f} GHz (dB)" for code in CODES for target in FREQUENCIES]
     print("| Corner | " + " | ".join(heads) + " | Gain code 0, 22.8 GHz (dB) |")
     print("|---" * (len(heads) + 2) + "|")
-    for folder in folders:
-        values = figures(folder)
+    for corner, values in rows:
         cells = [f"{values[f'nf{code}_{label(target)}_db']:.2f}" for code in CODES for target in FREQUENCIES]
-        print(f"| {os.path.basename(folder)} | " + " | ".join(cells) + f" | {values['gain0_22p8_db']:.2f} |")
+        print(f"| {corner} | " + " | ".join(cells) + f" | {values['gain0_22p8_db']:.2f} |")
+    cores = sorted({core_netlist(folder) for folder in folders})
+    print(f"\nEstimated from ngspice .noise of the linearised chain with noiseless 50 ohm terminations, "
+          f"the source taken at 290 K ({run_kind(root)} in {root}, {' and '.join(cores)} core).")
 
 
 def run(arguments):

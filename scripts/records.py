@@ -5,6 +5,7 @@ import os
 
 from benchdata import BenchDataError, main, progress
 from sparams import ac_figures, load_states
+from touchstone import core_netlist, run_kind
 
 IREF_AMPS = 100e-6
 IREF_SHARE = 0.01
@@ -83,6 +84,9 @@ def print_iref(root):
         print(f"| {corner} | {iref * 1e6:.1f} | {ron:.1f} | {100 * (ron / nominal_ron - 1):+.2f} | "
               f"{figures['rms_atten_db']:.3f} | {figures['rms_atten_db'] - nominal['rms_atten_db']:+.3f} | "
               f"{figures['range_db']:.2f} | {figures['rms_phase_deg']:.2f} |")
+    cores = sorted({core_netlist(os.path.join(root, "spec", "ac", corner)) for corner in rows})
+    print(f"\nReplica on-resistance from the op bench, ac figures from the ac bench, at tt with the bench's IREF "
+          f"source scaled ({run_kind(root)} in {root}, {' and '.join(cores)} core).")
 
 
 def run(arguments):

@@ -5,13 +5,22 @@ import os
 
 import numpy as np
 
-from benchdata import BenchDataError, main, nearest_index, progress, read_table, report, run_folder
+from benchdata import BenchDataError, corner_order, main, nearest_index, progress, read_table, report, run_folder
+from touchstone import core_netlist, run_kind
 
 WIDTH_UM = 20.0
 RON_FREQUENCY = 1e6
 COFF_FREQUENCY = 22.8e9
-FREQUENCY_TOLERANCE = 1e3
 NAMES = ("i(vson)", "i(vsoff)")
+
+
+def through_current(path, name, frequency):
+    """The complex current of one source at one frequency of an ac table."""
+    scale, vectors = read_table(path, NAMES)
+    if not np.iscomplexobj(vectors[name]):
+        raise BenchDataError(f"{path}: {name} is not complex")
+    index = nearest_index(scale, frequency, frequency * 1e-3)
+    return scale[index], vectors[name][index]
 
 
 def figures(folder):
@@ -20,20 +29,16 @@ def figures(folder):
     The source's ammeter carries the through admittance alone, so the drain's
     junction and gate capacitances to ground don't enter either figure.
     """
-    frequency, vectors = read_table(os.path.join(folder, "switch.txt"), NAMES)
-    on, off = vectors["i(vson)"], vectors["i(vsoff)"]
-    if not (np.iscomplexobj(on) and np.iscomplexobj(off)):
-        raise BenchDataError("switch.txt holds no complex currents")
-    low = nearest_index(frequency, RON_FREQUENCY, FREQUENCY_TOLERANCE)
-    high = nearest_index(frequency, COFF_FREQUENCY, FREQUENCY_TOLERANCE * 1e3)
-    if on[low] == 0:
+    low, on = through_current(os.path.join(folder, "switch_on.txt"), "i(vson)", RON_FREQUENCY)
+    high, off = through_current(os.path.join(folder, "switch_off.txt"), "i(vsoff)", COFF_FREQUENCY)
+    if on == 0:
         raise BenchDataError("the on switch carries no current")
-    ron = float(np.real(1.0 / on[low]))
-    coff = float(np.imag(off[high]) / (2.0 * np.pi * frequency[high]))
+    ron = float(np.real(1.0 / on))
+    coff = float(np.imag(off) / (2.0 * np.pi * high))
     if ron <= 0 or coff <= 0:
         raise BenchDataError(f"Ron {ron:g} ohm or Coff {coff:g} F is not positive")
-    progress("switch", f"{WIDTH_UM:g} um wide: Ron {ron:.2f} ohm at {frequency[low] / 1e6:g} MHz, "
-                       f"Coff {coff * 1e15:.2f} fF at {frequency[high] / 1e9:g} GHz")
+    progress("switch", f"{WIDTH_UM:g} um wide: Ron {ron:.2f} ohm at {low / 1e6:g} MHz, "
+                       f"Coff {coff * 1e15:.2f} fF at {high / 1e9:g} GHz")
     return {
         "ron_ohm_um": ron * WIDTH_UM,
         "coff_ff_um": coff * 1e15 / WIDTH_UM,
@@ -61,15 +66,21 @@ def gate_level(folder):
 
 
 def print_table(root):
-    folders = sorted(path for path in glob.glob(os.path.join(root, "spec", "switch", "*")) if os.path.isdir(path))
+    folders = sorted((path for path in glob.glob(os.path.join(root, "spec", "switch", "*")) if os.path.isdir(path)),
+                     key=lambda path: corner_order(os.path.basename(path)))
     if not folders:
         raise BenchDataError(f"{root} holds no spec/switch/CORNER folder")
+    rows = [(os.path.basename(folder), gate_level(folder), figures(folder)) for folder in folders]
     print("| Corner | VG (V) | Ron (ohm um) | Coff (fF/um) | Ron Coff (fs) | 1/(2 pi Ron Coff) (THz) |")
     print("|---|---|---|---|---|---|")
-    for folder in folders:
-        values = figures(folder)
-        print(f"| {os.path.basename(folder)} | {gate_level(folder):.3f} | {values['ron_ohm_um']:.0f} | "
+    for corner, gate, values in rows:
+        print(f"| {corner} | {gate:.3f} | {values['ron_ohm_um']:.0f} | "
               f"{values['coff_ff_um']:.3f} | {values['ron_coff_fs']:.0f} | {values['cutoff_thz']:.2f} |")
+    cores = sorted({core_netlist(folder) for folder in folders})
+    print(f"\nsg13_lv_nmos, {WIDTH_UM / 2:.0f} fingers of 2 um, l = 0.13 um, body at VSS, gate fed through 5 kohm. "
+          f"Ron at {RON_FREQUENCY / 1e6:g} MHz with the gate at VG and the channel at 0 V, "
+          f"Coff at {COFF_FREQUENCY / 1e9:g} GHz with the gate at 0 V "
+          f"({run_kind(root)} in {root}, VG from the chain with the {' and '.join(cores)} core).")
 
 
 def run(arguments):

@@ -2,11 +2,11 @@
 
 import glob
 import os
-import sys
+import re
 
 import numpy as np
 
-from benchdata import BenchDataError, main, progress
+from benchdata import BenchDataError, corner_order, main, progress
 from sparams import NAMES, STATES, load_states
 
 OPTION_LINE = "# GHZ S RI R 50"
@@ -89,13 +89,22 @@ def state_path(folder, code):
 
 
 def corner_folders(root):
-    """Each corner folder of the ac bench under a run folder, by corner name."""
+    """Each corner folder of the ac bench under a run folder, by corner name.
+
+    signoff names a mismatch sample's folder CORNER_sample_N and a swept
+    point's CORNER_NAME=VALUE. Those are left out, since they are no corners.
+    """
     if not os.path.isdir(root):
         raise BenchDataError(f"run folder {root} does not exist")
-    folders = sorted(path for path in glob.glob(os.path.join(root, "spec", "ac", "*")) if os.path.isdir(path))
-    if not folders:
+    folders = sorted((path for path in glob.glob(os.path.join(root, "spec", "ac", "*")) if os.path.isdir(path)),
+                     key=lambda path: corner_order(os.path.basename(path)))
+    corners = {os.path.basename(path): path for path in folders
+               if not re.search(r"_sample_\d+$|=", os.path.basename(path))}
+    if len(corners) < len(folders):
+        progress("touchstone", f"left out {len(folders) - len(corners)} sample or sweep folders")
+    if not corners:
         raise BenchDataError(f"{root} holds no spec/ac/CORNER folder")
-    return {os.path.basename(path): path for path in folders}
+    return corners
 
 
 def write_run(root, out):

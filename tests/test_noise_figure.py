@@ -50,12 +50,13 @@ def test_table_has_a_row_a_corner(tmp_path, table, script):
     for corner in ("tt", "ss_hot"):
         folder = tmp_path / "spec" / "noise" / corner
         folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("* kvga_att_core, extracted by Magic\n")
         write_both(table, folder)
     code, _, output = script("noise_figure.py", "table", tmp_path)
     assert code == 0, output
     rows = [line.split("|")[1:-1] for line in output.splitlines() if line.startswith("| ") and "Corner" not in line]
-    assert [row[0].strip() for row in rows] == ["ss_hot", "tt"]
-    assert [float(cell) for cell in rows[1][1:]] == [6.02, 3.01, 3.5, 20.0, 19.0, 23.01, 14.0]
+    assert [row[0].strip() for row in rows] == ["tt", "ss_hot"]
+    assert [float(cell) for cell in rows[0][1:]] == [6.02, 3.01, 3.5, 20.0, 19.0, 23.01, 14.0]
 
 
 def test_missing_code_fails(tmp_path, table, script):

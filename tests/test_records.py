@@ -11,6 +11,7 @@ BAND = np.linspace(22.0e9, 23.6e9, 9)
 def write_ac(table, folder, scale):
     """States whose attenuation is the code times scale, with no phase error."""
     folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* kvga_att_core, extracted by Magic\n")
     for code in range(32):
         s21 = np.full(9, 10 ** ((10 - code * scale) / 20), dtype=complex)
         table(folder / f"sparam_{code}.txt", "frequency", BAND, {

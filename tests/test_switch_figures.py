@@ -3,16 +3,14 @@
 import numpy as np
 import pytest
 
-FREQUENCY = np.array([1e6, 22.8e9])
-
-
 def write_switch(table, folder, ron, coff, series_henry=20e-12, off_siemens=1e-5):
     """Through currents of a 1 V drive: Ron in series with an inductance, Coff with a loss across it."""
-    omega = 2 * np.pi * FREQUENCY
-    table(folder / "switch.txt", "frequency", FREQUENCY, {
-        "i(vson)": 1 / (ron + 1j * omega * series_henry),
-        "i(vsoff)": off_siemens + 1j * omega * coff,
-    })
+    for name, frequency in (("switch_on.txt", 1e6), ("switch_off.txt", 22.8e9)):
+        omega = 2 * np.pi * np.array([frequency])
+        table(folder / name, "frequency", [frequency], {
+            "i(vson)": 1 / (ron + 1j * omega * series_henry),
+            "i(vsoff)": off_siemens + 1j * omega * coff,
+        })
 
 
 def test_known_figures(tmp_path, table, script):
@@ -37,6 +35,7 @@ def test_table_with_gate_level(tmp_path, table, script):
     for corner, ron in (("tt", 12.5), ("ss_hot", 15.0)):
         folder = tmp_path / "spec" / "switch" / corner
         folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("* kvga_att_core, extracted by Magic\n")
         write_switch(table, folder, ron, 20e-15)
         (folder / "run.log").write_text("Circuit: * run\nvg_v = 8.125000e-01\nNo. of Data Rows : 2\n")
     code, _, output = script("switch_figures.py", "table", tmp_path)
@@ -68,14 +67,15 @@ def test_negative_capacitance_fails(tmp_path, table, script):
 
 
 def test_real_columns_fail(tmp_path, table, script):
-    table(tmp_path / "switch.txt", "frequency", FREQUENCY, {"i(vson)": np.ones(2), "i(vsoff)": np.ones(2)})
+    write_switch(table, tmp_path, 12.5, 20e-15)
+    table(tmp_path / "switch_off.txt", "frequency", [22.8e9], {"i(vson)": np.ones(1), "i(vsoff)": np.ones(1)})
     code, figures, _ = script("switch_figures.py", tmp_path)
     assert code != 0 and not figures
 
 
 def test_garbled_file_fails(tmp_path, table, script):
     write_switch(table, tmp_path, 12.5, 20e-15)
-    path = tmp_path / "switch.txt"
-    path.write_text(path.read_text().replace("e+", "e+x", 1))
+    path = tmp_path / "switch_on.txt"
+    path.write_text(path.read_text().replace("e-", "e-x", 1))
     code, figures, _ = script("switch_figures.py", tmp_path)
     assert code != 0 and not figures

@@ -79,6 +79,14 @@ def test_run_writes_every_state_of_every_corner(tmp_path, table, script):
     print(output)
 
 
+def test_samples_are_left_out(tmp_path, table, script):
+    make_run(table, tmp_path / "run", ["tt", "tt_sample_3", "ff_cold"], report=True)
+    code, _, output = script("touchstone.py", tmp_path / "run", tmp_path / "out")
+    assert code == 0, output
+    assert sorted(path.name for path in (tmp_path / "out").iterdir()) == ["ff_cold", "tt"]
+    assert "left out 1 sample" in output
+
+
 def test_sim_folder_and_schematic_core_are_named(tmp_path, table, script):
     make_run(table, tmp_path / "run", ["tt"], netlist=SCHEMATIC)
     code, _, output = script("touchstone.py", tmp_path / "run", tmp_path / "out")
