@@ -10,7 +10,7 @@ from benchdata import BenchDataError, corner_order, main, progress
 from sparams import NAMES, STATES, load_states
 
 OPTION_LINE = "# GHZ S RI R 50"
-EXTRACTED_MARK = "kvga_att_core, extracted by Magic"
+EXTRACTED_MARK = "kvga_att_core, extracted by "
 
 
 def run_kind(root):
