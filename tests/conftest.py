@@ -30,12 +30,17 @@ def run_script(name, *arguments):
     """Run a measurement script as signoff does, and return (exit code, figures, output)."""
     done = subprocess.run([sys.executable, os.path.join(SCRIPTS, name), *map(str, arguments)],
                           capture_output=True, text=True, cwd=ROOT)
+    return done.returncode, printed_figures(done.stdout), done.stdout + done.stderr
+
+
+def printed_figures(text):
+    """Figures printed as "name = number"."""
     figures = {}
-    for line in done.stdout.splitlines():
+    for line in text.splitlines():
         words = line.split()
         if len(words) == 3 and words[1] == "=":
             figures[words[0]] = float(words[2])
-    return done.returncode, figures, done.stdout + done.stderr
+    return figures
 
 
 @pytest.fixture

@@ -7,6 +7,7 @@ import sys
 import pytest
 
 from benchdata import BenchDataError
+from conftest import printed_figures
 from logic_bench import read_figure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -25,12 +26,7 @@ def run_bench(folder, model):
     environment = dict(os.environ, KVGA_MODEL=str(model))
     done = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "logic_bench.py"), str(folder)],
                           capture_output=True, text=True, cwd=ROOT, env=environment)
-    figures = {}
-    for line in done.stdout.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            figures[words[0]] = float(words[2])
-    return done.returncode, figures, done.stdout + done.stderr
+    return done.returncode, printed_figures(done.stdout), done.stdout + done.stderr
 
 
 def test_known_count():
