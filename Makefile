@@ -3,7 +3,7 @@
 BUILD := build
 RTL := rtl/kvga_seq.sv rtl/kvga_seq_cosim.sv
 
-.PHONY: all cosim layout plots test table logic flow crossings signoff check clean
+.PHONY: all cosim layout plots test table logic flow crossings p1db-corners mismatch-yield signoff check clean
 
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -68,6 +68,26 @@ crossings: all
 		--corner $$(cat $(BUILD)/crossings/names.txt) > $(BUILD)/crossings/sim.log \
 		|| { tail -20 $(BUILD)/crossings/sim.log; exit 1; }
 	grep -E '^(ac|ron|op) ' $(BUILD)/crossings/sim.log
+
+# Run the p1db bench at the four corners of the locked limits (outside CI)
+p1db-corners: all
+	mkdir -p $(BUILD)/records
+	@status=0; \
+	signoff sim signoff/genkvga.toml p1db --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 \
+		--out $(BUILD)/records/p1db > $(BUILD)/records/p1db.log || status=1; \
+	tail -5 $(BUILD)/records/p1db.log; \
+	python3 scripts/p1db_corners.py $(BUILD)/records/p1db tt,ss_hot,ss_cold,ff_cold || status=1; \
+	exit $$status
+
+# Run the ac bench on 300 mismatch samples at tt and count those that meet every ac row (outside CI)
+mismatch-yield: all
+	mkdir -p $(BUILD)/records
+	@status=0; \
+	signoff sim signoff/genkvga.toml ac --corner tt --samples 300 -j 2 \
+		--out $(BUILD)/records/mismatch > $(BUILD)/records/mismatch.log || status=1; \
+	tail -5 $(BUILD)/records/mismatch.log; \
+	python3 scripts/mismatch_yield.py $(BUILD)/records/mismatch 300 || status=1; \
+	exit $$status
 
 # Run every sign-off configuration, then print what is still open
 signoff: all
