@@ -143,7 +143,7 @@ Every row of the specification is judged by ``signoff run`` in CI at four corner
 - RTL in Icarus: the sequencer's self-checking testbench and reset test.
 - routed sg13g2_stdcell layout: the sequencer after the stock OpenROAD flow, timed at the slow and fast Liberty corners with a 5% derate.
 
-Rows marked stretch are printed and gate nothing. Errors are taken against code 0 over the other 31 states, at the worst of 22.0, 22.8 and 23.6 GHz. The mismatch row is the worst of 10 fixed-seed samples at tt. The crossings configuration runs the ac bench at six crossings of process, supply, temperature and the passives where the terms add with one sign. The drawn core's configuration checks DRC and LVS of the layout and the range of the core alone between 50 ohm ports.
+The figures below are from the CI run of ``.ci/run`` at commit ca167f6 in a fresh clone on 8 cores, in which the chain's configuration and the drawn core's configuration ended in SIGNOFF PASS and the crossings configuration in SIGNOFF OPEN (its RMS phase row is pending). Rows marked stretch are printed and gate nothing. Errors are taken against code 0 over the other 31 states, at the worst of 22.0, 22.8 and 23.6 GHz. The mismatch row is the worst of 10 fixed-seed samples at tt. The crossings configuration runs the ac bench at six crossings of process, supply, temperature and the passives where the terms add with one sign. The drawn core's configuration checks DRC and LVS of the layout and the range of the core alone between 50 ohm ports.
 
 .. include:: datasheet_results.rst
 
@@ -175,21 +175,25 @@ These figures are not met and stand on the pending list, which CI prints:
      - 0.025 and 0.04 dB (plan)
      - 0.14 dB high, on purpose
      - centred over their corner spread
+   * - every ac row over 300 mismatch samples at tt
+     - at most 5 deg RMS phase and 0.5 dB RMS error (specification's limits, outside CI)
+     - 291 of 300 samples, worst 5.55 deg and 0.657 dB
+     - not traced, the samples that miss the RMS error all have a large range
 
 Plots
 -----
 
 .. figure:: kvga_errors_typical.png
 
-   Attenuation error and phase error of codes 1 to 31 against code 0 across the band at tt. ``make datasheet-plots`` from the ac runs of ``signoff sim``, extracted core.
+   Attenuation error and phase error of codes 1 to 31 against code 0 across the band at tt. ``make datasheet-plots`` from the ac runs of the CI run's ``signoff run``, extracted core.
 
 .. figure:: kvga_errors_worst_phase.png
 
-   The same at ff_cold, the locked corner with the worst RMS phase error.
+   The same at ff_cold, the locked corner with the worst RMS phase error (4.59 deg).
 
 .. figure:: kvga_wake.png
 
-   Envelope of the 22.8 GHz output at codes 0 and 31 after the enable edge, hold 0, at tt and ss_cold. ``make datasheet-plots`` from the wake runs of ``signoff sim``, extracted core.
+   Envelope of the 22.8 GHz output at codes 0 and 31 after the enable edge, hold 0, at tt and at ff_cold, the slowest corner besides tt. ``make datasheet-plots`` from the wake runs of the same ``signoff run``, extracted core.
 
 .. figure:: kvga_att_core_layout.png
 
@@ -203,7 +207,7 @@ S-parameters
 Noise
 -----
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise figure is an estimate from .noise of the enabled chain at its operating point (``make noise``, ``benches/noise.sp``, extracted core). The attenuator's switches are static, so the estimate holds for a fixed code.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise figure is an estimate from .noise of the enabled chain at its operating point, with noiseless 50 ohm terminations and the source taken at 290 K (``make noise``, ``signoff sim`` of ``benches/noise.sp``, extracted core). The attenuator's switches are static, so the estimate holds for a fixed code. Above code 0 the noise figure rises with the attenuation, as it would for a passive attenuator behind the amplifier.
 
 .. list-table::
    :header-rows: 1
@@ -211,12 +215,32 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
    * - Corner
      - NF at code 0, 22.0 / 22.8 / 23.6 GHz (dB)
      - NF at code 31, 22.0 / 22.8 / 23.6 GHz (dB)
+     - Gain at code 0, 22.8 GHz (dB)
    * - tt
      - 4.72 / 4.71 / 4.70
      - 17.58 / 17.78 / 18.00
+     - 13.43
    * - ss_hot
      - 5.90 / 5.88 / 5.86
      - 20.88 / 21.06 / 21.28
+     - 11.03
+   * - ss_cold
+     - 4.38 / 4.36 / 4.35
+     - 17.02 / 17.22 / 17.44
+     - 13.32
+   * - ff_cold
+     - 3.45 / 3.45 / 3.46
+     - 13.55 / 13.77 / 14.01
+     - 16.08
+
+Records outside CI
+------------------
+
+These figures come from make targets that are too long for CI, on the extracted core.
+
+Output P1dB at 22.8 GHz, code 0 (``make p1db-corners``): -7.26 dBm at tt, -10.46 dBm at ss_hot, -9.10 dBm at ss_cold and -4.07 dBm at ff_cold. The stretch row asks for -10 dBm at tt only.
+
+Mismatch yield at tt over 300 fixed seeds (``make mismatch-yield``): 291 of 300 samples meet every ac row at once. The RMS phase error has a mean of 2.30 deg and a sigma of 0.74 deg, and two samples exceed 5 deg (5.55 and 5.16 deg). The RMS attenuation error has a mean of 0.241 dB and a sigma of 0.098 dB, and six samples exceed 0.5 dB. The code 0 gain has a sigma of 0.90 dB. The specification's mismatch row is judged on ten fixed seeds in CI, and the miss over 300 seeds stands on the pending list.
 
 Real-number model
 -----------------

@@ -251,7 +251,7 @@ The stage currents follow the reference with a ratio of 4.1 to 4.5, above the de
 Chain in CI
 -----------
 
-The CI run of ``make check`` in a fresh clone, on 8 cores, gives the figures of every locked row at the four corners, all on the extracted core. The README's table lists them. The ac bench reads:
+The CI run of ``.ci/run`` at commit ca167f6 in a fresh clone, on 8 cores, gives the figures of every locked row at the four corners, all on the extracted core with its fingers merged. The README's table and the datasheet list them. At the corners they are the same as in the earlier CI run with signoff's finger-by-finger extraction. The ac bench reads:
 
 .. list-table:: ac bench, whole chain, extracted core, CI run
    :header-rows: 1
@@ -294,7 +294,7 @@ The CI run of ``make check`` in a fresh clone, on 8 cores, gives the figures of 
 
 The steps row is judged at tt only. At ss_hot and ff_cold the steps into codes 8, 16 and 24 fall outside 0.5 to 1.5 dB, where the pi bits' corner spread lands.
 
-Mismatch samples at tt (the same run, fixed seeds 1 to 10). Every sample keeps 31 steps. The attenuation error is recorded beside the phase error, because only the phase error has a row.
+Mismatch samples at tt (the CI run at commit ca167f6, fixed seeds 1 to 10, read from its sample folders with ``scripts/sparams.py``). Every sample keeps 31 steps. The attenuation error is recorded beside the phase error, because only the phase error has a row. With the merged extraction each transistor of the core takes one draw for all its copies, so these samples differ from those of the earlier CI run, whose worst read 0.345 dB and 3.36 deg.
 
 .. list-table:: ac bench, fixed-seed mismatch samples at tt, extracted core, CI run
    :header-rows: 1
@@ -304,47 +304,47 @@ Mismatch samples at tt (the same run, fixed seeds 1 to 10). Every sample keeps 3
      - RMS phase (deg)
      - Range (dB)
    * - 1
-     - 0.155
-     - 2.05
-     - 30.82
+     - 0.169
+     - 2.11
+     - 30.78
    * - 2
-     - 0.319
-     - 2.15
-     - 31.12
+     - 0.251
+     - 1.86
+     - 31.00
    * - 3
-     - 0.345
-     - 3.36
-     - 31.12
+     - 0.357
+     - 2.94
+     - 31.15
    * - 4
-     - 0.138
-     - 2.03
-     - 30.75
-   * - 5
-     - 0.144
-     - 1.38
-     - 30.81
-   * - 6
-     - 0.310
-     - 2.15
-     - 31.10
-   * - 7
-     - 0.175
-     - 1.89
-     - 30.88
-   * - 8
-     - 0.156
-     - 1.36
-     - 30.69
-   * - 9
-     - 0.190
-     - 1.88
-     - 30.64
-   * - 10
      - 0.136
-     - 2.01
-     - 30.72
+     - 1.83
+     - 30.74
+   * - 5
+     - 0.170
+     - 1.84
+     - 30.86
+   * - 6
+     - 0.329
+     - 2.71
+     - 31.13
+   * - 7
+     - 0.173
+     - 1.60
+     - 30.87
+   * - 8
+     - 0.167
+     - 1.41
+     - 30.89
+   * - 9
+     - 0.130
+     - 2.29
+     - 30.78
+   * - 10
+     - 0.123
+     - 2.92
+     - 30.75
 
-The worst sample reads 0.345 dB, against 0.826 dB (sample 7) with the first cut's loop. The transient rows read 33.1, 25.0, 29.1 and 30.1 ns of wake, 0.00076, 0.00021, 0.00076 and 0.00100 mV of idle ringing and no failed function check at tt, ss_hot, ss_cold and ff_cold, 7.47 mA of VCC current at code 0 at tt, and 0.343 uA with EN low at ff and 85 C.
+The worst sample reads 0.357 dB, against 0.826 dB (sample 7) with the first cut's loop. The transient rows read 33.1, 25.0, 29.1 and 30.1 ns of wake, 0.00076, 0.00021, 0.00076 and 0.00100 mV of idle ringing and no failed function check at tt, ss_hot, ss_cold and ff_cold, 7.47 mA of VCC current at code 0 at tt, and 0.343 uA with EN low at ff and 85 C.
 
 Crossings
 ---------
@@ -483,6 +483,134 @@ The RMS phase error is missed at the two crossings of ss at -40 C with every pas
 
 With rppd alone at either end, each pi bit stays within 0.03 dB of its typical value, so the equal shares hold the loss. Their phase steps move -1.35 to +0.79 deg (16 dB) and -0.76 to +0.14 deg (8 dB), because the tails and the bridges' off capacitance don't scale with rppd.
 
+Real-number model
+-----------------
+
+``model/kvga_model.sv`` gives each state's S21 at 22.0, 22.8 and 23.6 GHz, a quadratic through them in frequency, and a wake factor 1 - exp(-(t - t_EN - delay)/tau). The model bench (``scripts/model_bench.py``) makes its own runs at each corner: the ac sweep of the 32 codes at the three frequencies, then one transient of the chain (trapezoidal, 1 ps at most) from the enable edge, 40 ns at code 0 for the wake and 5 ns for each other code, 196 ns in all, at 22.8 GHz and -30 dBm. It fits tau and the delay to the rise of the wake, writes the parameter file, runs the model in Icarus with the same stimulus, and prints the largest difference in dB over the 32 states, each level taken 4.0 to 4.95 ns into its slot.
+
+Run: ``signoff sim signoff/genkvga.toml model --corner CORNER --samples 0`` at the landed commit, extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_error_db
+     - Worst code
+     - tau (ns)
+     - Delay (ns)
+     - Run time
+   * - tt
+     - 0.154
+     - 16
+     - 1.91
+     - 7.43
+     - 11.4 min
+   * - ss_hot
+     - 0.156
+     - 16
+     - 2.05
+     - 9.20
+     - 15.4 min
+   * - ss_cold
+     - 0.193
+     - 24
+     - 2.14
+     - 10.51
+     - 24.6 min
+   * - ff_cold
+     - 0.178
+     - 16
+     - 1.71
+     - 6.02
+     - 15.7 min
+
+The ss_cold run simulated signoff's own finger-by-finger extraction before the fingers were merged, which gives the same figures (see Extraction with merged fingers) in about twice the time. The ss_hot and ff_cold runs shared the machine with other runs. The schematic core at tt gave 0.201 dB.
+
+Most of the difference is compression that a linear model can't carry. At -30 dBm the transistors read 0.07 to 0.15 dB below .ac, a little more with the 8 and 16 dB sections in, and in one -40 dBm transient (schematic, tt) the same states agreed within about 0.02 dB. Code 16 is still moving about 0.03 dB/ns at the end of its slot, which is worth about 0.05 dB. The chain's wake rises with a time constant of about 2 ns, overshoots about 0.4 dB near 20 ns and then settles over tens of ns, which one pole does not follow. The fitted model therefore settles within 0.5 dB about 13 ns after the edge at tt, while the wake row reads 33 ns, and the datasheet says to size the hold from the wake row.
+
+The planted fault draws the first stage's feedback resistor RF1 11.7 um long in place of 1.17 um. The gain rises and the input no longer matches, which the model's parameters carry: at tt the ac bench gave a code 0 gain of 18.92 dB against 13.36 dB and a match of -3.29 dB against -9.86 dB, so the match row catches it. RF2 drawn ten times too long was tried first. It raised the gain to 20.07 dB but left the match at -9.69 dB, so only the steps and RMS error rows moved, and it was not kept.
+
+Wake sequencer
+--------------
+
+The self-checking testbench (``tb/kvga_seq_tb.sv``) runs kvga_seq around the model with a nominal parameter file (``tests/cases/kvga_model_nominal.txt``: 1 dB a code, an 8 ns wake time constant and 15 ns of delay). Its cases are reset, reset while released, enable with no frame strobe (att must stay 5'b11111), holds of 0, 1, 24 and 63, frame strobes before, during and after the hold, a frame on the release edge, and en falling during the hold and after release. The inputs change on the falling clock edge, and att is checked twice a cycle against the testbench's own reference of the ports. Three instances of the model (att, the latched code and 31 dB) check that the output never exceeds the latched code's level, nor 31 dB during the hold. The reset test (``tb/kvga_seq_reset_tb.sv``) holds every input but clk and rst_n unknown during reset and counts every unknown output bit from the first edge after its release.
+
+The planted logic fault removes the reset of the latched code. The testbench then reads 98 failures (75 in the case that enables before any frame strobe, where att stays 5'b00011) and the reset test 80 unknown outputs.
+
+The flow (``flow/run.sh``) takes kvga_seq through OpenROAD-flow-scripts on sg13g2_stdcell with CORNERS = slow fast, a hold margin of 0.1 ns and a 5 ns clock, and times the routed design at both Liberty corners with a 5% derate both ways. It ran in about 1.5 minutes: no violation after detailed routing, setup slack 2.350 ns (slow corner, hold[1] to count[2]) and hold slack 0.125 ns (fast corner, between the two synchroniser flip-flops), the same in three runs. The routed block has 125 cells besides fill (19 flip-flops), 1,885 um2 of cells at 48% utilisation. The router's count of violations leaves out the LEF58 via enclosure rules that it does not apply (DRT-0349), and KLayout's DRC of the routed block was not run. The flow's own ``make lvs`` fails as installed, so it is not run. The flow reads the clock period for synthesis from a line of the form ``set clk_period 5.0`` in the constraints, and the first run, without it, synthesised with a delay target of 0 ps (the figures did not change when it was fixed).
+
+en is asynchronous. Its fall clears the synchroniser at once, so the next state of att changes between clock edges, and the constraints leave paths from en untimed. A flip-flop of att that resolves late can only read the latched code's bit or 1, so the attenuation never falls below the latched code.
+
+Records outside CI
+------------------
+
+Each is a make target that runs outside CI, on the extracted core, with at most two simulations at a time.
+
+``make p1db-corners`` runs the p1db bench at the four locked corners (12.9 minutes). The stretch row asks for -10 dBm at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output P1dB at 22.8 GHz (dBm)
+   * - tt
+     - -7.26
+   * - ss_hot
+     - -10.46
+   * - ss_cold
+     - -9.10
+   * - ff_cold
+     - -4.07
+
+ss_hot is 0.46 dB below the stretch figure, because its stages run at the lowest supply and the hottest temperature.
+
+``make mismatch-yield`` runs the ac bench at tt with fixed seeds 1 to 300 (71 minutes) and reads every sample with the project's own S-parameter code. 291 of the 300 samples meet every ac row at once (yield 0.97). The make target exits 1, because ``signoff sim`` judges the mismatch phase row over all 300 samples and two of them miss it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Mean
+     - Sigma
+     - Worst (sample)
+   * - steps of 0.5 to 1.5 dB
+     - at least 31
+     - 30.98
+     - 0.162
+     - 29 (231)
+   * - range (dB)
+     - at least 30
+     - 30.94
+     - 0.222
+     - 30.39 (231)
+   * - RMS attenuation error (dB)
+     - at most 0.5
+     - 0.241
+     - 0.098
+     - 0.657 (132)
+   * - RMS phase error (deg)
+     - at most 5
+     - 2.30
+     - 0.74
+     - 5.55 (132)
+   * - code 0 gain at 23.6 GHz (dB)
+     - at least 3
+     - 13.47
+     - 0.90
+     - 9.37 (169)
+   * - worse of S11 and S22 (dB)
+     - at most -8
+     - -9.86
+     - 0.079
+     - -9.52 (117)
+
+The failing samples are 18, 231 and 236 (a step out of 0.5 to 1.5 dB only), 35, 122, 124 and 200 (RMS error 0.50 to 0.64 dB only), and 132 and 186 (steps, RMS error 0.66 and 0.65 dB, and RMS phase 5.55 and 5.16 deg). In samples 18 and 231 the step from code 7 to 8 reads 1.53 and 1.62 dB. In sample 132 the line bits read about 1.1 dB a step (7.70 dB at code 7), so the steps into 8 and 16 read 0.59 and 0.47 dB. Every sample that misses the RMS error has a range of 31.4 to 31.7 dB, which points to a common scale of the bits, such as the replica's own mismatch (2.68% sigma, on the pending list), but the cause was not traced and no fix was tried. The mismatch phase row holds at its ten locked samples in CI. The miss over 300 samples stands on the pending list.
+
+Run with the merged extraction, each transistor of the core takes one mismatch draw for all its copies, with the kit's sigma for its whole area.
+
+``make noise``, ``make iref`` and ``make switch`` give the datasheet's noise figure, IREF sensitivity and switch figures, each from ``signoff sim`` of a configuration that ``scripts/records.py`` writes into ``build/records/`` (noise 14 s, IREF 1.7 minutes, switch 12 s). The noise figure at code 0 reads 4.71 dB at tt and 3.45 to 5.88 dB over the corners at 22.8 GHz. A 6 dB pi pad at 290 K reads 6.02 dB through the same script, and at code 31 the figure agrees with a passive 31 dB behind the amplifier (17.8 dB at tt). With IREF 1% high the replica falls 0.95% and the RMS error at tt rises by 0.035 dB, and with IREF 1% low it rises 0.97% and the error falls by 0.032 dB. The switch deck measures ten 2 um fingers fed through 5 kohm, Ron at 1 MHz with the channel at 0 V and the gate at the corner's VG from the chain, and Coff at 22.8 GHz with the gate at 0 V. Its first version ran ``ac lin 2 1meg 22.8g``, which gave only the 1 MHz point, and it now runs two analyses of one frequency each.
+
 Attempts on the RMS attenuation error
 -------------------------------------
 
@@ -575,4 +703,50 @@ Benches
 CI time
 -------
 
-The first two CI runs of the schematic chain took 15.1 and 21.9 minutes on 8 cores (103 and 143 CPU-minutes). With the drawn core in every configuration, the one CI run of ``.ci/run`` at the landed work, in a fresh clone with an empty HOME on 8 cores, took 57.2 minutes, past the 30 minutes that CI aims at. The transient benches take most of it: the idle bench took 34 to 37 minutes a corner and the wake bench 32 to 34, against 9 to 14 minutes each with the schematic core, because signoff simulates the extracted RF transistors finger by finger (39 and 30 fingers for the two bridges alone) and the two chains of each transient carry every finger. The ac runs take under a minute each, and the crossings configuration and the drawn core's configuration (DRC, LVS, extraction and four att runs) add a few minutes. The sweep of ``make crossings`` took about 23 minutes on 8 cores, with other runs on the machine.
+The first two CI runs of the schematic chain took 15.1 and 21.9 minutes on 8 cores (103 and 143 CPU-minutes). With the drawn core simulated finger by finger, the CI run took 57.2 minutes, because the idle and wake benches took 32 to 37 minutes a corner.
+
+With the fingers merged (see Extraction with merged fingers), the model bench, the sequencer's testbench and flow, and the third planted fault added, the CI run of ``.ci/run`` at commit ca167f6, in a fresh clone beside a read-only copy of the shared documents with an empty HOME on 8 cores, took 46.1 minutes (2,767 s) and was green. The chain's configuration took 41.5 minutes for its rows and 1.6 minutes for its faults, the crossings configuration 51 s and the drawn core's configuration about 30 s. The rest is the installs, the build and the tests.
+
+signoff starts the runs in the order of the rows of the locked limits, eight at a time. The timeline of the chain's runs, from their folders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Starts (min)
+     - Ends (min)
+     - Each run (min)
+   * - ac, 4 corners and 10 samples, stability, ron
+     - 0 to 3.1
+     - 0.6 to 3.5
+     - 0.1 to 0.9
+   * - function, 4 corners
+     - 0
+     - 7.8
+     - 7.7
+   * - idle, 4 corners
+     - 3.1
+     - 18.0 to 20.4
+     - 14.8 to 17.0
+   * - wake, 4 corners
+     - 7.7
+     - 24.8 to 25.1
+     - 17.1 to 17.2
+   * - p1db, tt
+     - 18.0
+     - 24.8
+     - 6.8
+   * - model, 4 corners
+     - 18.8 to 24.8
+     - 35.0 to 41.5
+     - 16.0 to 17.1
+   * - logic, flow
+     - 24.8
+     - 26.9
+     - 0.1, 2.0
+
+So the function, wake and model runs form a chain of about 41 minutes, and the last model run waits for a slot until the p1db run ends. Each run takes about 1.5 times as long with eight on the machine as alone (the wake bench at tt took 11.5 minutes alone and 17.1 in CI, a 10 ns probe of it 38.7 and 57.5 s), so the eight cores give about five runs' worth. The 16 transient runs of about 15 to 17 minutes each then need at least two waves, about 34 minutes, before the short runs and the other configurations.
+
+These steps were tried toward the 30-minute aim. The merged extraction took the transient runs to a third of their time, the same figures. Putting the longest benches first in the configuration changed nothing, because signoff orders the runs by the locked rows. Trapezoidal integration in place of gear on the 10 ns probe needed the same Newton iterations (12,782 against 12,845 for 5,048 time points), and KLU in place of the sparse solver gave no gain (43.7 against 44.3 s), because the model evaluation takes three quarters of the time (40% in the PSP model of the MOS devices, most of the rest in the bipolar models and the maths library). The steps per run are set by the benches' 1 and 2 ps limits and their lengths, and the devices per step by the design, so no further cut was found that keeps the benches as they are. The CI time stands on the pending list with its figure.
+
+The sweep of ``make crossings`` took about 23 minutes on 8 cores, with other runs on the machine. ``make mismatch-yield`` took 71 minutes and ``make p1db-corners`` 12.9 minutes, both at two runs at a time.

@@ -25,7 +25,7 @@ RFIN --LIN--[ Q1 ---Cc--- Q2 ]--Co--[ 8 dB pi | L | legs 4, -, 4+2, -, 2+1 dB on
 
 ## Results
 
-The attenuator core is drawn (`layout/kvga_att_core.tcl`, 15,941 um2, picture in `doc/kvga_att_core_layout.png`), and every figure below is simulated with its extracted netlist (capacitance only) and the other blocks as schematics. The figures are from the CI run of `make check` in a fresh clone on 8 cores, at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the slow or fast resistors, capacitors and bipolars at the extremes. The verdict of that run is SIGNOFF OPEN. Every locked row of the chain is met on the extracted core. The pending list (`signoff/pending`) holds the rows whose parts are not built yet (the model, the sequencer's own bench and its flow), the RMS phase at one crossing of the project's own crossings configuration, and the plan targets that are not reached.
+The attenuator core is drawn (`layout/kvga_att_core.tcl`, 15,941 um2, picture in `doc/kvga_att_core_layout.png`), and every figure below is simulated with its extracted netlist (capacitance only) and the other blocks as schematics. The figures are from one CI run of `.ci/run` in a fresh clone on 8 cores, at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the slow or fast resistors, capacitors and bipolars at the extremes. In that run the chain's configuration and the drawn core's configuration ended in SIGNOFF PASS, and the crossings configuration in SIGNOFF OPEN, because its RMS phase at one crossing is on the pending list (`signoff/pending`). The datasheet (`doc/datasheet.rst`) gives every row with its source.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ The attenuator core is drawn (`layout/kvga_att_core.tcl`, 15,941 um2, picture in
 | Attenuation range (dB) | at least 30 | 30.94 | 31.15 | 31.38 | 30.47 | met |
 | RMS attenuation error (dB) | at most 0.5 | 0.201 | 0.387 | 0.469 | 0.436 | met |
 | RMS phase error (deg) | at most 5 | 1.77 | 4.32 | 3.02 | 4.59 | met |
-| RMS phase error, 10 mismatch samples (deg) | at most 5 | 1.36 to 3.36 | | | | met |
+| RMS phase error, 10 mismatch samples (deg) | at most 5 | 2.94 at worst | | | | met |
 | Code 0 gain at 23.6 GHz (dB) | at least 3 | 13.36 | 10.92 | 13.22 | 16.03 | met |
 | Worse of S11 and S22, all states (dB) | at most -8 | -9.86 | -10.03 | -9.95 | -9.35 | met |
 | Least Rollett K, 1 to 50 GHz | at least 1 | 4.50 | 5.35 | 4.49 | 3.92 | met |
@@ -45,11 +45,14 @@ The attenuator core is drawn (`layout/kvga_att_core.tcl`, 15,941 um2, picture in
 | VCC current, code 0 (mA) | at most 13 | 7.47 | | | | met (tt only) |
 | Output P1dB at 22.8 GHz (dBm), stretch | at least -10 | -7.26 | | | | met (tt only) |
 | VCC plus IREF current, EN low (uA), stretch | at most 2 | | | | 0.343 at 85 C | met (fast process, 85 C) |
+| Model against transistors at 22.8 GHz, 32 states (dB) | at most 0.3 | 0.154 | 0.156 | 0.193 | 0.178 | met |
+| Sequencer testbench failures, reset unknowns | 0, 0 | 0, 0 | | | | met (RTL) |
+| Sequencer routed: violations, setup and hold slack (ns) | 0, at least 0 | 0, 2.350, 0.125 | | | | met (slow and fast Liberty corners, 5% derate) |
 | Core range, drawn core alone (dB) | at least 30 | 30.90 | 31.02 | 31.29 | 30.61 | met |
 
-The last row is the drawn core's own configuration (`signoff/kvga_att_core.toml`: DRC, LVS, extraction and the range of the core with its inductors between 50 ohm ports). The crossings configuration (`signoff/genkvga_crossings.toml`) runs the ac bench at six crossings of process, supply, temperature and the passives, at the same limits. Its RMS phase reads 5.11 deg at ss and -40 C with the supplies at 1.32 V and every passive at bcs, and is pending. `doc/design_notes.rst` gives these runs, the full sweep of 128 crossings, and every attempt on a missed figure.
+The last row is the drawn core's own configuration (`signoff/kvga_att_core.toml`: DRC, LVS, extraction and the range of the core with its inductors between 50 ohm ports). The crossings configuration (`signoff/genkvga_crossings.toml`) runs the ac bench at six crossings of process, supply, temperature and the passives, at the same limits. Its RMS phase reads 5.11 deg at ss and -40 C with the supplies at 1.32 V and every passive at bcs, and is pending. The three planted faults of the chain (bit lines swapped at the core, the first stage's feedback resistor drawn ten times too long, the sequencer's latched code not reset) and the core's layout fault (replica fingers drawn wider) were each caught in that run. `doc/design_notes.rst` gives these runs, the records that are too long for CI, and every attempt on a missed figure.
 
-Not measured yet: the model's agreement with the transistors, the sequencer's self-checking bench and reset test, and its routed flow (rows `model_agreement` and `sequencer_*`).
+That CI run took 46.1 minutes, past the 30 minutes that CI aims at (see the design notes).
 
 ## Ports
 
@@ -63,7 +66,7 @@ Not measured yet: the model's agreement with the transistors, the sequencer's se
 | EN | input | VDD logic | High enables the bias and starts the sequencer |
 | A[4:0] | input | VDD logic | 1 sets a bit (A0 1 dB to A4 16 dB) |
 
-The switches' on-resistance is the replica's drop divided by a copy of IREF, so the attenuation steps are only as accurate as IREF. A 1% error of IREF moves every on-resistance by 1%, which is worth about 0.05 dB of RMS attenuation error.
+The switches' on-resistance is the replica's drop divided by a copy of IREF, so the attenuation steps are only as accurate as IREF. A 1% error of IREF moves every on-resistance by about 1%, which moved the RMS attenuation error at tt by 0.035 dB (`make iref`).
 
 ## Use
 
