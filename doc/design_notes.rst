@@ -698,6 +698,9 @@ Benches
 - The configuration first set reltol to 1e-4 for every simulation. The wake bench took 31 minutes at tt and hit signoff's default time limit. At the default reltol a 12 ns probe of the same deck ran 2.4 times faster, and the whole wake bench at tt took 8.3 minutes, so reltol was left at its default.
 - The idle figure (about 0.1 uV) is far below 1 mV, which signoff takes for a missing unit prefix. The bench lists it under ``as_printed``.
 - The op bench read the replica's current from XMREP by name, which the extracted core splits into four fingers under other names. It now takes the replica's current on the loop's side of REP, from the cascoded mirror and the divider.
+- Icarus 13 overrides a string parameter of an instance only with a literal, a macro or ``-P`` on the top module, so the model's parameter file reached neither bench as a parameter of the parent. Both testbenches pass the file name in a macro.
+- Three model instances in the sequencer's testbench each stepped their own wake every 50 ps, so their outputs were compared at different instants and read as false failures. The testbench moves the carrier by 1 Hz before each check, so every instance updates at the same time.
+- The Touchstone writer took the core as extracted only when its netlist said "extracted by Magic", which the merged netlist does not. It now takes any netlist of the core that says it was extracted.
 
 
 CI time
