@@ -708,7 +708,7 @@ CI time
 
 The first two CI runs of the schematic chain took 15.1 and 21.9 minutes on 8 cores (103 and 143 CPU-minutes). With the drawn core simulated finger by finger, the CI run took 57.2 minutes, because the idle and wake benches took 32 to 37 minutes a corner.
 
-With the fingers merged (see Extraction with merged fingers), the model bench, the sequencer's testbench and flow, and the third planted fault added, the CI run of ``.ci/run`` at commit ca167f6, in a fresh clone beside a read-only copy of the shared documents with an empty HOME on 8 cores, took 46.1 minutes (2,767 s) and was green. The chain's configuration took 41.5 minutes for its rows and 1.6 minutes for its faults, the crossings configuration 51 s and the drawn core's configuration about 30 s. The rest is the installs, the build and the tests.
+With the fingers merged (see Extraction with merged fingers), the model bench, the sequencer's testbench and flow, and the third planted fault added, the CI run of ``.ci/run`` at commit ca167f6, in a fresh clone beside a read-only copy of the shared documents with an empty HOME on 8 cores, took 46.1 minutes (2,767 s) and was green. A second run at commit 0b5bc30, which changed only documents, took 45.4 minutes (2,726 s) with the same verdicts, 213 tests passed. The chain's configuration took 41.5 minutes for its rows and 1.6 minutes for its faults, the crossings configuration 51 s and the drawn core's configuration about 30 s. The rest is the installs, the build and the tests.
 
 signoff starts the runs in the order of the rows of the locked limits, eight at a time. The timeline of the chain's runs, from their folders:
 
