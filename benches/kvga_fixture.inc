@@ -5,9 +5,16 @@
 .include $ROOT/spice/kvga_att.sp
 .include $ROOT/spice/kvga.sp
 
-* Supplies
+* Supplies at the bench's sources
 VCC VCC 0 {vdd}
 VDD VDD 0 {vdig}
+
+* Package of one supply pin, from the bench's source to the IP
+.param lsupply=0.5n
+.subckt kvga_package SOURCE PIN
+LPKG SOURCE BOND {lsupply}
+RPKG BOND PIN 0.2
+.ends
 
 * Code of the S-parameter sweep
 .param code=0
@@ -30,12 +37,14 @@ VA3 A3 0 {vdig*(floor(code/8) - 2*floor(code/16))}
 VA4 A4 0 {vdig*(floor(code/16) - 2*floor(code/32))}
 .ends
 
-* Chain with its reference, 50 ohm source resistance and 50 ohm load
+* Chain with its reference, supply packages, 50 ohm source resistance and 50 ohm load
 .subckt kvga_channel RFSOURCE RFOUT A0 A1 A2 A3 A4 EN VCC VDD
 XREF EN IREF kvga_reference
+XPKGC VCC VCCP kvga_package
+XPKGD VDD VDDP kvga_package
 RSOURCE RFSOURCE RFIN 50
 RLOAD RFOUT 0 50
-XDUT RFIN RFOUT A0 A1 A2 A3 A4 EN IREF VCC VDD 0 kvga
+XDUT RFIN RFOUT A0 A1 A2 A3 A4 EN IREF VCCP VDDP 0 kvga
 .ends
 
 * Enabled chain between S-parameter ports at the swept code
@@ -43,7 +52,9 @@ XDUT RFIN RFOUT A0 A1 A2 A3 A4 EN IREF VCC VDD 0 kvga
 VEN EN 0 {vdig}
 XREF EN IREF kvga_reference
 XCODE A0 A1 A2 A3 A4 kvga_code code={code}
-XDUT RFIN RFOUT A0 A1 A2 A3 A4 EN IREF VCC VDD 0 kvga
+XPKGC VCC VCCP kvga_package
+XPKGD VDD VDDP kvga_package
+XDUT RFIN RFOUT A0 A1 A2 A3 A4 EN IREF VCCP VDDP 0 kvga
 VP1 RFIN 0 DC 0 AC 1 portnum 1 z0 50
 VP2 RFOUT 0 DC 0 AC 1 portnum 2 z0 50
 .ends

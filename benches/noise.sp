@@ -6,7 +6,9 @@
 VEN EN 0 {vdig}
 XREF EN IREF kvga_reference
 XCODE A0 A1 A2 A3 A4 kvga_code code={code}
-XDUT RFIN RFOUT A0 A1 A2 A3 A4 EN IREF VCC VDD 0 kvga
+XPKGC VCC VCCP kvga_package
+XPKGD VDD VDDP kvga_package
+XDUT RFIN RFOUT A0 A1 A2 A3 A4 EN IREF VCCP VDDP 0 kvga
 
 * Noiseless port terminations, so the input noise holds the chain's own noise alone
 VRF RFSOURCE 0 DC 0 AC 1

@@ -6,9 +6,11 @@
 VEN EN 0 {vdig}
 XREF EN IREF kvga_reference
 XCODE A0 A1 A2 A3 A4 kvga_code code={code}
-XBIAS IREF EN VBIAS IRON VCC VDD 0 kvga_bias
-XRON IRON EN VGR REP VDD 0 kvga_ron
-XATT ATTIN ATTOUT A0 A1 A2 A3 A4 VGA REP VDD 0 kvga_att
+XPKGC VCC VCCP kvga_package
+XPKGD VDD VDDP kvga_package
+XBIAS IREF EN VBIAS IRON VCCP VDDP 0 kvga_bias
+XRON IRON EN VGR REP VDDP 0 kvga_ron
+XATT ATTIN ATTOUT A0 A1 A2 A3 A4 VGA REP VDDP 0 kvga_att
 RIN ATTIN 0 50
 ROUT ATTOUT 0 50
 
