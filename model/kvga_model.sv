@@ -19,6 +19,7 @@ module kvga_model #(parameter string PARAMETER_FILE = "kvga_model.txt") (
   real gain_im [STATES][3];
   real enabled_ns;
   logic was_enabled = 1'b0;
+  logic from_operating_point = 1'b0;
   logic loaded = 1'b0;
   real wake;
 
@@ -33,7 +34,8 @@ module kvga_model #(parameter string PARAMETER_FILE = "kvga_model.txt") (
       $fatal(1, "kvga_model: can't open %s", PARAMETER_FILE);
     if ($fscanf(file, "%f %f", wake_tau_ns, wake_delay_ns) != 2)
       $fatal(1, "kvga_model: %s line 1 is not wake_tau_ns wake_delay_ns", PARAMETER_FILE);
-    if (!(wake_tau_ns > 0.0))
+    // A file with a wake of 0 0 holds gains only, for runs that start enabled
+    if (!(wake_tau_ns > 0.0) && !(wake_tau_ns == 0.0 && wake_delay_ns == 0.0))
       $fatal(1, "kvga_model: %s gives a wake time constant of %g ns", PARAMETER_FILE, wake_tau_ns);
     for (int state = 0; state < STATES; state++) begin
       count = $fscanf(file, "%d %f %f %f %f %f %f", code,
@@ -63,6 +65,8 @@ module kvga_model #(parameter string PARAMETER_FILE = "kvga_model.txt") (
 
   function automatic real wake_at(real now);
     real since;
+    if (from_operating_point)
+      return 1.0;
     since = now - enabled_ns - wake_delay_ns;
     return since > 0.0 ? 1.0 - $exp(-since / wake_tau_ns) : 0.0;
   endfunction
@@ -70,8 +74,15 @@ module kvga_model #(parameter string PARAMETER_FILE = "kvga_model.txt") (
   // Output phasor from the inputs and the wake
   task automatic update();
     real g_re, g_im;
-    if (en === 1'b1 && was_enabled !== 1'b1)
+    // Take en high at time zero as the enabled operating point, already awake
+    if (en === 1'b1 && was_enabled !== 1'b1) begin
       enabled_ns = $realtime;
+      from_operating_point = $realtime == 0.0;
+    end
+    if (en !== 1'b1)
+      from_operating_point = 1'b0;
+    if (loaded && en === 1'b1 && !from_operating_point && wake_tau_ns == 0.0)
+      $fatal(1, "kvga_model: %s holds no wake, but en rose at %.3f ns", PARAMETER_FILE, enabled_ns);
     was_enabled = en;
     if (!loaded || en !== 1'b1 || $isunknown(att)) begin
       wake = 0.0;

@@ -67,12 +67,14 @@ module kvga_model_bench;
     results = $fopen(output_name, "w");
     if (results == 0)
       $fatal(1, "kvga_model_bench: can't write %s", output_name);
-    $display("kvga_model_bench: %0d code changes, %0d samples, enable at %.3f ns",
+    $display("kvga_model_bench: %0d code changes, %0d samples, enable at %.3f ns (negative: from the start)",
              change_ns.size(), sample_ns.size(), enable_ns);
 
+    // A negative enable time starts the model enabled, from its operating point
     fork
       begin
-        #(enable_ns);
+        if (enable_ns > 0.0)
+          #(enable_ns);
         en = 1'b1;
       end
       for (int index = 0; index < change_ns.size(); index++) begin

@@ -9,7 +9,7 @@ import time as clock
 import numpy as np
 
 from benchdata import BenchDataError, main, nearest_index, progress, read_table, report, run_folder
-from envelope import CARRIER_HZ, envelope, rising_edge, window_mean
+from envelope import CARRIER_HZ, envelope, window_mean
 from sparams import STATES, load_states
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -23,36 +23,41 @@ SOURCE_VOLTS = 20e-3
 INCIDENT_VOLTS = SOURCE_VOLTS / 2
 
 # Stimulus of the transient, in ns
-ENABLE_NS = 1.0
+# The walk starts from the enabled operating point and takes the codes in Gray order,
+# so one bit changes a slot. A change of a pi bit (A3, A4) gets a longer slot, because
+# code 16 still moves 0.03 dB/ns at the end of 5 ns.
 EDGE_NS = 0.05
-WAKE_SLOT_NS = 40.0
-STATE_SLOT_NS = 5.0
-LEVEL_WINDOW_NS = (4.0, 4.95)
+SLOT_NS = 3.0
+PI_SLOT_NS = 5.0
+PI_BITS = 0b11000
+LEVEL_WINDOW_NS = (1.0, 0.05)
 SAMPLE_STEP_NS = 0.05
-LATER_CODES = tuple(range(1, STATES))
 
-# Wake fit
-FIT_FROM = 0.2
-FIT_GUARD_NS = 0.1
-TAU_RANGE_NS = (0.1, 1000.0)
+# Enable time that tells the model's bench to start at the enabled operating point
+FROM_OPERATING_POINT = -1.0
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
                         r"unable to open|undefined parameter|too (few|many) parameters|can't find", re.I | re.M)
 
 
+def gray_codes():
+    return [index ^ (index >> 1) for index in range(STATES)]
+
+
 def schedule():
-    """Slots of the transient as (start, stop, code) in ns, the wake slot first."""
-    slots = [(0.0, ENABLE_NS + WAKE_SLOT_NS, 0)]
-    for code in LATER_CODES:
-        start = slots[-1][1]
-        slots.append((start, start + STATE_SLOT_NS, code))
+    """Slots of the transient as (start, stop, code) in ns, code 0 first."""
+    slots, previous = [], 0
+    for code in gray_codes():
+        start = slots[-1][1] if slots else 0.0
+        length = PI_SLOT_NS if (code ^ previous) & PI_BITS else SLOT_NS
+        slots.append((start, start + length, code))
+        previous = code
     return slots
 
 
 def level_windows(slots):
-    """Window late in each slot where its level is taken, as (start, stop, code) in ns."""
-    return [(stop - STATE_SLOT_NS + LEVEL_WINDOW_NS[0], stop - STATE_SLOT_NS + LEVEL_WINDOW_NS[1], code)
-            for _, stop, code in slots]
+    """Window at the end of each slot where its level is taken, as (start, stop, code) in ns."""
+    return [(stop - LEVEL_WINDOW_NS[0], stop - LEVEL_WINDOW_NS[1], code) for _, stop, code in slots]
 
 
 def bit_sources(slots):
@@ -108,7 +113,8 @@ def run_ngspice(folder, name, deck):
 
 def simulate(folder):
     header, netlist = corner_files()
-    cells = f".include {header}\n.include {netlist}\n.include {fixture(folder)}\n"
+    # Take the fixture first, so the corner's parameters override its defaults
+    cells = f".include {fixture(folder)}\n.include {header}\n.include {netlist}\n"
 
     # Sweep the 32 codes at the three model frequencies
     progress("model", "ac of the 32 codes at 22.0, 22.8 and 23.6 GHz")
@@ -116,62 +122,20 @@ def simulate(folder):
                 f".control\nset code_sweep = ( lin 3 22.0g 23.6g )\n.endc\n{cells}"
                 "XPORTS VCC VDD kvga_ports\n.end\n")
 
-    # Wake at code 0, then a slot for each other code
+    # Walk the codes from the enabled operating point
     slots = schedule()
     stop = slots[-1][1]
-    progress("model", f"transient to {stop:g} ns: wake at code 0, then {len(LATER_CODES)} codes of {STATE_SLOT_NS:g} ns")
-    run_ngspice(folder, "transient", "* kvga model: wake and the 32 states at 22.8 GHz\n" + cells +
-                f"VEN EN 0 PWL(0 0 {ENABLE_NS:g}n 0 {ENABLE_NS + EDGE_NS:g}n {{vdig}})\n"
+    progress("model", f"transient to {stop:g} ns: {len(slots)} codes in Gray order from the enabled operating point")
+    run_ngspice(folder, "transient", "* kvga model: the 32 states at 22.8 GHz\n" + cells +
+                "VEN EN 0 {vdig}\n"
                 f"VRF RFSOURCE 0 SIN(0 {SOURCE_VOLTS:g} {CARRIER_HZ:g})\n"
                 f"{bit_sources(slots)}\n"
                 "XCH RFSOURCE RFOUT A0 A1 A2 A3 A4 EN VCC VDD kvga_channel\n"
                 ".option method=trap\n"
-                ".control\nsave en rfout\n"
+                ".control\nsave rfout\n"
                 f"tran 1p {stop:g}n 0 1p\n"
-                f"set wr_singlescale\nset wr_vecnames\nwrdata {TRANSIENT_FILE} v(en) v(rfout)\n"
+                f"set wr_singlescale\nset wr_vecnames\nwrdata {TRANSIENT_FILE} v(rfout)\n"
                 ".endc\n.end\n")
-
-
-def fit_residual(time, amplitude, tau):
-    """Least squares of amplitude = a - b exp(-time / tau) for one tau."""
-    basis = np.column_stack((np.ones_like(time), -np.exp(-time / tau)))
-    (a, b), *_ = np.linalg.lstsq(basis, amplitude, rcond=None)
-    return float(np.sum((basis @ (a, b) - amplitude) ** 2)), a, b
-
-
-def fit_wake(time, amplitude, edge, stop):
-    """Time constant and delay, in s, of the envelope's rise from the enable edge to stop."""
-    inside = (time >= edge) & (time <= stop)
-    if np.count_nonzero(inside) < 10:
-        raise BenchDataError("too few envelope samples in the wake slot")
-    since, rising = time[inside] - edge, amplitude[inside]
-    final = rising[-1]
-    if final <= 0:
-        raise BenchDataError("the output is zero at the end of the wake slot")
-    start = np.nonzero(rising >= FIT_FROM * final)[0][0]
-    since, rising = since[start:], rising[start:]
-    if len(since) < 10:
-        raise BenchDataError("the wake rises too late in its slot to be fitted")
-
-    # Search log tau, then refine by golden section
-    low, high = np.log(TAU_RANGE_NS[0] * 1e-9), np.log(TAU_RANGE_NS[1] * 1e-9)
-    grid = np.linspace(low, high, 200)
-    best = int(np.argmin([fit_residual(since, rising, np.exp(value))[0] for value in grid]))
-    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
-    ratio = (np.sqrt(5) - 1) / 2
-    for _ in range(60):
-        left, right = high - ratio * (high - low), low + ratio * (high - low)
-        if fit_residual(since, rising, np.exp(left))[0] < fit_residual(since, rising, np.exp(right))[0]:
-            high = right
-        else:
-            low = left
-    tau = float(np.exp((low + high) / 2))
-    if not TAU_RANGE_NS[0] * 1e-9 < tau < TAU_RANGE_NS[1] * 1e-9:
-        raise BenchDataError(f"the wake time constant {tau * 1e9:.3g} ns lies at the end of its search range")
-    _, a, b = fit_residual(since, rising, tau)
-    if a <= 0 or b <= 0:
-        raise BenchDataError("the wake does not rise towards a positive level")
-    return tau, tau * np.log(b / a)
 
 
 def parameter_rows(folder):
@@ -181,9 +145,10 @@ def parameter_rows(folder):
     return s["s_2_1"][:, columns]
 
 
-def write_parameters(path, tau, delay, gains):
+def write_parameters(path, gains):
+    """Parameter file of the gains, with no wake, because the walk starts enabled."""
     with open(path, "w") as handle:
-        handle.write(f"{tau * 1e9:.6g} {delay * 1e9:.6g}\n")
+        handle.write("0 0\n")
         for code, row in enumerate(gains):
             handle.write(f"{code} " + " ".join(f"{value.real:.8e} {value.imag:.8e}" for value in row) + "\n")
 
@@ -196,12 +161,14 @@ def sample_times(windows):
     return times
 
 
-def run_model(folder, parameters, slots, edge_ns, times, frequency=CARRIER_HZ):
-    """Run the model in Icarus on the transient's stimulus, and return its amplitude at the times."""
+def run_model(folder, parameters, slots, enable_ns, times, frequency=CARRIER_HZ):
+    """Run the model in Icarus on the transient's stimulus, and return its amplitude at the times.
+
+    A negative enable time starts the model enabled, at its operating point."""
     stimulus = os.path.join(folder, "model_stimulus.txt")
     flat = np.concatenate(times)
     with open(stimulus, "w") as handle:
-        handle.write(f"{frequency:.6e} {INCIDENT_VOLTS:.6e} {edge_ns:.6f}\n{len(slots)}\n")
+        handle.write(f"{frequency:.6e} {INCIDENT_VOLTS:.6e} {enable_ns:.6f}\n{len(slots)}\n")
         handle.writelines(f"{start:.6f} {code}\n" for start, _, code in slots)
         handle.write(f"{len(flat)}\n")
         handle.writelines(f"{value:.6f}\n" for value in flat)
@@ -252,25 +219,17 @@ def measure(folder):
                       f"code 31 {20 * np.log10(abs(gains[31, 1])):.2f} dB")
 
     # Envelope of the transistors' output
-    time, vectors = read_table(os.path.join(folder, TRANSIENT_FILE), ("v(en)", "v(rfout)"))
+    time, vectors = read_table(os.path.join(folder, TRANSIENT_FILE), ("v(rfout)",))
     if time[-1] < (stop - 0.01) * 1e-9:
         raise BenchDataError(f"the transient ends at {time[-1] * 1e9:.2f} ns, before {stop:g} ns")
-    edge = rising_edge(time, vectors["v(en)"])
-    expected = (ENABLE_NS + EDGE_NS / 2) * 1e-9
-    if abs(edge - expected) > 0.01e-9:
-        raise BenchDataError(f"the enable edge is at {edge * 1e9:.3f} ns, the stimulus puts it at {expected * 1e9:.3f} ns")
     envelope_time, amplitude = envelope(time, vectors["v(rfout)"])
-
-    # Fit the wake and write the parameter file
-    tau, delay = fit_wake(envelope_time, amplitude, edge, (slots[0][1] - FIT_GUARD_NS) * 1e-9)
-    progress("model", f"wake_tau {tau * 1e9:.3f} ns, wake_delay {delay * 1e9:.3f} ns after the enable edge")
     parameters = os.path.join(folder, PARAMETER_FILE)
-    write_parameters(parameters, tau, delay, gains)
+    write_parameters(parameters, gains)
 
     # Levels late in each slot, transistors and model
     windows = level_windows(slots)
     times = sample_times(windows)
-    model = run_model(folder, parameters, slots, edge * 1e9, times)
+    model = run_model(folder, parameters, slots, FROM_OPERATING_POINT, times)
     transistor_db, model_db, codes = [], [], []
     offset = 0
     for (start, stop, code), sampled in zip(windows, times):
@@ -287,7 +246,7 @@ def measure(folder):
         raise BenchDataError("the transient does not hold every code once")
     error, worst = worst_error(model_db, transistor_db)
     progress("model", f"worst at code {codes[worst]}")
-    report({"gain_error_db": error, "wake_tau_ns": tau * 1e9, "wake_delay_ns": delay * 1e9})
+    report({"gain_error_db": error})
 
 
 def run(arguments):

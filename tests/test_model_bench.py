@@ -12,14 +12,6 @@ from envelope import CARRIER_HZ, envelope
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 STEP = 1e-12
-EDGE = (model_bench.ENABLE_NS + model_bench.EDGE_NS / 2) * 1e-9
-TAU = 8e-9
-DELAY = 5e-9
-
-
-def wake(time, edge, delay, tau):
-    since = time - edge - delay
-    return np.where(since > 0, 1 - np.exp(-np.maximum(since, 0) / tau), 0.0)
 
 
 def gain(code, frequency):
@@ -36,7 +28,7 @@ def write_sparameters(folder, table):
             "s_2_2": 0.1 * np.ones(3, complex)})
 
 
-def write_transient(folder, table, offsets_db=None, enable_at=EDGE, stop=None):
+def write_transient(folder, table, offsets_db=None, stop=None):
     """Output of the made-up chain over the model bench's schedule, with some codes off by offsets_db."""
     offsets_db = offsets_db or {}
     slots = model_bench.schedule()
@@ -47,9 +39,7 @@ def write_transient(folder, table, offsets_db=None, enable_at=EDGE, stop=None):
         s21 = gain(code, CARRIER_HZ) * 10 ** (offsets_db.get(code, 0.0) / 20)
         output[inside] = model_bench.INCIDENT_VOLTS * abs(s21) * np.sin(
             2 * np.pi * CARRIER_HZ * time[inside] + np.angle(s21))
-    output *= wake(time, enable_at, DELAY, TAU)
-    enable = 1.2 * np.clip((time - enable_at + 25e-12) / 50e-12, 0, 1)
-    table(folder / "transient.txt", "time", time, {"v(en)": enable, "v(rfout)": output})
+    table(folder / "transient.txt", "time", time, {"v(rfout)": output})
 
 
 @pytest.fixture
@@ -58,21 +48,22 @@ def bench_folder(tmp_path, table):
     return tmp_path
 
 
-# Wake fit
-@pytest.mark.parametrize("tau", [4e-9, 8e-9])
-def test_wake_fit_gives_the_time_constant_back(tau):
-    time = np.arange(0, 50e-9, STEP)
-    carrier = wake(time, EDGE, DELAY, tau) * 0.03 * np.sin(2 * np.pi * CARRIER_HZ * time)
-    envelope_time, amplitude = envelope(time, carrier)
-    fitted_tau, fitted_delay = model_bench.fit_wake(envelope_time, amplitude, EDGE, 45e-9)
-    assert fitted_tau == pytest.approx(tau, rel=0.02)
-    assert fitted_delay == pytest.approx(DELAY, abs=0.1e-9)
+# Schedule
+def test_schedule_walks_the_codes_in_gray_order():
+    slots = model_bench.schedule()
+    codes = [code for _, _, code in slots]
+    assert sorted(codes) == list(range(32)) and codes[0] == 0
+    for (_, stop, previous), (start, _, code) in zip(slots, slots[1:]):
+        assert start == stop
+        assert bin(previous ^ code).count("1") == 1
+    lengths = {code: stop - start for start, stop, code in slots}
+    assert [code for code, length in lengths.items() if length == 5.0] == [12, 24, 20]
+    assert slots[-1][1] == pytest.approx(29 * 3.0 + 3 * 5.0)
 
 
-def test_wake_fit_of_a_flat_output_fails():
-    time = np.arange(0, 50e-9, 0.1e-9)
-    with pytest.raises(BenchDataError):
-        model_bench.fit_wake(time, np.zeros_like(time), EDGE, 45e-9)
+def test_level_windows_sit_at_the_end_of_each_slot():
+    windows = model_bench.level_windows([(0.0, 3.0, 0), (3.0, 8.0, 8)])
+    assert windows == [(2.0, 2.95, 0), (7.0, 7.95, 8)]
 
 
 # Worst state
@@ -100,23 +91,15 @@ def test_measure_gives_the_worst_state(bench_folder, table, script, offsets_db, 
     code, figures, output = script("model_bench.py", "measure", bench_folder)
     assert code == 0, output
     assert figures["gain_error_db"] == pytest.approx(expected, abs=0.01)
-    assert figures["wake_tau_ns"] == pytest.approx(TAU * 1e9, rel=0.02)
-    assert figures["wake_delay_ns"] == pytest.approx(DELAY * 1e9, abs=0.1)
     parameters = (bench_folder / model_bench.PARAMETER_FILE).read_text().split("\n")
+    assert parameters[0] == "0 0"
     words = parameters[10].split()
     assert int(words[0]) == 9
     assert complex(float(words[3]), float(words[4])) == pytest.approx(gain(9, 22.8e9), rel=1e-6)
 
 
-def test_enable_edge_off_the_schedule_fails(bench_folder, table, script):
-    write_transient(bench_folder, table, enable_at=EDGE + 2e-9)
-    code, figures, output = script("model_bench.py", "measure", bench_folder)
-    assert code != 0 and not figures
-    assert "enable edge" in output
-
-
 def test_short_transient_fails(bench_folder, table, script):
-    write_transient(bench_folder, table, stop=150.0)
+    write_transient(bench_folder, table, stop=90.0)
     code, figures, output = script("model_bench.py", "measure", bench_folder)
     assert code != 0 and not figures
 
@@ -171,6 +154,24 @@ def test_model_gives_the_held_gains(tmp_path):
     assert amplitude[2] == pytest.approx(10e-3 * (1 - np.exp(-1)), rel=1e-6)
     assert amplitude[3] == pytest.approx(10e-3 * (1 - np.exp(-14.9 / 8)), rel=1e-3)
     assert amplitude[4] == pytest.approx(0.5e-3 * (1 - np.exp(-34.9 / 8)), rel=1e-3)
+
+
+def test_model_started_enabled_gives_the_gains_at_once(tmp_path):
+    path = tmp_path / "kvga_model.txt"
+    lines = open(os.path.join(CASES, "kvga_model.txt")).read().splitlines()
+    path.write_text("\n".join(["0 0"] + lines[1:]) + "\n")
+    slots = [(0.0, 20.0, 5), (20.0, 40.0, 31)]
+    amplitude = model_bench.run_model(str(tmp_path), str(path), slots, model_bench.FROM_OPERATING_POINT,
+                                      [np.array([0.5, 19.9, 39.9])])
+    assert amplitude == pytest.approx([10e-3, 10e-3, 0.5e-3], rel=1e-6)
+
+
+def test_model_without_a_wake_refuses_an_enable_edge(tmp_path):
+    path = tmp_path / "kvga_model.txt"
+    lines = open(os.path.join(CASES, "kvga_model.txt")).read().splitlines()
+    path.write_text("\n".join(["0 0"] + lines[1:]) + "\n")
+    with pytest.raises(BenchDataError, match="vvp failed"):
+        model_amplitude(tmp_path, path, [19.9])
 
 
 def test_model_interpolates_between_frequencies(tmp_path):

@@ -3,7 +3,9 @@
 import numpy as np
 import pytest
 
-from envelope import CARRIER_HZ
+import wake
+from benchdata import BenchDataError
+from envelope import CARRIER_HZ, envelope
 
 STEP = 2e-12
 END = 171e-9
@@ -57,17 +59,46 @@ def test_rising_envelope(tmp_path, table, script, edge):
     code, figures, output = script("wake.py", tmp_path)
     assert code == 0, output
     assert figures["wake_ns"] == pytest.approx(1e9 * expected_rise(15e-9, 10e-9), abs=0.05)
+    assert figures["wake_tau_ns"] == pytest.approx(10.0, rel=0.02)
+    assert figures["wake_delay_ns"] == pytest.approx(15.0, abs=0.1)
 
 
 @pytest.mark.parametrize("slow_first", [True, False])
 def test_worse_of_two_codes_in_either_order(tmp_path, table, script, slow_first):
     edge = 1.025e-9
     fast = lambda time: rising(time, edge + 15e-9, 10e-9, 0.03)
-    slow = lambda time: falling(time, edge + 12e-9, 20e-9, 0.001)
+    slow = lambda time: rising(time, edge + 12e-9, 20e-9, 0.001)
     write_wake(table, tmp_path, edge, *((slow, fast) if slow_first else (fast, slow)))
     code, figures, output = script("wake.py", tmp_path)
     assert code == 0, output
+    assert figures["wake_ns"] == pytest.approx(1e9 * expected_rise(12e-9, 20e-9), abs=0.05)
+
+
+def test_overshoot_at_code_31_sets_the_wake(tmp_path, table, script):
+    edge = 1.025e-9
+    write_wake(table, tmp_path, edge, lambda time: rising(time, edge + 15e-9, 10e-9, 0.03),
+               lambda time: falling(time, edge + 12e-9, 20e-9, 0.001))
+    code, figures, output = script("wake.py", tmp_path)
+    assert code == 0, output
     assert figures["wake_ns"] == pytest.approx(1e9 * expected_fall(12e-9, 20e-9), abs=0.05)
+
+
+# Wake fit for the model
+@pytest.mark.parametrize("tau", [4e-9, 8e-9])
+def test_wake_fit_gives_the_time_constant_back(tau):
+    edge, delay = 1.025e-9, 5e-9
+    time = np.arange(0, 50e-9, 1e-12)
+    carrier = rising(time, edge + delay, tau, 0.03) * np.sin(2 * np.pi * CARRIER_HZ * time)
+    envelope_time, amplitude = envelope(time, carrier)
+    fitted_tau, fitted_delay = wake.fit_wake(envelope_time, amplitude, edge, 45e-9)
+    assert fitted_tau == pytest.approx(tau, rel=0.02)
+    assert fitted_delay == pytest.approx(delay, abs=0.1e-9)
+
+
+def test_wake_fit_of_a_flat_output_fails():
+    time = np.arange(0, 50e-9, 0.1e-9)
+    with pytest.raises(BenchDataError):
+        wake.fit_wake(time, np.zeros_like(time), 1.025e-9, 45e-9)
 
 
 def test_missing_file_fails(tmp_path, script):
