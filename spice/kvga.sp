@@ -3,12 +3,12 @@
 
 * input inductor and stage loads
 XLIN RFIN IN kvga_ind l=365p
-XL1 VCC C1 kvga_ind l=310p
-XL2 VCC C2 kvga_ind l=360p
+XL1 VCC1 C1 kvga_ind l=310p
+XL2 VCC2 C2 kvga_ind l=360p
 
 * bias and gain stages
 XBIAS IREF EN VBIAS IRON VCC VDD VSS kvga_bias
-XAMP IN C1 C2 AOUT VBIAS VCC VSS kvga_amp
+XAMP IN C1 C2 AOUT VBIAS VCC1 VCC2 VCC VSS kvga_amp
 
 * constant-Ron gate supply and attenuator
 XRON IRON EN VG REP VDD VSS kvga_ron

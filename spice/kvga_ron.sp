@@ -131,4 +131,10 @@ XCDEC4 VG VSS cap_cmim w=57.68u l=57.68u
 
 * hold VG at VDD while EN is low
 XMPU VG ENDD VDD VDD sg13_lv_pmos w=4u l=0.13u
+
+* VDD bypass
+* The bit drivers switch from VDD. 8 ohm in series damps the 3.75 pF against the
+* package's supply inductance.
+XCBD VDD DD cap_cmim w=50u l=50u
+XRDD DD VSS VSS rppd w=25u l=0.5u b=0
 .ends
