@@ -38,6 +38,7 @@ set pi16_pitch 20.5
 # wiring does not move when a tail is trimmed.
 array set tail_room {pi8 7.2 pi16 8.6}
 set switch_y 78.0
+set plane_y 71.0
 set tie_y 32.4
 set gate_res_y 25.0
 array set bus_y {ON0 12.6 ON1 13.6 ON2 14.6 ON3 15.6 ON4 16.6 OFF3 17.6 OFF4 18.6 VG 9.8}
@@ -95,8 +96,13 @@ proc stack {lo hi x y {half 0.2}} {
     stack_rect $lo $hi [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Raise a signal node to TopMetal1
-proc riser {x y} { stack 2 6 $x $y 1.0 }
+# Raise a signal node to TopMetal1, and note it for the ground plane's holes
+set risers {}
+proc riser {x y} {
+    global risers
+    stack 2 6 $x $y 1.0
+    lappend risers [list $x $y]
+}
 
 # Tie the substrate up to Metal4
 proc ground_tap {x y} {
@@ -227,6 +233,7 @@ proc pin {name layer x y {half 0.2}} {
 }
 
 set gate_wires {}
+set tail_plates {}
 set top_edge 0.0
 
 puts "kvga_att_core: placing the RF devices"
@@ -294,6 +301,7 @@ proc pi_leg {section node x outward extra_return} {
     set cap $pi(tail_cap)
     set cap_y [expr {$tail_y - 1.8 - $cap / 2.0 - 0.6}]
     set plate [capacitor XCT$name $x $cap_y $cap]
+    lappend ::tail_plates [list $x [expr {$cap_y - $plate}]]
     set room [expr {max($plate, $::tail_room($section))}]
     rect metal6 [expr {$x - 1.0}] $cap_y [expr {$x + 1.0}] $tail_y
     ground_strap [expr {$x - 1.0}] [expr {$x + 1.0}] $cap_y
@@ -427,6 +435,14 @@ proc line_leg {name x width fingers outward gate_x strap_top} {
     }
     ground_tap $tap_x [expr {($sy1 + $sy2) / 2.0}]
     gate_wire $gate_x [gate_out XM$name $gate_x]
+
+    # Spread the sources onto a pad, with via arrays down to the plane
+    # The pad stops at the tap, because a neighbour's gate wire may pass beyond the strap.
+    if {$outward > 0} {
+        stack_rect 2 5 $sx1 $::plane_y [expr {$tap_x + 0.4}] $sy2
+    } else {
+        stack_rect 2 5 [expr {$tap_x - 0.4}] $::plane_y $sx2 $sy2
+    }
     return [list $dx1 $dy1 $dx2 $dy2 $tap_x]
 }
 
@@ -633,22 +649,78 @@ foreach bus [array names bus_taps] {
     wire metal2 [expr {[lindex $taps 0] - 0.2}] $bus_y($bus) [expr {[lindex $taps end] + 0.2}] $bus_y($bus) 0.4
 }
 
-puts "kvga_att_core: drawing the islands and the ports"
+puts "kvga_att_core: drawing the ground plane and the ports"
 
-# Run the islands up to a common top edge, each node's port on it
+# Set the top edge above the highest capacitor, with room for the ground pins
 foreach entry $islands {
     lassign $entry node x bottom half top
     if {$top > $top_edge} { set top_edge $top }
 }
-set top_edge [expr {$top_edge + 0.5}]
+set pin_bottom [expr {$top_edge + 0.9}]
+set top_edge [expr {$pin_bottom + 5.0}]
+
+# Paint Metal4 and Metal5 with a via array between them
+proc plane {x1 y1 x2 y2} {
+    rect metal4 $x1 $y1 $x2 $y2
+    rect metal5 $x1 $y1 $x2 $y2
+    rect via4 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
+}
+
+# Lay the plane under the line, outside columns at the pi legs and a band along the top
+set pi8_right [expr {$pi8_leg_x + 2 * $pi8_pitch}]
+set pi16_right [expr {$pi16_leg_x + 2 * $pi16_pitch}]
+set tail_bottom [lindex [lsort -real [lmap plate $tail_plates {lindex $plate 1}]] 0]
+set line_x1 [expr {$pi8_right + 1.3}]
+set line_x2 [expr {$pi16_leg_x - 1.3}]
+plane $line_x1 $plane_y $line_x2 $top_edge
+plane $line_x1 $tail_bottom [expr {$line_x1 + 8.0}] $plane_y
+plane [expr {$line_x2 - 8.0}] $tail_bottom $line_x2 $plane_y
+plane 0.3 $tail_bottom [expr {$pi8_leg_x - 1.3}] $top_edge
+plane [expr {$pi16_right + 1.3}] $tail_bottom [expr {$core_width - 0.3}] $top_edge
+plane 0.3 [expr {$pin_bottom - 1.5}] [expr {$core_width - 0.3}] $top_edge
+
+# Clear the plane around every riser, then draw the riser again
+foreach point $risers {
+    lassign $point x y
+    box [snap [expr {$x - 1.3}]]um [snap [expr {$y - 1.3}]]um [snap [expr {$x + 1.3}]]um [snap [expr {$y + 1.3}]]um
+    erase metal4
+    erase metal5
+    erase via3
+    erase via4
+    erase via5
+    stack 2 6 $x $y 1.0
+}
+
+# Run the islands up to the top edge, each node's port on it
+set island_x {}
 foreach entry $islands {
     lassign $entry node x bottom half top
     rect metal6 [expr {$x - $half}] $bottom [expr {$x + $half}] $top_edge
     pin $node metal6 $x [expr {$top_edge - 0.5}] 0.4
+    lappend island_x $x
 }
 
-# Label the supplies at the left edge and REP at the bottom edge
-pin VSS metal1 0.8 1.5
+# Put a ground pin on TopMetal1 beside every island and at both ends
+# TopMetal1 keeps 1.64 um from the islands, so each pin pad sits that far from them.
+set island_x [lsort -real $island_x]
+set pads [list [list 0.3 [expr {[lindex $island_x 0] - 2.64}]]]
+foreach left [lrange $island_x 0 end-1] right [lrange $island_x 1 end] {
+    set x1 [expr {$left + 2.64}]
+    set x2 [expr {$right - 2.64}]
+    if {$x2 - $x1 > 14.0} {
+        lappend pads [list $x1 [expr {$x1 + 6.0}]] [list [expr {$x2 - 6.0}] $x2]
+    } elseif {$x2 - $x1 > 2.0} {
+        lappend pads [list $x1 $x2]
+    }
+}
+lappend pads [list [expr {[lindex $island_x end] + 2.64}] [expr {$core_width - 0.3}]]
+foreach pad $pads {
+    lassign $pad x1 x2
+    stack_rect 5 6 $x1 $pin_bottom $x2 $top_edge
+    pin VSS metal6 [expr {($x1 + $x2) / 2.0}] [expr {$top_edge - 0.5}] 0.4
+}
+
+# Label the other supplies at the left edge and REP at the bottom edge
 pin VDD metal1 0.8 11.0
 pin VG metal2 0.8 9.8
 pin REP metal3 $replica_drain_x 0.2 0.15
