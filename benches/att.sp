@@ -9,8 +9,8 @@ XCODE A0 A1 A2 A3 A4 kvga_code code={code}
 XPKGC VCC VCCP kvga_package
 XPKGD VDD VDDP kvga_package
 XBIAS IREF EN VBIAS IRON VCCP VDDP 0 kvga_bias
-XRON IRON EN VG REP VDDP 0 kvga_ron
-XATT RFIN RFOUT A0 A1 A2 A3 A4 VG REP VDDP 0 kvga_att
+XRON IRON EN VG REP REPF REPS VDDP 0 kvga_ron
+XATT RFIN RFOUT A0 A1 A2 A3 A4 VG REP REPF REPS VDDP 0 kvga_att
 VP1 RFIN 0 DC 0 AC 1 portnum 1 z0 50
 VP2 RFOUT 0 DC 0 AC 1 portnum 2 z0 50
 

@@ -21,13 +21,14 @@ let icc_ma = -1e3 * i(vcc)
 let headroom_mv = 1e3 * (v(vcc) - v(xch.xdut.vbias))
 
 * gate level and replica on-resistance, 8 um wide
-* The replica current is summed at REP from the loop's side (cascoded feed plus the
-* reference divider), because the drawn core gives the replica no stable device name.
+* The replica current is summed from the loop's side (cascoded feed plus the reference
+* divider), because the drawn core gives the replica no stable device name. The drop is
+* taken at the core's drain pin against its source pin, which the level above ties to VSS.
 let vg_v = v(xch.xdut.vg)
-let rep_mv = 1e3 * v(xch.xdut.rep)
+let rep_mv = 1e3 * v(xch.xdut.xatt.repc)
 let feed_a = @n.xch.xdut.xron.xmprc.nsg13_lv_pmos[ids]
 let divider_a = (v(xch.xdut.xron.p) - v(xch.xdut.rep)) / @n.xch.xdut.xron.xr1.nr1[r_dc]
-let ron_ohm_um = 8 * v(xch.xdut.rep) / (feed_a + divider_a)
+let ron_ohm_um = 8 * v(xch.xdut.xatt.repc) / (feed_a + divider_a)
 
 print q1_ma q2_ma reference_ma iron_ua icc_ma headroom_mv vg_v rep_mv ron_ohm_um
 .endc

@@ -9,8 +9,8 @@ XCODE A0 A1 A2 A3 A4 kvga_code code={code}
 XPKGC VCC VCCP kvga_package
 XPKGD VDD VDDP kvga_package
 XBIAS IREF EN VBIAS IRON VCCP VDDP 0 kvga_bias
-XRON IRON EN VGR REP VDDP 0 kvga_ron
-XATT ATTIN ATTOUT A0 A1 A2 A3 A4 VGA REP VDDP 0 kvga_att
+XRON IRON EN VGR REP REPF REPS VDDP 0 kvga_ron
+XATT ATTIN ATTOUT A0 A1 A2 A3 A4 VGA REP REPF REPS VDDP 0 kvga_att
 RIN ATTIN 0 50
 ROUT ATTOUT 0 50
 

@@ -2,6 +2,7 @@
 
 # Device sizes, from the schematic (total width in um, fingers)
 set replica {8 4}
+set replica_feed {1.0 0.6}
 set switch_length 0.13
 # Line legs of each node: name, total width, fingers and bit bus
 array set legs {
@@ -39,6 +40,7 @@ set pi16_pitch 20.5
 array set tail_room {pi8 7.2 pi16 8.6}
 set switch_y 78.0
 set plane_y 71.0
+set pad_y 62.0
 set tie_y 32.4
 set gate_res_y 25.0
 array set bus_y {ON0 12.6 ON1 13.6 ON2 14.6 ON3 15.6 ON4 16.6 OFF3 17.6 OFF4 18.6 VG 9.8}
@@ -70,18 +72,21 @@ proc wire {layer x1 y1 x2 y2 width} {
     }
 }
 
-set metals {metal1 metal2 metal3 metal4 metal5 metal6}
-set vias {via1 via2 via3 via4 via5}
+set metals {metal1 metal2 metal3 metal4 metal5 metal6 metal7}
+set vias {via1 via2 via3 via4 via5 via6}
 
 # Stack metals lo to hi with vias in a rectangle
-# TopVia1 needs 0.42 um of TopMetal1 around it, so its cut sits 0.5 um inside.
+# TopVia1 needs 0.42 um of TopMetal1 around it, so its cut sits 0.5 um inside, and
+# TopVia2 sits 0.6 um inside for its 0.5 um enclosure.
 proc stack_rect {lo hi x1 y1 x2 y2} {
     global metals vias
     for {set level $lo} {$level <= $hi} {incr level} {
         rect [lindex $metals [expr {$level - 1}]] $x1 $y1 $x2 $y2
     }
     for {set level $lo} {$level < $hi} {incr level} {
-        if {$level == 5} {
+        if {$level == 6} {
+            set inset_x 0.6; set inset_y 0.6
+        } elseif {$level == 5} {
             set inset_x 0.5; set inset_y 0.5
         } else {
             set inset_x [expr {min(0.1, ($x2 - $x1 - 0.2) / 2.0)}]
@@ -439,9 +444,9 @@ proc line_leg {name x width fingers outward gate_x strap_top} {
     # Spread the sources onto a pad, with via arrays down to the plane
     # The pad stops at the tap, because a neighbour's gate wire may pass beyond the strap.
     if {$outward > 0} {
-        stack_rect 2 5 $sx1 $::plane_y [expr {$tap_x + 0.4}] $sy2
+        stack_rect 2 5 $sx1 $::pad_y [expr {$tap_x + 0.4}] $sy2
     } else {
-        stack_rect 2 5 [expr {$tap_x - 0.4}] $::plane_y $sx2 $sy2
+        stack_rect 2 5 [expr {$tap_x - 0.4}] $::pad_y $sx2 $sy2
     }
     return [list $dx1 $dy1 $dx2 $dy2 $tap_x]
 }
@@ -451,7 +456,7 @@ proc plate_jog {x strap_x cap_y} {
     rect metal4 $strap_x [expr {$cap_y - 0.5}] $x [expr {$cap_y + 0.5}]
 }
 
-# Draw each node's legs under its capacitor
+# Draw each node's legs under its capacitor, and ground a bare node's capacitor on the plane
 # A lone leg has its gate on the left and its tap on the right. Two legs sit either
 # side of the riser with both gates between them and the taps outside.
 set gate_gap 1.5
@@ -461,8 +466,6 @@ foreach node {N1 N2 N3 N4 N5} x $line_x {
     set cap_y [expr {$riser_y + 1.8 + $line_cap($node) / 2.0 + 0.6}]
     set node_legs $legs($node)
     if {[llength $node_legs] == 0} {
-        ground_strap [expr {$x + 2.6}] [expr {$x + 5.2}] $cap_y
-        plate_jog $x [expr {$x + 2.6}] $cap_y
         island $node $x $cap_y $line_cap($node) 1
         continue
     }
@@ -499,15 +502,33 @@ set replica_x [lindex $line_x 3]
 mos XMREP sg13_lv_nmos $replica_x $switch_y {*}$replica 0 $contact_cover 0
 lassign $mos_geometry(XMREP) mx my finger
 lassign [split_bars XMREP] dx1 dy1 dx2 dy2 sx1 sy1 sx2 sy2
-set replica_drain_x [expr {$replica_x + 2.0}]
-rect metal2 $dx2 $dy1 [expr {$replica_drain_x + 0.2}] $dy2
-stack 2 3 $replica_drain_x [expr {($dy1 + $dy2) / 2.0}]
-set tap_y [expr {$sy1 - 0.9}]
-rect metal2 [expr {$replica_x - 0.4}] $tap_y [expr {$replica_x + 0.4}] $sy2
-ground_tap $replica_x $tap_y
-ground_strap [expr {$replica_x - 0.75}] [expr {$replica_x + 0.75}] $tap_y
-set replica_gate_x [expr {$replica_x - 2.0}]
+set replica_gate_x [expr {$replica_x - 3.9}]
 set bar_y [gate_out XMREP $replica_gate_x]
+
+# Take the drain to two wires: the feed through its own rppd, and REP to sense
+# The feed's rppd keeps the two wires separate nets, so they meet at the drain only.
+set replica_feed_x [expr {$replica_x + 4.1}]
+set replica_drain_x [expr {$replica_x + 5.3}]
+set drain_y [expr {($dy1 + $dy2) / 2.0}]
+rect metal2 $dx2 $dy1 [expr {$replica_drain_x + 0.5}] $dy2
+stack 2 3 $replica_feed_x $drain_y
+stack_rect 2 3 [expr {$replica_drain_x - 0.5}] $dy1 [expr {$replica_drain_x + 0.5}] $dy2
+set feed_res_y 50.0
+resistor XRREPF $replica_feed_x $feed_res_y {*}$replica_feed
+lassign [res_end XRREPF 1 3] _ feed_top
+lassign [res_end XRREPF -1 3] _ feed_bottom
+wire metal3 $replica_feed_x $drain_y $replica_feed_x $feed_top 0.3
+wire metal3 $replica_feed_x $feed_bottom $replica_feed_x 0.0 0.3
+wire metal3 $replica_drain_x $drain_y $replica_drain_x 0.0 1.0
+
+# Spread the source onto its own pad and raise it to a TopMetal2 pin on the RF edge
+set source_x1 [expr {$replica_gate_x + 0.45}]
+set source_x2 [expr {$replica_feed_x - 0.4}]
+set source_top [expr {$plane_y - 0.6}]
+set source_bottom [expr {$feed_res_y + 3.0}]
+stack_rect 2 3 $source_x1 $source_bottom $source_x2 $sy2
+stack_rect 3 7 $source_x1 $source_bottom $source_x2 $source_top
+set source_wire_x [expr {$replica_x + 3.5}]
 
 puts "kvga_att_core: placing the gate resistors and the substrate tie"
 
@@ -530,7 +551,8 @@ set core_width [expr {$pi16_leg_x + 2 * $pi16_pitch + $pi16(tail_cap) / 2.0 + 2.
 rect metal1 0.3 [expr {$tie_y - 0.5}] [expr {$core_width - 0.3}] [expr {$tie_y + 0.5}]
 rect psd 0.4 [expr {$tie_y - 0.4}] [expr {$core_width - 0.4}] [expr {$tie_y + 0.4}]
 rect psc 0.6 [expr {$tie_y - 0.2}] [expr {$core_width - 0.6}] [expr {$tie_y + 0.2}]
-set crossings [concat $gate_wires $replica_gate_x $replica_drain_x]
+set crossings [concat $gate_wires $replica_gate_x $replica_feed_x \
+    [expr {$replica_drain_x - 0.35}] $replica_drain_x [expr {$replica_drain_x + 0.35}]]
 proc clear_of {x wires distance} {
     foreach wire_x $wires { if {abs($wire_x - $x) < $distance} { return 0 } }
     return 1
@@ -558,7 +580,6 @@ for {set x 0.8} {$x < $core_width - 0.5} {set x [expr {$x + 4.0}]} {
 # Run the replica's gate and drain down to the driver rows
 wire metal3 $replica_gate_x $bar_y $replica_gate_x 9.8 0.3
 stack 2 3 $replica_gate_x 9.8
-wire metal3 $replica_drain_x [expr {($dy1 + $dy2) / 2.0}] $replica_drain_x 0.0 0.3
 
 puts "kvga_att_core: placing the bit drivers"
 
@@ -667,6 +688,8 @@ proc plane {x1 y1 x2 y2} {
 }
 
 # Lay the plane under the line, outside columns at the pi legs and a band along the top
+# The right column runs past the 16 dB section's outer gate wire to widen it.
+set plane_right [expr {$core_width + 3.0}]
 set pi8_right [expr {$pi8_leg_x + 2 * $pi8_pitch}]
 set pi16_right [expr {$pi16_leg_x + 2 * $pi16_pitch}]
 set tail_bottom [lindex [lsort -real [lmap plate $tail_plates {lindex $plate 1}]] 0]
@@ -676,8 +699,8 @@ plane $line_x1 $plane_y $line_x2 $top_edge
 plane $line_x1 $tail_bottom [expr {$line_x1 + 8.0}] $plane_y
 plane [expr {$line_x2 - 8.0}] $tail_bottom $line_x2 $plane_y
 plane 0.3 $tail_bottom [expr {$pi8_leg_x - 1.3}] $top_edge
-plane [expr {$pi16_right + 1.3}] $tail_bottom [expr {$core_width - 0.3}] $top_edge
-plane 0.3 [expr {$pin_bottom - 1.5}] [expr {$core_width - 0.3}] $top_edge
+plane [expr {$pi16_right + 1.3}] $tail_bottom $plane_right $top_edge
+plane 0.3 [expr {$pin_bottom - 1.5}] $plane_right $top_edge
 
 # Clear the plane around every riser, then draw the riser again
 foreach point $risers {
@@ -713,17 +736,21 @@ foreach left [lrange $island_x 0 end-1] right [lrange $island_x 1 end] {
         lappend pads [list $x1 $x2]
     }
 }
-lappend pads [list [expr {[lindex $island_x end] + 2.64}] [expr {$core_width - 0.3}]]
+lappend pads [list [expr {[lindex $island_x end] + 2.64}] $plane_right]
 foreach pad $pads {
     lassign $pad x1 x2
     stack_rect 5 6 $x1 $pin_bottom $x2 $top_edge
     pin VSS metal6 [expr {($x1 + $x2) / 2.0}] [expr {$top_edge - 0.5}] 0.4
 }
 
-# Label the other supplies at the left edge and REP at the bottom edge
+# Label the other supplies at the left edge, the replica's drain at the bottom edge
+# and its source on the RF edge
 pin VDD metal1 0.8 11.0
 pin VG metal2 0.8 9.8
 pin REP metal3 $replica_drain_x 0.2 0.15
+pin REPF metal3 $replica_feed_x 0.2 0.15
+rect metal7 [expr {$source_wire_x - 3.0}] $source_bottom [expr {$source_wire_x + 2.5}] $top_edge
+pin REPS metal7 $source_wire_x [expr {$top_edge - 1.0}] 0.4
 
 puts "kvga_att_core: writing $out_dir/kvga_att_core.gds"
 select top cell

@@ -11,6 +11,6 @@ XBIAS IREF EN VBIAS IRON VCC VDD VSS kvga_bias
 XAMP IN C1 C2 AOUT VBIAS VCC VSS kvga_amp
 
 * constant-Ron gate supply and attenuator
-XRON IRON EN VG REP VDD VSS kvga_ron
-XATT AOUT RFOUT A0 A1 A2 A3 A4 VG REP VDD VSS kvga_att
+XRON IRON EN VG REP REPF REPS VDD VSS kvga_ron
+XATT AOUT RFOUT A0 A1 A2 A3 A4 VG REP REPF REPS VDD VSS kvga_att
 .ends

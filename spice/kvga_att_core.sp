@@ -1,5 +1,5 @@
 * kvga_att_core
-.subckt kvga_att_core IN OUT T8 N1 N2 N3 N4 N5 T16 A0 A1 A2 A3 A4 VG REP VDD VSS
+.subckt kvga_att_core IN OUT T8 N1 N2 N3 N4 N5 T16 A0 A1 A2 A3 A4 VG REP REPF REPS VDD VSS
 
 * bit drivers
 * Each bit is inverted on VDD and again on the VG rail, so a gate that is on sits at VG
@@ -133,5 +133,8 @@ XRDT16 T16 VSS VSS rppd w=0.5u l=38.65u b=0
 * replica switch
 * 8 um at the legs' own length and finger gives more than 1 um2 of gate and 167 ohm at
 * the target. Four fingers make it the leg unit, so a leg of n fingers is 4/n of it.
-XMREP REP VG VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XMREP REP VG REPS VSS sg13_lv_nmos w=8u l=0.13u ng=4
+* The source is its own port, the loop's reference ground. The feed enters through
+* XRREPF, so it and REP are separate nets that meet at the drain only.
+XRREPF REPF REP VSS rppd w=1u l=0.6u b=0
 .ends

@@ -1,5 +1,5 @@
 * kvga_ron
-.subckt kvga_ron IRON EN VG REP VDD VSS
+.subckt kvga_ron IRON EN VG REP REPF REPS VDD VSS
 
 * enable inverters
 XMEN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -46,33 +46,36 @@ XMPOFB IRON EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMNOFC PC ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * replica current, three times IRON
-* The cascode holds the ratio as VDD moves, because REP sits near VSS.
+* The cascode holds the ratio as VDD moves, because REPF sits near VSS. The feed reaches
+* the replica's drain on its own line (REPF), apart from the sense line REP.
 XMPR Y1 IRON VDD VDD sg13_lv_pmos w=150u l=0.5u ng=30
-XMPRC REP PC Y1 VDD sg13_lv_pmos w=150u l=0.5u ng=30
+XMPRC REPF PC Y1 VDD sg13_lv_pmos w=150u l=0.5u ng=30
 
 * bandgap core
+* The emitters return to REPS, the replica's source, which is the reference ground and
+* meets VSS at the core's pin only. The substrate stays on VSS.
 * The area ratio of 8 gives about 54 mV of delta VBE at equal currents. The kit draws
 * a 10% area error for each HBT instance whatever its Nx, so eight separate devices a
 * side are placed to average it. Each side runs at 80 uA, which keeps the current
 * density, and so the temperature slope of REP, of four devices at 40 uA.
 XMPA VA IRON VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 XMPB VB IRON VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
-XQA1 VA VA VSS VSS npn13G2 Nx=1
-XQA2 VA VA VSS VSS npn13G2 Nx=1
-XQA3 VA VA VSS VSS npn13G2 Nx=1
-XQA4 VA VA VSS VSS npn13G2 Nx=1
-XQA5 VA VA VSS VSS npn13G2 Nx=1
-XQA6 VA VA VSS VSS npn13G2 Nx=1
-XQA7 VA VA VSS VSS npn13G2 Nx=1
-XQA8 VA VA VSS VSS npn13G2 Nx=1
-XQB1 VB VB VSS VSS npn13G2 Nx=8
-XQB2 VB VB VSS VSS npn13G2 Nx=8
-XQB3 VB VB VSS VSS npn13G2 Nx=8
-XQB4 VB VB VSS VSS npn13G2 Nx=8
-XQB5 VB VB VSS VSS npn13G2 Nx=8
-XQB6 VB VB VSS VSS npn13G2 Nx=8
-XQB7 VB VB VSS VSS npn13G2 Nx=8
-XQB8 VB VB VSS VSS npn13G2 Nx=8
+XQA1 VA VA REPS VSS npn13G2 Nx=1
+XQA2 VA VA REPS VSS npn13G2 Nx=1
+XQA3 VA VA REPS VSS npn13G2 Nx=1
+XQA4 VA VA REPS VSS npn13G2 Nx=1
+XQA5 VA VA REPS VSS npn13G2 Nx=1
+XQA6 VA VA REPS VSS npn13G2 Nx=1
+XQA7 VA VA REPS VSS npn13G2 Nx=1
+XQA8 VA VA REPS VSS npn13G2 Nx=1
+XQB1 VB VB REPS VSS npn13G2 Nx=8
+XQB2 VB VB REPS VSS npn13G2 Nx=8
+XQB3 VB VB REPS VSS npn13G2 Nx=8
+XQB4 VB VB REPS VSS npn13G2 Nx=8
+XQB5 VB VB REPS VSS npn13G2 Nx=8
+XQB6 VB VB REPS VSS npn13G2 Nx=8
+XQB7 VB VB REPS VSS npn13G2 Nx=8
+XQB8 VB VB REPS VSS npn13G2 Nx=8
 
 * reference dividers
 * The loop sets P equal to M, which places REP at 0.274 VA minus 0.236 VB over 0.764, a
@@ -81,7 +84,7 @@ XQB8 VB VB VSS VSS npn13G2 Nx=8
 * to 0.3% sigma. The ratios were fitted with the OTA offset over the corners and their
 * crossings, for 1330 ohm um.
 XR3 VA M VSS rppd w=2u l=563.43u b=0
-XR4 M VSS VSS rppd w=2u l=212.57u b=0
+XR4 M REPS VSS rppd w=2u l=212.57u b=0
 XR1 REP P VSS rppd w=2u l=183.33u b=0
 XR2 P VB VSS rppd w=2u l=592.71u b=0
 
