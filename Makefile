@@ -4,7 +4,7 @@ BUILD := build
 RTL := rtl/kvga_seq.sv rtl/kvga_seq_cosim.sv
 
 .PHONY: all cosim layout plots test table logic flow crossings signoff check clean \
-	touchstone datasheet-plots datasheet-table noise iref switch p1db-corners mismatch-yield
+	touchstone datasheet-plots datasheet-table noise iref switch p1db-corners mismatch-yield resistance
 
 PYTHON_EXE ?= python3
 RUN ?= $(BUILD)/signoff/genkvga
@@ -42,6 +42,10 @@ $(BUILD)/layout/kvga_att_core.spice: $(BUILD)/layout/kvga_att_core.gds layout/ex
 	CORE_GDS=$< EXTRACT_DIR=$(BUILD)/layout/extract $(MAGIC) layout/extract.tcl > $(BUILD)/layout/extract.log 2>&1
 	@if grep -i "error" $(BUILD)/layout/extract.log; then exit 1; fi
 	$(PYTHON_EXE) layout/merge_fingers.py $(BUILD)/layout/extract/kvga_att_core_flat.spice $@
+
+# Print the core's ground resistance to its nearest pin and the replica's source line
+resistance: layout
+	python3 scripts/ground_resistance.py
 
 # Draw a picture of the core for the documents
 plots: doc/kvga_att_core_layout.png
