@@ -183,6 +183,28 @@ def line_resistor(path, name):
     raise CheckError(f"{path} has no resistor {name}")
 
 
+def netlist_plates(path, cell="kvga_att_core"):
+    """Capacitors on the ground net of a cell in a SPICE netlist, after checking its ports."""
+    ports, plates, inside = None, 0, False
+    with open(path) as netlist:
+        for line in netlist:
+            fields = line.split()
+            if not fields or fields[0].startswith("*"):
+                continue
+            if fields[0].lower() == ".subckt" and fields[1] == cell:
+                ports, inside = fields[2:], True
+            elif fields[0].lower() == ".ends":
+                inside = False
+            elif inside and CAPACITOR in fields and GROUND in fields[1:fields.index(CAPACITOR)]:
+                plates += 1
+    if ports is None:
+        raise CheckError(f"{path} has no subcircuit {cell}")
+    for port in (GROUND, REPLICA_SOURCE):
+        if port not in ports:
+            raise CheckError(f"{cell} in {path} has no port {port}")
+    return plates
+
+
 def extract(gds, folder, erase, tolerance):
     """Run Magic's resistance extraction with the listed labels taken off."""
     os.makedirs(folder, exist_ok=True)
@@ -202,7 +224,7 @@ def extract(gds, folder, erase, tolerance):
     return base
 
 
-def run(gds, folder, netlist, line_name, tolerance=10, jobs=2):
+def run(gds, folder, netlist, line_name, circuit, tolerance=10, jobs=2):
     """Extract once a ground pin, and return the figures."""
     if not os.path.exists(gds):
         raise CheckError(f"no layout {gds}")
@@ -219,6 +241,11 @@ def run(gds, folder, netlist, line_name, tolerance=10, jobs=2):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = list(pool.map(one, range(len(pins))))
     nearest = ground_figures(runs)
+    plates = sum(1 for name in nearest if name.startswith(CAPACITOR))
+    simulated = netlist_plates(circuit)
+    if plates != simulated:
+        raise CheckError(f"{plates} capacitors on {GROUND} in the layout, {simulated} in {circuit}")
+    print(f"ground_resistance: {plates} capacitors on {GROUND}, as in {circuit}")
     for (name, value) in sorted(nearest.items(), key=lambda item: -item[1])[:5]:
         print(f"ground_resistance: {value:.4f} ohm from {name}")
     core = replica_figure(read_network(base + ".res.ext"))
@@ -230,7 +257,8 @@ def run(gds, folder, netlist, line_name, tolerance=10, jobs=2):
 def main(arguments):
     gds = "build/layout/kvga_att_core.gds"
     folder = os.environ.get("SIGNOFF_DIR", "build/resistance")
-    vss_ohm, replica_line_ohm = run(gds, folder, "spice/kvga_att.sp", "RREPS")
+    circuit = os.environ.get("SIGNOFF_NETLIST", "build/layout/kvga_att_core.spice")
+    vss_ohm, replica_line_ohm = run(gds, folder, "spice/kvga_att.sp", "RREPS", circuit)
     print(f"vss_ohm = {vss_ohm:.4f}")
     print(f"replica_line_ohm = {replica_line_ohm:.4f}")
 

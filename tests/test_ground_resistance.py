@@ -117,3 +117,17 @@ def test_broken_networks(tmp_path):
     none = network(tmp_path / "none.res.ext", 0, ['resist "VSS" "VSS.t1" 0.1'])
     with pytest.raises(check.CheckError):
         check.ground_figures([none])
+
+
+def test_simulated_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt kvga_att_core IN OUT REP REPS VDD VSS\n"
+                       "XC0 IN VSS cap_cmim w=2u l=2u\nXC1 T8A VSS cap_cmim w=9u l=9u\n"
+                       "XC2 IN OUT cap_cmim w=2u l=2u\nXM0 IN G VSS VSS sg13_lv_nmos w=2u l=0.13u\n.ends\n")
+    assert check.netlist_plates(str(netlist)) == 2
+    netlist.write_text(".subckt kvga_att_core IN OUT REP VDD VSS\n.ends\n")
+    with pytest.raises(check.CheckError):
+        check.netlist_plates(str(netlist))
+    netlist.write_text(".subckt other IN VSS REPS\n.ends\n")
+    with pytest.raises(check.CheckError):
+        check.netlist_plates(str(netlist))
