@@ -703,9 +703,13 @@ plane [expr {$pi16_right + 1.3}] $tail_bottom $plane_right $top_edge
 plane 0.3 [expr {$pin_bottom - 1.5}] $plane_right $top_edge
 
 # Clear the plane around every riser, then draw the riser again
+# Inside the line the hole is wide at the sides and below, where the riser's own
+# capacitance to the plane adds to the line node. Above it the capacitor's plate must
+# stay whole. At the pi nodes a wide hole would cut the straps beside the riser.
 foreach point $risers {
     lassign $point x y
-    box [snap [expr {$x - 1.3}]]um [snap [expr {$y - 1.3}]]um [snap [expr {$x + 1.3}]]um [snap [expr {$y + 1.3}]]um
+    set side [expr {$x > $line_x1 + 2.5 && $x < $line_x2 - 2.5 ? 2.5 : 1.3}]
+    box [snap [expr {$x - $side}]]um [snap [expr {$y - $side}]]um [snap [expr {$x + $side}]]um [snap [expr {$y + 1.3}]]um
     erase metal4
     erase metal5
     erase via3
@@ -714,29 +718,38 @@ foreach point $risers {
     stack 2 6 $x $y 1.0
 }
 
-# Run the islands up to the top edge, each node's port on it
+# Run the islands up to the top edge, each node's port on it, with the plane cleared
+# beneath the line's islands above their capacitors. At the pi nodes the band along the
+# top is the only ground between the pins, so it stays whole there.
 set island_x {}
 foreach entry $islands {
     lassign $entry node x bottom half top
+    if {$x > $line_x1 && $x < $line_x2} {
+        box [snap [expr {$x - 2.0}]]um [snap [expr {$top + 0.3}]]um [snap [expr {$x + 2.0}]]um [snap $top_edge]um
+        erase metal4
+        erase metal5
+        erase via4
+    }
     rect metal6 [expr {$x - $half}] $bottom [expr {$x + $half}] $top_edge
     pin $node metal6 $x [expr {$top_edge - 0.5}] 0.4
     lappend island_x $x
 }
 
 # Put a ground pin on TopMetal1 beside every island and at both ends
-# TopMetal1 keeps 1.64 um from the islands, so each pin pad sits that far from them.
+# Each pin pad keeps 2.5 um from the islands, more than TopMetal1's 1.64 um, to hold
+# down the islands' capacitance.
 set island_x [lsort -real $island_x]
-set pads [list [list 0.3 [expr {[lindex $island_x 0] - 2.64}]]]
+set pads [list [list 0.3 [expr {[lindex $island_x 0] - 3.5}]]]
 foreach left [lrange $island_x 0 end-1] right [lrange $island_x 1 end] {
-    set x1 [expr {$left + 2.64}]
-    set x2 [expr {$right - 2.64}]
+    set x1 [expr {$left + 3.5}]
+    set x2 [expr {$right - 3.5}]
     if {$x2 - $x1 > 14.0} {
         lappend pads [list $x1 [expr {$x1 + 6.0}]] [list [expr {$x2 - 6.0}] $x2]
     } elseif {$x2 - $x1 > 2.0} {
         lappend pads [list $x1 $x2]
     }
 }
-lappend pads [list [expr {[lindex $island_x end] + 2.64}] $plane_right]
+lappend pads [list [expr {[lindex $island_x end] + 3.5}] $plane_right]
 foreach pad $pads {
     lassign $pad x1 x2
     stack_rect 5 6 $x1 $pin_bottom $x2 $top_edge
