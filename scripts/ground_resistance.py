@@ -207,15 +207,17 @@ def netlist_plates(path, cell="kvga_att_core"):
 
 def extract(gds, folder, erase, tolerance):
     """Run Magic's resistance extraction with the listed labels taken off."""
+    # Run each extraction in its own folder, because ext2sim writes into the working folder
+    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
-    environment = dict(os.environ, CORE_GDS=gds, RC_DIR=folder, RC_TOLERANCE=str(tolerance),
+    environment = dict(os.environ, CORE_GDS=os.path.abspath(gds), RC_DIR=folder, RC_TOLERANCE=str(tolerance),
                        ERASE_LABELS=";".join(" ".join(f"{value:.3f}" for value in box) for box in erase))
     command = ["magic", "-dnull", "-noconsole", "-rcfile",
                os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"),
-               "layout/resistance.tcl"]
+               os.path.abspath("layout/resistance.tcl")]
     with open(os.path.join(folder, "magic.log"), "w") as log:
         result = subprocess.run(command, env=environment, stdout=log, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL, timeout=600)
+                                stdin=subprocess.DEVNULL, timeout=600, cwd=folder)
     if result.returncode != 0:
         raise CheckError(f"magic failed in {folder} ({result.returncode})")
     base = os.path.join(folder, "kvga_att_core_flat")
