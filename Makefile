@@ -4,7 +4,8 @@ BUILD := build
 RTL := rtl/kvga_seq.sv rtl/kvga_seq_cosim.sv
 
 .PHONY: all cosim layout plots test table logic flow crossings signoff check clean \
-	touchstone datasheet-plots datasheet-table noise iref switch p1db-corners mismatch-yield
+	touchstone datasheet-plots datasheet-table noise iref switch p1db-corners mismatch-yield \
+	pi-section
 
 PYTHON_EXE ?= python3
 RUN ?= $(BUILD)/signoff/genkvga
@@ -79,6 +80,23 @@ iref: all
 switch: all
 	$(call record,switch,tt$(comma)ss_hot$(comma)ss_cold$(comma)ff_cold,switch)
 	python3 scripts/switch_figures.py table $(RECORDS)/switch
+
+# Print the pi sections alone, then the pi bits in the chain, over cap_cmim and process (outside CI)
+# The chain runs without the package's supply inductance until VCC has its bypass.
+SECTION_CORNERS := tt,tt_cap_bcs,tt_cap_wcs,ss_process,ff_process,ss_hot,ss_cold,ff_cold
+PI_BITS_AT ?= --at lsupply=0
+pi-section: all
+	mkdir -p $(RECORDS)
+	python3 scripts/records.py config $(RECORDS_CONFIG)
+	@status=0; \
+	signoff sim $(RECORDS_CONFIG) section --samples 0 -j 2 --corner $(SECTION_CORNERS) \
+		--out $(RECORDS)/section > $(RECORDS)/section.log 2>&1 || status=1; \
+	signoff sim $(RECORDS_CONFIG) ac $(PI_BITS_AT) --samples 0 -j 2 --corner tt,tt_cap_bcs,tt_cap_wcs \
+		--out $(RECORDS)/pi_bits > $(RECORDS)/pi_bits.log 2>&1 || status=1; \
+	grep -E '^ac ' $(RECORDS)/pi_bits.log; \
+	python3 scripts/pi_section.py table $(RECORDS)/section || status=1; \
+	python3 scripts/pi_section.py bits $(RECORDS)/pi_bits || status=1; \
+	exit $$status
 
 # Run the measurement tests
 test:

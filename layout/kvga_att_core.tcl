@@ -13,10 +13,11 @@ array set legs {
 }
 array set line_cap {N1 5.52 N2 9.27 N3 6.91 N4 9.15 N5 8.39}
 array set pad_cap {IN 2.01 T8 2.00 T16 2.02 OUT 2.00}
-array set pi8 {series_res {12.01 0.6} held_switch {18.2 10} bridge_switch {80.34 39}
-    shunt_res {8.55 0.6} shunt_switch {12.3 6} tail_cap 9.30}
-array set pi16 {series_res {4.00 0.6} held_switch {6.04 4} bridge_switch {61.5 30}
-    shunt_res {18.28 0.6} shunt_switch {25.87 13} tail_cap 10.26}
+# Tails are width by length, long in y so the leg keeps its pitch
+array set pi8 {series_res {12.37 0.6} held_switch {18.8 10} bridge_switch {80.34 39}
+    shunt_res {6.83 0.6} shunt_switch {9.85 5} tail_cap {13.2 30.0}}
+array set pi16 {series_res {5.11 0.6} held_switch {7.72 4} bridge_switch {61.5 30}
+    shunt_res {11.77 0.6} shunt_switch {16.64 8} tail_cap {13.2 30.0}}
 set gate_res {0.5 9.46}
 set return_res {0.5 38.65}
 set driver_nmos 0.5
@@ -209,13 +210,17 @@ proc res_end {name side {top 2}} {
 }
 
 # Place a MIM capacitor, its Metal5 plate on a Metal4 ground pad
+# A size of two values is width (x) by length (y). Returns the pad's half width.
 proc capacitor {name x y size} {
-    place $name cap_cmim $x $y "" w $size l $size doports 0
-    set plate [expr {$size / 2.0 + 0.6}]
-    rect metal4 [expr {$x - $plate}] [expr {$y - $plate}] [expr {$x + $plate}] [expr {$y + $plate}]
-    rect via4 [expr {$x - $plate + 0.3}] [expr {$y - $plate + 0.3}] [expr {$x + $plate - 0.3}] [expr {$y + $plate - 0.3}]
-    set top [expr {$size / 2.0 - 0.2}]
-    rect metal6 [expr {$x - $top}] [expr {$y - $top}] [expr {$x + $top}] [expr {$y + $top}]
+    lassign [concat $size $size] width length
+    place $name cap_cmim $x $y "" w $width l $length doports 0
+    set plate [expr {$width / 2.0 + 0.6}]
+    set plate_y [expr {$length / 2.0 + 0.6}]
+    rect metal4 [expr {$x - $plate}] [expr {$y - $plate_y}] [expr {$x + $plate}] [expr {$y + $plate_y}]
+    rect via4 [expr {$x - $plate + 0.3}] [expr {$y - $plate_y + 0.3}] [expr {$x + $plate - 0.3}] [expr {$y + $plate_y - 0.3}]
+    set top [expr {$width / 2.0 - 0.2}]
+    set top_y [expr {$length / 2.0 - 0.2}]
+    rect metal6 [expr {$x - $top}] [expr {$y - $top_y}] [expr {$x + $top}] [expr {$y + $top_y}]
     return $plate
 }
 
@@ -292,7 +297,7 @@ proc pi_leg {section node x outward extra_return} {
     rect metal2 $sx1 $tail_y $sx2 $sy2
     riser $x $tail_y
     set cap $pi(tail_cap)
-    set cap_y [expr {$tail_y - 1.8 - $cap / 2.0 - 0.6}]
+    set cap_y [expr {$tail_y - 1.8 - [lindex $cap end] / 2.0 - 0.6}]
     set plate [capacitor XCT$name $x $cap_y $cap]
     set room [expr {max($plate, $::tail_room($section))}]
     rect metal6 [expr {$x - 1.0}] $cap_y [expr {$x + 1.0}] $tail_y
@@ -367,14 +372,28 @@ proc pi_series {section x left right extra} {
     rect metal2 $x1 $dy1 $x2 $low_y
     lassign [res_end XRS$name 1] _ high_y
 
-    # Stack the held switch on the rppd, its drains to the right node
+    # Raise the rppd's end to its arm pin, left of the centre
+    # The arm's inductor sits outside the core between the two arm pins.
+    set arm_y [expr {$high_y + 1.2}]
+    set rppd_pin_x [expr {$x - 1.85}]
+    rect metal2 [expr {$rppd_pin_x - 1.0}] $high_y [expr {$rppd_pin_x + 1.0}] $arm_y
+    riser $rppd_pin_x $arm_y
+
+    # Stack the held switch above, its drains to the right node
     set held_finger [format %.2f [expr {double($held_width) / $held_fingers}]]
-    set held_y [expr {$high_y + 1.005 + $held_finger / 2.0}]
+    set held_y [expr {$arm_y + 2.85 + $held_finger / 2.0}]
     mos XMA$name sg13_lv_nmos $x $held_y $held_width $held_fingers 0 $::contact_cover 0
     lassign [split_bars XMA$name] bx1 by1 bx2 by2 ax1 ay1 ax2 ay2
-    lassign [overlap_x [list $ax1 $ax2] $res_span] x1 x2
-    rect metal2 $x1 $high_y $x2 $ay2
     rect metal2 $bx2 $by1 [expr {$right_x + 0.5}] $by2
+
+    # Raise the held switch's sources to the other arm pin, right of the centre
+    set switch_pin_x [expr {$x + 1.85}]
+    set source_y [expr {($ay1 + $ay2) / 2.0}]
+    rect metal2 $ax2 $ay1 [expr {$switch_pin_x + 1.0}] $ay2
+    riser $switch_pin_x $source_y
+    global islands
+    lappend islands [list M${name}A $rppd_pin_x [expr {$arm_y - 1.0}] 1.0 [expr {$arm_y + 1.0}]]
+    lappend islands [list M${name}B $switch_pin_x [expr {$source_y - 1.0}] 1.0 [expr {max($source_y + 1.0, $by2)}]]
     set top [expr {max($right_top, $by2)}]
     rect metal2 [expr {$right_x - 0.5}] $sy1 [expr {$right_x + 0.5}] $top
     rect metal2 $sx2 $sy1 [expr {$right_x + 0.5}] $sy2
@@ -510,7 +529,7 @@ foreach name [lsort [array names gate_bus]] {
 }
 
 # Draw the substrate tie across the core
-set core_width [expr {$pi16_leg_x + 2 * $pi16_pitch + $pi16(tail_cap) / 2.0 + 2.6}]
+set core_width [expr {$pi16_leg_x + 2 * $pi16_pitch + [lindex $pi16(tail_cap) 0] / 2.0 + 2.6}]
 rect metal1 0.3 [expr {$tie_y - 0.5}] [expr {$core_width - 0.3}] [expr {$tie_y + 0.5}]
 rect psd 0.4 [expr {$tie_y - 0.4}] [expr {$core_width - 0.4}] [expr {$tie_y + 0.4}]
 rect psc 0.6 [expr {$tie_y - 0.2}] [expr {$core_width - 0.6}] [expr {$tie_y + 0.2}]

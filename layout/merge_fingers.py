@@ -10,7 +10,7 @@ import re
 import sys
 
 TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
-PORTS = "IN OUT T8 N1 N2 N3 N4 N5 T16 A0 A1 A2 A3 A4 VG REP VDD VSS".split()
+PORTS = "IN OUT T8 N1 N2 N3 N4 N5 T16 M8A M8B M16A M16B A0 A1 A2 A3 A4 VG REP VDD VSS".split()
 FLOAT_OHMS = "1e15"
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 

@@ -27,6 +27,42 @@ post = "python3 scripts/noise_figure.py"
 name = "switch"
 deck = "benches/switch.sp"
 post = "python3 scripts/switch_figures.py"
+
+[[bench]]
+name = "section"
+deck = "benches/section.sp"
+post = "python3 scripts/pi_section.py figures"
+
+# cap_cmim and the transistors alone at each end, the rest typical
+[[corner]]
+name = "tt_cap_bcs"
+process = "tt"
+vdd = 1.2
+temp = 27
+cap = "bcs"
+params = {vdig = 1.2}
+
+[[corner]]
+name = "tt_cap_wcs"
+process = "tt"
+vdd = 1.2
+temp = 27
+cap = "wcs"
+params = {vdig = 1.2}
+
+[[corner]]
+name = "ss_process"
+process = "ss"
+vdd = 1.2
+temp = 27
+params = {vdig = 1.2}
+
+[[corner]]
+name = "ff_process"
+process = "ff"
+vdd = 1.2
+temp = 27
+params = {vdig = 1.2}
 """
 
 

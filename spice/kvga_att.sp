@@ -14,5 +14,31 @@ XL4 N3 N4 kvga_ind l=131p
 XL5 N4 N5 kvga_ind l=217p
 XL6 N5 T16 kvga_ind l=374p
 
-XCORE CIN COUT T8 N1 N2 N3 N4 N5 T16 A0 A1 A2 A3 A4 VG REP VDD VSS kvga_att_core
+* pi arm inductors
+XARM8 M8A M8B VSS kvga_arm8
+XARM16 M16A M16B VSS kvga_arm16
+
+XCORE CIN COUT T8 N1 N2 N3 N4 N5 T16 M8A M8B M16A M16B A0 A1 A2 A3 A4 VG REP VDD VSS kvga_att_core
+.ends
+
+* Inductor of each pi section's series arm, between its rppd and its held switch
+* L near C R^2 cancels the lead of the bridge's off capacitance C across the arm R, so
+* the tails need not. The inner node's own capacitance lags like C Ra Rb, and counts
+* toward the same sum. Each lead to its spiral is an estimated wire load.
+.subckt kvga_arm8 A B VSS
+* estimated leads, 20 um each
+LLA A SA 10p
+CLA A VSS 2f
+LLB B SB 10p
+CLB B VSS 2f
+XLA8 SA SB kvga_ind l=148p
+.ends
+
+.subckt kvga_arm16 A B VSS
+* estimated leads, 30 um each
+LLA A SA 15p
+CLA A VSS 3f
+LLB B SB 15p
+CLB B VSS 3f
+XLA16 SA SB kvga_ind l=571p
 .ends

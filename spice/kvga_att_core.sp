@@ -1,5 +1,5 @@
 * kvga_att_core
-.subckt kvga_att_core IN OUT T8 N1 N2 N3 N4 N5 T16 A0 A1 A2 A3 A4 VG REP VDD VSS
+.subckt kvga_att_core IN OUT T8 N1 N2 N3 N4 N5 T16 M8A M8B M16A M16B A0 A1 A2 A3 A4 VG REP VDD VSS
 
 * bit drivers
 * Each bit is inverted on VDD and again on the VG rail, so a gate that is on sits at VG
@@ -39,50 +39,55 @@ XFP4 OFF4 ON4 VG VDD sg13_lv_pmos w=1u l=0.13u
 * pi arms
 * Every arm is 21% rppd, all at 0.6 um long, and the rest a switch on VG. A section then
 * scales as a whole with the sheet resistance and the loop sets the rest. The series switches
-* XMA8 and XMA16 are held on at VG in both states.
+* XMA8 and XMA16 are held on at VG in both states. Each series arm is split at M8A/M8B and
+* M16A/M16B, where kvga_att puts the inductor that cancels the bridge's off capacitance across
+* the arm, so the tails no longer carry that lead and are large.
 
 * 8 dB pi section
-* series arm 19 ohm of rppd and 68 ohm of switch, bridged by 15.4 ohm in the reference state
-XRS8 IN M8 VSS rppd w=12.01u l=0.6u b=0
+* series arm 18.5 ohm of rppd and 66 ohm of switch, bridged by 15.4 ohm in the reference state
+* The arm is 3% more conductive than without its inductor, which takes that much back.
+XRS8 IN M8A VSS rppd w=12.37u l=0.6u b=0
 XRGA8 VG GA8 VSS rppd w=0.5u l=9.46u b=0
-XMA8 M8 GA8 T8 VSS sg13_lv_nmos w=18.2u l=0.13u ng=10
+XMA8 M8B GA8 T8 VSS sg13_lv_nmos w=18.8u l=0.13u ng=10
 XRGS8 OFF3 GS8 VSS rppd w=0.5u l=9.46u b=0
 XMS8 IN GS8 T8 VSS sg13_lv_nmos w=80.34u l=0.13u ng=39
 
-* shunt legs, 26 ohm of rppd and 100 ohm of switch
-* 131 fF tails give the lag that the bridge's lead needs on the drawn core. The bridge
-* and legs are sized so the bit sits 0.14 dB high at tt, in the middle of its corner spread.
-XRH8A IN D8A VSS rppd w=8.55u l=0.6u b=0
+* shunt legs, 32.5 ohm of rppd and 125 ohm of switch
+* The 0.6 pF tails add little lag, so little of the phase step follows cap_cmim.
+* The legs set the bit on its weight at tt on the drawn core.
+XRH8A IN D8A VSS rppd w=6.83u l=0.6u b=0
 XRGH8A ON3 GH8A VSS rppd w=0.5u l=9.46u b=0
-XMH8A D8A GH8A T8A VSS sg13_lv_nmos w=12.3u l=0.13u ng=6
-XCT8A T8A VSS cap_cmim w=9.30u l=9.30u
+XMH8A D8A GH8A T8A VSS sg13_lv_nmos w=9.85u l=0.13u ng=5
+XCT8A T8A VSS cap_cmim w=13.2u l=30.0u
 XRDT8A T8A VSS VSS rppd w=0.5u l=38.65u b=0
-XRH8B T8 D8B VSS rppd w=8.55u l=0.6u b=0
+XRH8B T8 D8B VSS rppd w=6.83u l=0.6u b=0
 XRGH8B ON3 GH8B VSS rppd w=0.5u l=9.46u b=0
-XMH8B D8B GH8B T8B VSS sg13_lv_nmos w=12.3u l=0.13u ng=6
-XCT8B T8B VSS cap_cmim w=9.30u l=9.30u
+XMH8B D8B GH8B T8B VSS sg13_lv_nmos w=9.85u l=0.13u ng=5
+XCT8B T8B VSS cap_cmim w=13.2u l=30.0u
 XRDT8B T8B VSS VSS rppd w=0.5u l=38.65u b=0
 
 * 16 dB pi section
-* series arm 57 ohm of rppd and 206 ohm of switch, bridged by 20.3 ohm in the reference state
-XRS16 T16 M16 VSS rppd w=4.00u l=0.6u b=0
+* series arm 44.7 ohm of rppd and 161 ohm of switch, bridged by 20.3 ohm in the reference state
+* The arm's inductor (0.73 nH, omega L / R near 0.5) takes a fifth of its conductance, so the
+* arm is 28% more conductive than without it.
+XRS16 T16 M16A VSS rppd w=5.11u l=0.6u b=0
 XRGA16 VG GA16 VSS rppd w=0.5u l=9.46u b=0
-XMA16 M16 GA16 OUT VSS sg13_lv_nmos w=6.04u l=0.13u ng=4
+XMA16 M16B GA16 OUT VSS sg13_lv_nmos w=7.72u l=0.13u ng=4
 XRGS16 OFF4 GS16 VSS rppd w=0.5u l=9.46u b=0
 XMS16 T16 GS16 OUT VSS sg13_lv_nmos w=61.5u l=0.13u ng=30
 
-* shunt legs, 12.3 ohm of rppd and 48 ohm of switch
-* 160 fF tails give the lag that the bridge's lead needs on the drawn core. The bridge
-* and legs are sized so the bit sits 0.14 dB high at tt, in the middle of its corner spread.
-XRH16A T16 D16A VSS rppd w=18.28u l=0.6u b=0
+* shunt legs, 19.1 ohm of rppd and 74.6 ohm of switch
+* The 0.6 pF tails add little lag, so little of the phase step follows cap_cmim.
+* The legs set the bit on its weight at tt on the drawn core.
+XRH16A T16 D16A VSS rppd w=11.77u l=0.6u b=0
 XRGH16A ON4 GH16A VSS rppd w=0.5u l=9.46u b=0
-XMH16A D16A GH16A T16A VSS sg13_lv_nmos w=25.87u l=0.13u ng=13
-XCT16A T16A VSS cap_cmim w=10.26u l=10.26u
+XMH16A D16A GH16A T16A VSS sg13_lv_nmos w=16.64u l=0.13u ng=8
+XCT16A T16A VSS cap_cmim w=13.2u l=30.0u
 XRDT16A T16A VSS VSS rppd w=0.5u l=38.65u b=0
-XRH16B OUT D16B VSS rppd w=18.28u l=0.6u b=0
+XRH16B OUT D16B VSS rppd w=11.77u l=0.6u b=0
 XRGH16B ON4 GH16B VSS rppd w=0.5u l=9.46u b=0
-XMH16B D16B GH16B T16B VSS sg13_lv_nmos w=25.87u l=0.13u ng=13
-XCT16B T16B VSS cap_cmim w=10.26u l=10.26u
+XMH16B D16B GH16B T16B VSS sg13_lv_nmos w=16.64u l=0.13u ng=8
+XCT16B T16B VSS cap_cmim w=13.2u l=30.0u
 XRDT16B T16B VSS VSS rppd w=0.5u l=38.65u b=0
 
 * line legs

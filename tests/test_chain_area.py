@@ -32,8 +32,8 @@ def test_whole_chain_sums_its_parts():
                           capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 0, done.stderr
     total = float(done.stdout.split("chain_area_um2 = ")[1])
-    assert 15941 + 11 * 8000 < total < 1e6
-    assert done.stdout.count("| kvga") == 11
+    assert 15941 + 13 * 8000 < total < 1e6
+    assert done.stdout.count("| kvga") == 13
 
 
 @pytest.mark.parametrize("arguments", [[], ["big"]])

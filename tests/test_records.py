@@ -43,10 +43,15 @@ def test_config_shifts_iref_both_ways(tmp_path, script):
     corners = {corner["name"]: corner for corner in config["corner"]}
     assert corners["tt_iref_high"]["params"] == {"vdig": 1.2, "iref": pytest.approx(101e-6, rel=1e-9)}
     assert corners["tt_iref_low"]["params"] == {"vdig": 1.2, "iref": pytest.approx(99e-6, rel=1e-9)}
-    assert {(corner["process"], corner["vdd"], corner["temp"]) for corner in corners.values()} == {("tt", 1.2, 27)}
+    assert {(corners[name]["process"], corners[name]["vdd"], corners[name]["temp"])
+            for name in ("tt_iref_high", "tt_iref_low")} == {("tt", 1.2, 27)}
+    assert corners["tt_cap_bcs"]["cap"] == "bcs" and corners["tt_cap_wcs"]["cap"] == "wcs"
+    assert (corners["ss_process"]["process"], corners["ff_process"]["process"]) == ("ss", "ff")
+    assert all("res" not in corners[name] for name in ("tt_cap_bcs", "tt_cap_wcs", "ss_process", "ff_process"))
     benches = {bench["name"]: bench for bench in config["bench"]}
     assert benches["noise"]["deck"] == "benches/noise.sp"
     assert benches["switch"]["deck"] == "benches/switch.sp"
+    assert benches["section"]["deck"] == "benches/section.sp"
 
 
 def test_iref_table_known_answers(tmp_path, table, script):
