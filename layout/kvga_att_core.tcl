@@ -17,7 +17,7 @@ array set pad_cap {IN 2.01 T8 2.00 T16 2.02 OUT 2.00}
 array set pi8 {series_res {12.37 0.6} held_switch {18.8 10} bridge_switch {80.34 39}
     shunt_res {6.83 0.6} shunt_switch {9.85 5} tail_cap {13.2 30.0}}
 array set pi16 {series_res {5.11 0.6} held_switch {7.72 4} bridge_switch {61.5 30}
-    shunt_res {11.77 0.6} shunt_switch {16.64 8} tail_cap {13.2 30.0}}
+    shunt_res {12.24 0.6} shunt_switch {17.28 8} tail_cap {13.2 30.0}}
 set gate_res {0.5 9.46}
 set return_res {0.5 38.65}
 set driver_nmos 0.5

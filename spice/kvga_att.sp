@@ -31,6 +31,7 @@ LLA A SA 10p
 CLA A VSS 2f
 LLB B SB 10p
 CLB B VSS 2f
+* trimmed with the tails on the drawn core, step 0 deg at tt
 XLA8 SA SB kvga_ind l=148p
 .ends
 
@@ -40,5 +41,6 @@ LLA A SA 15p
 CLA A VSS 3f
 LLB B SB 15p
 CLB B VSS 3f
-XLA16 SA SB kvga_ind l=571p
+* 0.59 nH in all, under C R^2 because the drawn arm pins add their own lag
+XLA16 SA SB kvga_ind l=557p
 .ends

@@ -68,8 +68,8 @@ XRDT8B T8B VSS VSS rppd w=0.5u l=38.65u b=0
 
 * 16 dB pi section
 * series arm 44.7 ohm of rppd and 161 ohm of switch, bridged by 20.3 ohm in the reference state
-* The arm's inductor (0.73 nH, omega L / R near 0.5) takes a fifth of its conductance, so the
-* arm is 28% more conductive than without it.
+* The arm's inductor (0.59 nH with its leads) puts omega L / R near 0.4, so the arm is
+* 28% more conductive than without it.
 XRS16 T16 M16A VSS rppd w=5.11u l=0.6u b=0
 XRGA16 VG GA16 VSS rppd w=0.5u l=9.46u b=0
 XMA16 M16B GA16 OUT VSS sg13_lv_nmos w=7.72u l=0.13u ng=4
@@ -79,14 +79,14 @@ XMS16 T16 GS16 OUT VSS sg13_lv_nmos w=61.5u l=0.13u ng=30
 * shunt legs, 19.1 ohm of rppd and 74.6 ohm of switch
 * The 0.6 pF tails add little lag, so little of the phase step follows cap_cmim.
 * The legs set the bit on its weight at tt on the drawn core.
-XRH16A T16 D16A VSS rppd w=11.77u l=0.6u b=0
+XRH16A T16 D16A VSS rppd w=12.24u l=0.6u b=0
 XRGH16A ON4 GH16A VSS rppd w=0.5u l=9.46u b=0
-XMH16A D16A GH16A T16A VSS sg13_lv_nmos w=16.64u l=0.13u ng=8
+XMH16A D16A GH16A T16A VSS sg13_lv_nmos w=17.28u l=0.13u ng=8
 XCT16A T16A VSS cap_cmim w=13.2u l=30.0u
 XRDT16A T16A VSS VSS rppd w=0.5u l=38.65u b=0
-XRH16B OUT D16B VSS rppd w=11.77u l=0.6u b=0
+XRH16B OUT D16B VSS rppd w=12.24u l=0.6u b=0
 XRGH16B ON4 GH16B VSS rppd w=0.5u l=9.46u b=0
-XMH16B D16B GH16B T16B VSS sg13_lv_nmos w=16.64u l=0.13u ng=8
+XMH16B D16B GH16B T16B VSS sg13_lv_nmos w=17.28u l=0.13u ng=8
 XCT16B T16B VSS cap_cmim w=13.2u l=30.0u
 XRDT16B T16B VSS VSS rppd w=0.5u l=38.65u b=0
 
