@@ -57,7 +57,7 @@ def main(core_um2):
 
     # Size every lumped inductor
     for path in INDUCTOR_FILES:
-        for name, value in instances(path, r"^(X\w+) \S+ \S+ kvga_ind l=([0-9.]+)p"):
+        for name, value in instances(path, r"^(X\w+) \S+ \S+ \S+ kvga_ind l=([0-9.]+)p"):
             outer = outer_for(float(value))
             footprint = (outer + 2 * KEEP_OUT_UM) ** 2
             total += footprint

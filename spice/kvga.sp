@@ -2,9 +2,9 @@
 .subckt kvga RFIN RFOUT A0 A1 A2 A3 A4 EN IREF VCC VDD VSS
 
 * input inductor and stage loads
-XLIN RFIN IN kvga_ind l=365p
-XL1 VCC1 C1 kvga_ind l=310p
-XL2 VCC2 C2 kvga_ind l=360p
+XLIN RFIN IN VSS kvga_ind l=365p
+XL1 VCC1 C1 VSS kvga_ind l=310p
+XL2 VCC2 C2 VSS kvga_ind l=360p
 
 * bias and gain stages
 XBIAS IREF EN VBIAS IRON VCC VDD VSS kvga_bias

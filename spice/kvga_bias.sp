@@ -59,4 +59,12 @@ XMNC1 VBIAS ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMNC2 IREF ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMPC PG EN VCC VCC sg13_lv_pmos w=4u l=0.13u ng=1
 XMNCV VC ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* wire-load estimates
+* Metal3 1 um wide over the Metal1 ground, about 0.1 fF/um: 100 um of IREF from its pad,
+* 200 um each of EN, of VBIAS to the stage feeds and of IRON to kvga_ron
+CWIREF IREF VSS 10f
+CWEN EN VSS 20f
+CWVBIAS VBIAS VSS 20f
+CWIRON IRON VSS 20f
 .ends

@@ -137,4 +137,12 @@ XMPU VG ENDD VDD VDD sg13_lv_pmos w=4u l=0.13u
 * package's supply inductance.
 XCBD VDD DD cap_cmim w=50u l=50u
 XRDD DD VSS VSS rppd w=25u l=0.5u b=0
+
+* wire-load estimates
+* 200 um each of EN and of VG to the core's drivers in Metal3 at about 0.1 fF/um, and
+* 150 um of REP in TopMetal1 5 um wide at about 0.09 fF/um, wide so that its resistance
+* stays near 0.5 ohm (0.3% of the replica)
+CWEN EN VSS 20f
+CWVG VG VSS 20f
+CWREP REP VSS 14f
 .ends
