@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by arithmetic and reading alone, with no simulation: ABCD and hybrid-pi arithmetic, the corner factors of the kit's models, and the sequences of the wake logic, worked step by step for concrete cases. The table keeps every case that failed the plan, its severity, the change made, and the test or run that now covers it. A second reading of the plan against the specification added case S1. The corner closure that followed the first cut gave R16 to R23. R16 to R19 come from runs of the first cut (its ac bench at corners that change only cap_cmim, and single-device decks of its switches at each locked corner), and R20 to R23 from reading the changed plan against those runs with the ideal-line script and ABCD arithmetic. Where a covering part is not built yet, the case stands on the pending list (``signoff/pending``) until it is.
+The plan was reviewed before design work by arithmetic and reading alone, with no simulation: ABCD and hybrid-pi arithmetic, the corner factors of the kit's models, and the sequences of the wake logic, worked step by step for concrete cases. The table keeps every case that failed the plan, its severity, the change made, and the test or run that now covers it. A second reading of the plan against the specification added case S1. The corner closure that followed the first cut gave R16 to R23, and a review of the landed chain with the core drawn gave R24 to R30 and R35. R16 to R19 come from runs of the first cut (its ac bench at corners that change only cap_cmim, and single-device decks of its switches at each locked corner), and R20 to R23 from reading the changed plan against those runs with the ideal-line script and ABCD arithmetic. Where a covering part is not built yet, the case stands on the pending list (``signoff/pending``) until it is.
 
 First review
 ------------
@@ -38,12 +38,12 @@ First review
    * - R5
      - With a hold of 4 cycles the code is released while the bases are still short of bias, so a sequencer that ignores hold still passes the 25 dB check.
      - medium
-     - The function bench holds for 24 cycles (120 ns) and checks the whole hold against the released code 0 level.
+     - The function bench holds for 8 cycles after the synchroniser, which releases the code about 51 ns after EN, past the slowest wake (33 ns), and checks the whole hold against the released code 0 level. It held for 24 cycles until the CPU budget of R35.
      - Row ``function``.
    * - R6
      - An idle window 30 to 50 ns after EN watches an amplifier that is not yet biased and has nothing to excite it.
      - medium
-     - The idle bench runs to 200 ns, steps the code at 120 ns as a kick, and reads 150 to 200 ns at code 0 and at the code with the worst attenuator input reflection.
+     - The idle bench starts from the enabled operating point, so the amplifier is biased from the start, steps the code at 5 ns as a kick, and reads 35 to 85 ns at code 0 and at the code with the worst attenuator input reflection. It ran from the enable edge to 200 ns until the CPU budget of R35.
      - Row ``idle_ringing``.
    * - R7
      - The mirror ratio is Ic = N Iref / (1 + (N + 1)/beta), and beta runs from about 360 at ss_hot to 3200 at ff_cold, so ss_hot loses about 1.5 dB of gain.
@@ -161,3 +161,58 @@ Corner closure review
      - high
      - The fault now swaps A0 and A1 where kvga_att wires the core, a level that stays a schematic. The drawn core's own fault draws the replica with another finger width in the layout script.
      - The faults check of ``signoff run`` on both configurations.
+
+Review of the landed chain
+--------------------------
+
+The chain met every locked row on the extracted core, and the review then read its netlists, layout script and benches and ran short decks of the landed chain at one corner each, with one part next to the IP made real at a time. Each case below held in the earlier runs only because a neighbour of the IP was ideal there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - No capacitor joined VCC to VSS inside the IP, so the ideal supply source kept the two stages apart. With 0.3 nH in series with VCC, K_min at tt was 0.26.
+     - high
+     - Each load of kvga_amp has its own feed, 10 ohm of rppd from VCC, and a 2 pF bypass damped by 2 ohm of rppd. kvga_ron has a damped 3.75 pF VDD bypass. Every bench feeds VCC and VDD through a package of ``lsupply`` (0.5 nH unless a row sets it) and 0.2 ohm.
+     - Rows ``rollett_k`` and ``rollett_delta`` with the package in the fixture, and the row ``rollett_k_supply`` at 0 and 1 nH, at every corner.
+   * - R25
+     - The core's RF ground was a 1 um Metal1 tie across 169 um with one VSS pin at its corner, about 57 ohm from each pi tail. With 5 ohm between the core's VSS and ground the range at tt fell to 18.9 dB, and the capacitance-only extraction showed none of it.
+     - high
+     - The core's ground is a plane of Metal4 and Metal5 with via arrays under the RF row, with twelve VSS pins on TopMetal1 beside every RF pin and at both ends.
+     - Row ``ground_resistance`` of ``signoff/kvga_att_core.toml`` (Magic's resistance extraction, at most 0.3 ohm from every leg source and capacitor to its nearest pin), and the DRC and LVS of the redrawn core.
+   * - R26
+     - The replica returned its 300 uA into the ground tie, about 12 ohm from the pin, while the loop's reference ground returned in kvga_ron, so Ron came out about 7% low (0.52 dB RMS error at tt with 12 ohm).
+     - high
+     - The replica's source has its own pin, REPS, and kvga_ron's divider and bandgap return to it alone. The drain takes the feed and the sense on separate pins (REPF and REP), and kvga_att carries each line as an estimated resistor.
+     - Row ``replica_line`` of ``signoff/kvga_att_core.toml`` (at most 0.5 ohm), the op bench's replica on-resistance and the ron bench's margin at every corner.
+   * - R27
+     - No lead joined the core's RF pins to the eight spirals, and kvga_ind had no winding capacitance. 25 pH and 5 fF on each RF pin took the RMS error at tt to 0.51 dB.
+     - high
+     - A floorplan of the spirals (``scripts/floorplan.py``) sets each lead, kvga_att carries every lead's L, C and R, kvga_ind its winding and substrate capacitance, kvga_bias and kvga_ron carry wire loads on their nodes between blocks, and the line was retrimmed on all of it.
+     - Every ac and stability row, with the estimates in the netlists.
+   * - R28
+     - The extracted phase rested on pre_layout=0, which assumes that Magic's extraction adds back the gate-to-contact fringe that the kit's pre_layout=1 model estimates. The RMS phase at tt read 1.77 deg with it and 4.34 deg with pre_layout=1.
+     - medium
+     - One 10-finger, 2 um switch drawn by the core's own generator call and extracted was compared at 22.8 GHz with the kit's pre_layout=1 device, on and off, with the gate through 5 kohm.
+     - The recorded comparison in the design notes (Device capacitance).
+   * - R29
+     - The 16 dB section's bridge led about 23 deg in the attenuating state, and tails that follow cap_cmim cancelled it, so its phase step ran from -4.1 to +3.4 deg over the locked corners and the RMS phase reached 5.11 deg at one crossing.
+     - high
+     - A spiral in each series arm, between the rppd and the held switch, cancels the bridge's lead to first order (L + C_tap Ra Rb near C R squared), and tails of about 0.6 pF take the rest.
+     - Row ``rms_phase_error`` at the four corners and in the crossings configuration, the section bench's record (``make pi-section``), and the crossing sweep (``make crossings``).
+   * - R30
+     - The line bits followed cap_cmim while the pi bits were set 0.14 dB high at tt, so three carry steps fell outside 0.5 to 1.5 dB at ss_hot and 73 of 134 swept crossings failed a step.
+     - medium
+     - The pi bits are centred on their weights at tt, and the line was retrimmed with less of each node's capacitance from cap_cmim.
+     - Rows ``steps_every_corner`` of the chain's and the crossings' configurations, and the crossing sweep.
+   * - R35
+     - The chain's runs added up to about 250 CPU-minutes in the last CI run and .ci/run took 46 minutes on 8 cores, which comes near CI's two-hour limit on a machine with 2 cores.
+     - high
+     - The wake bench stops at 151 ns, the idle bench starts from the enabled operating point and reads 35 to 85 ns after a code step at 5 ns, the function bench holds for 8 cycles, and the model bench walks the codes in Gray order from the enabled operating point, 3 ns a slot and 5 ns after a change of a pi bit, with no wake transient of its own.
+     - The CI run's time and the sum of the chain's run times, recorded in the design notes (CI time).
