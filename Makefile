@@ -29,7 +29,7 @@ $(BUILD):
 # Draw the attenuator core, then add the EXTBlock that Magic leaves off rppd
 layout: $(BUILD)/layout/kvga_att_core.gds $(BUILD)/layout/kvga_att_core.spice
 
-$(BUILD)/layout/kvga_att_core.gds: layout/kvga_att_core.tcl layout/extblock.py
+$(BUILD)/layout/kvga_att_core.gds: layout/kvga_att_core.tcl layout/kvga_layout.tcl layout/extblock.py
 	mkdir -p $(BUILD)/layout
 	rm -f $@
 	$(MAGIC) layout/kvga_att_core.tcl > $(BUILD)/layout/magic.log 2>&1
