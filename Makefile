@@ -5,7 +5,7 @@ RTL := rtl/kvga_seq.sv rtl/kvga_seq_cosim.sv
 
 .PHONY: all cosim layout plots test table logic flow crossings signoff check clean \
 	touchstone datasheet-plots datasheet-table noise iref switch p1db-corners mismatch-yield \
-	resistance pi-section
+	resistance pi-section switch-layout device-capacitance
 
 PYTHON_EXE ?= python3
 RUN ?= $(BUILD)/signoff/genkvga
@@ -40,9 +40,41 @@ $(BUILD)/layout/kvga_att_core.gds: layout/kvga_att_core.tcl layout/kvga_layout.t
 $(BUILD)/layout/kvga_att_core.spice: $(BUILD)/layout/kvga_att_core.gds layout/extract.tcl layout/merge_fingers.py
 	rm -rf $(BUILD)/layout/extract $@
 	mkdir -p $(BUILD)/layout/extract
-	CORE_GDS=$< EXTRACT_DIR=$(BUILD)/layout/extract $(MAGIC) layout/extract.tcl > $(BUILD)/layout/extract.log 2>&1
+	EXTRACT_GDS=$< EXTRACT_DIR=$(BUILD)/layout/extract $(MAGIC) layout/extract.tcl > $(BUILD)/layout/extract.log 2>&1
 	@if grep -i "error" $(BUILD)/layout/extract.log; then exit 1; fi
 	$(PYTHON_EXE) layout/merge_fingers.py $(BUILD)/layout/extract/kvga_att_core_flat.spice $@
+
+# Draw one line-leg switch with the core's procedures, and extract it as the core is
+SWITCH_LAYOUT := $(BUILD)/layout/switch
+switch-layout: $(SWITCH_LAYOUT)/kvga_switch.spice $(SWITCH_LAYOUT)/kvga_switch_pre_layout.spice
+
+$(SWITCH_LAYOUT)/kvga_switch.gds: layout/switch.tcl layout/kvga_layout.tcl
+	mkdir -p $(SWITCH_LAYOUT)
+	rm -f $@
+	$(MAGIC) layout/switch.tcl > $(SWITCH_LAYOUT)/magic.log 2>&1
+	@if grep -i "error" $(SWITCH_LAYOUT)/magic.log; then rm -f $@; exit 1; fi
+
+$(SWITCH_LAYOUT)/kvga_switch.spice: $(SWITCH_LAYOUT)/kvga_switch.gds layout/extract.tcl layout/merge_fingers.py
+	rm -rf $(SWITCH_LAYOUT)/extract $@
+	mkdir -p $(SWITCH_LAYOUT)/extract
+	EXTRACT_GDS=$< EXTRACT_CELL=kvga_switch EXTRACT_DIR=$(SWITCH_LAYOUT)/extract \
+		$(MAGIC) layout/extract.tcl > $(SWITCH_LAYOUT)/extract.log 2>&1
+	@if grep -i "error" $(SWITCH_LAYOUT)/extract.log; then exit 1; fi
+	$(PYTHON_EXE) layout/merge_fingers.py $(SWITCH_LAYOUT)/extract/kvga_switch_flat.spice $@ \
+		--cell kvga_switch --ports "D G S B" --ground B
+
+# The same netlist with the kit's overlap and fringe estimate added back
+$(SWITCH_LAYOUT)/kvga_switch_pre_layout.spice: $(SWITCH_LAYOUT)/kvga_switch.spice
+	$(PYTHON_EXE) layout/merge_fingers.py $(SWITCH_LAYOUT)/extract/kvga_switch_flat.spice $@ \
+		--cell kvga_switch_pre_layout --ports "D G S B" --ground B --pre-layout 1
+
+# Print the extracted switch's two-port Y against the kit's device at 22.8 GHz (outside CI)
+DEVCAP_CONFIG := $(BUILD)/devcap/genkvga_device_capacitance.toml
+device-capacitance: all switch-layout
+	python3 scripts/device_capacitance.py config $(DEVCAP_CONFIG)
+	signoff sim $(DEVCAP_CONFIG) devcap --samples 0 --corner tt --out $(BUILD)/devcap/run \
+		> $(BUILD)/devcap/sim.log 2>&1 || { tail -20 $(BUILD)/devcap/sim.log; exit 1; }
+	python3 scripts/device_capacitance.py table $(BUILD)/devcap/run
 
 # Print the core's ground resistance to its nearest pin and the replica's source line
 resistance: layout

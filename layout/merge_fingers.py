@@ -1,4 +1,4 @@
-# Merge the fingers of the extracted core's transistors
+# Merge the fingers of an extracted cell's transistors
 #
 # Magic writes every finger of a multi-finger transistor as its own device.
 # Fingers of one width that share gate, bulk and both diffusion nets are
@@ -6,11 +6,14 @@
 # junction area and perimeter that it had. The kit's ng would not do, because
 # its fringe capacitance is divided by ng. pre_layout=0 drops the kit's own
 # estimate of the overlap and fringe capacitance that extraction has found.
+import argparse
 import re
 import sys
 
 TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
-PORTS = "IN OUT T8 N1 N2 N3 N4 N5 T16 M8A M8B M16A M16B A0 A1 A2 A3 A4 VG REP REPF REPS VDD VSS".split()
+CELL = "kvga_att_core"
+PORTS = "IN OUT T8 N1 N2 N3 N4 N5 T16 M8A M8B M16A M16B A0 A1 A2 A3 A4 VG REP REPF REPS VDD VSS"
+GROUND = "VSS"
 FLOAT_OHMS = "1e15"
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -26,7 +29,7 @@ def value(text):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
-def read(path):
+def read(path, expected):
     """Header ports, devices (name, nets, model, parameters) and capacitors."""
     ports, devices, capacitors = None, [], []
     with open(path) as netlist:
@@ -54,12 +57,12 @@ def read(path):
                 raise NetlistError(f"unexpected line: {line.strip()}")
     if ports is None:
         raise NetlistError(f"{path} has no .subckt line")
-    if sorted(ports) != sorted(PORTS):
+    if sorted(ports) != sorted(expected):
         raise NetlistError(f"ports {' '.join(ports)} differ from the schematic's")
     return devices, capacitors
 
 
-def merge(devices):
+def merge(devices, pre_layout="0"):
     """Fold parallel fingers of each transistor into one device."""
     groups, others = {}, []
     for name, nets, model, parameters in devices:
@@ -89,48 +92,63 @@ def merge(devices):
             "w": width, "l": length, "m": str(copies),
             "ad": f"{area[drain] / copies * 1e12:.6g}p", "pd": f"{perimeter[drain] / copies * 1e6:.6g}u",
             "as": f"{area[source] / copies * 1e12:.6g}p", "ps": f"{perimeter[source] / copies * 1e6:.6g}u",
-            "pre_layout": "0",
+            "pre_layout": pre_layout,
         }
         merged.append((f"XM{len(merged)}", [drain, gate, source, bulk], model, parameters))
     return merged, len(sum(groups.values(), []))
 
 
-def floating(devices, capacitors):
+def floating(devices, capacitors, ports):
     """Nets that only capacitors reach, which need a path to ground."""
     reached = set()
     for _, nets, _, _ in devices:
         reached.update(nets)
     nets = {net for first, second, _ in capacitors for net in (first, second)}
-    return sorted(nets - reached - set(PORTS) - {"0"})
+    return sorted(nets - reached - set(ports) - {"0"})
 
 
-def write(path, devices, capacitors):
+def write(path, cell, ports, ground, devices, capacitors):
     with open(path, "w") as netlist:
-        netlist.write("* kvga_att_core, extracted by Magic with its transistor fingers merged\n")
-        netlist.write(f".subckt kvga_att_core {' '.join(PORTS)}\n")
+        netlist.write(f"* {cell}, extracted by Magic with its transistor fingers merged\n")
+        netlist.write(f".subckt {cell} {' '.join(ports)}\n")
         for name, nets, model, parameters in devices:
             fields = " ".join(f"{key}={text}" for key, text in parameters.items())
             netlist.write(f"{name} {' '.join(nets)} {model} {fields}\n")
         for index, (first, second, capacitance) in enumerate(capacitors):
             netlist.write(f"Cw{index} {first} {second} {capacitance}\n")
-        for index, net in enumerate(floating(devices, capacitors)):
-            netlist.write(f"Rfloat{index} {net} VSS {FLOAT_OHMS}\n")
+        for index, net in enumerate(floating(devices, capacitors, ports)):
+            netlist.write(f"Rfloat{index} {net} {ground} {FLOAT_OHMS}\n")
         netlist.write(".ends\n")
 
 
-def main(source, target):
-    devices, capacitors = read(source)
-    merged, fingers = merge(devices)
+def main(source, target, cell=CELL, ports=PORTS.split(), ground=GROUND, pre_layout="0"):
+    if ground not in ports:
+        raise NetlistError(f"ground {ground} is not one of the ports {' '.join(ports)}")
+    devices, capacitors = read(source, ports)
+    merged, fingers = merge(devices, pre_layout)
     others = [device for device in devices if device[2] not in TRANSISTORS]
     capacitors = [capacitor for capacitor in capacitors if value(capacitor[2]) > 0]
-    write(target, merged + others, capacitors)
+    write(target, cell, ports, ground, merged + others, capacitors)
     print(f"merge_fingers: {fingers} fingers into {len(merged)} transistors, "
           f"{len(others)} other devices, {len(capacitors)} capacitors, {target}")
 
 
+def arguments():
+    parser = argparse.ArgumentParser(description="Merge the fingers of an extracted cell's transistors")
+    parser.add_argument("source")
+    parser.add_argument("target")
+    parser.add_argument("--cell", default=CELL)
+    parser.add_argument("--ports", default=PORTS, help="the schematic's ports, in order")
+    parser.add_argument("--ground", default=GROUND, help="the port that floating nets are tied to")
+    parser.add_argument("--pre-layout", default="0", choices=["0", "1"],
+                        help="1 adds the kit's overlap and fringe estimate back, for comparison only")
+    return parser.parse_args()
+
+
 if __name__ == "__main__":
+    options = arguments()
     try:
-        main(sys.argv[1], sys.argv[2])
+        main(options.source, options.target, options.cell, options.ports.split(), options.ground, options.pre_layout)
     except (NetlistError, KeyError, OSError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         sys.exit(1)
