@@ -126,10 +126,12 @@ def print_table(root):
         extracted, added, kit = (values[f"{case}_{key}"] for case in CASES)
         print(f"| {label} ({unit}) | {extracted:.3f} | {added:.3f} | {kit:.3f} | {kit - extracted:+.3f} "
               f"({percent(kit - extracted, extracted)} %) | {added - extracted:+.3f} | {kit - added:+.3f} |")
-    through = values["kit_through_coff_ff"] - values["extracted_through_coff_ff"]
+    leg = values["extracted_pre_layout_leg_coff_ff"] - values["extracted_leg_coff_ff"]
+    through = values["extracted_pre_layout_through_coff_ff"] - values["extracted_through_coff_ff"]
     print(f"\nsg13_lv_nmos, {WIDTH_UM / 2:.0f} fingers of 2 um, l = 0.13 um, body and DC levels at VSS, gate through "
-          f"5 kohm at 0.88 V (on) or 0 V (off). The drain-to-source off capacitance differs by "
-          f"{through / WIDTH_UM:+.4f} fF per um of width ({root}).")
+          f"5 kohm at 0.88 V (on) or 0 V (off). On the extracted switch, pre_layout=1 adds {leg / WIDTH_UM:.4f} fF "
+          f"per um of width to the off capacitance with the source grounded and {through / WIDTH_UM:.4f} fF per um "
+          f"from drain to source ({root}).")
 
 
 def run(arguments):

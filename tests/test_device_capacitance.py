@@ -69,6 +69,7 @@ def test_table(tmp_path, table, script):
     assert float(rows[("on", "Y21")][0]) == pytest.approx(-1e6 / 60.0, abs=0.01)
     assert ("| Off capacitance, drain to source (fF) | 6.000 | 7.500 | 4.000 | -2.000 (-33.3 %) | +1.500 | -3.500 |"
             in output)
+    assert "pre_layout=1 adds 0.1250 fF per um of width" in output and "0.0750 fF per um from drain" in output
 
 
 def test_config(tmp_path, script):
