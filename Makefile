@@ -37,12 +37,14 @@ $(BUILD)/layout/kvga_att_core.gds: layout/kvga_att_core.tcl layout/kvga_layout.t
 	$(PYTHON_EXE) layout/extblock.py $@
 
 # Extract the core with capacitance, and merge each transistor's fingers
+# The devices keep the kit's overlap and fringe estimate (pre_layout=1), because Magic's
+# rules ignore the device types and find almost none of the gate-to-contact capacitance.
 $(BUILD)/layout/kvga_att_core.spice: $(BUILD)/layout/kvga_att_core.gds layout/extract.tcl layout/merge_fingers.py
 	rm -rf $(BUILD)/layout/extract $@
 	mkdir -p $(BUILD)/layout/extract
 	EXTRACT_GDS=$< EXTRACT_DIR=$(BUILD)/layout/extract $(MAGIC) layout/extract.tcl > $(BUILD)/layout/extract.log 2>&1
 	@if grep -i "error" $(BUILD)/layout/extract.log; then exit 1; fi
-	$(PYTHON_EXE) layout/merge_fingers.py $(BUILD)/layout/extract/kvga_att_core_flat.spice $@
+	$(PYTHON_EXE) layout/merge_fingers.py $(BUILD)/layout/extract/kvga_att_core_flat.spice $@ --pre-layout 1
 
 # Draw one line-leg switch with the core's procedures, and extract it as the core is
 SWITCH_LAYOUT := $(BUILD)/layout/switch

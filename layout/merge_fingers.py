@@ -5,7 +5,8 @@
 # folded into one device with m copies, and each diffusion net keeps the
 # junction area and perimeter that it had. The kit's ng would not do, because
 # its fringe capacitance is divided by ng. pre_layout=0 drops the kit's own
-# estimate of the overlap and fringe capacitance that extraction has found.
+# estimate of the overlap and fringe capacitance, and suits an extraction that finds
+# it. Magic's does not, so the core is merged with pre_layout=1.
 import argparse
 import re
 import sys
