@@ -11,8 +11,8 @@ array set legs {
     N4 {}
     N5 {{2B 6 3 ON1} {1 6 3 ON0}}
 }
-array set line_cap {N1 5.52 N2 9.27 N3 6.91 N4 9.15 N5 8.39}
-array set pad_cap {IN 2.01 T8 2.00 T16 2.02 OUT 2.00}
+array set line_cap {N1 2.00 N2 8.35 N3 3.16 N4 8.99 N5 7.85}
+array set pad_cap {IN 2.01 T8 2.00 T16 2.00 OUT 2.00}
 array set pi8 {series_res {12.01 0.6} held_switch {18.2 10} bridge_switch {80.34 39}
     shunt_res {8.55 0.6} shunt_switch {12.3 6} tail_cap 9.30}
 array set pi16 {series_res {4.00 0.6} held_switch {6.04 4} bridge_switch {61.5 30}

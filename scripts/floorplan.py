@@ -1,12 +1,14 @@
 # Floorplan of the attenuator's spirals and leads
 #
 # Every spiral of kvga_att keeps KEEP_OUT_UM of clear space to the core and to the
-# next spiral. The one-pin spirals (the attenuator's input and output inductors) sit
-# beside the core with their tops level with its RF edge. The line spirals sit in one
-# row above that edge, in the order of their pins, so that no two leads cross, and
-# the row is slid along the edge to the place of least total lead. Both terminals of
-# a line spiral are on its side that faces the core, a quarter of its diameter either
-# side of its centre. Leads run Manhattan from a core pin to a terminal.
+# next spiral. The spirals of the two end sections and the port spirals stand in a
+# column beside each end of the core, the first with its top level with the core's RF
+# edge. The other line spirals sit in one row above that edge, in the order of their
+# pins, so that no two leads cross, and the row is slid along the edge to the least sum
+# of squared lead lengths, which keeps the longest lead short. The terminals of a spiral
+# are on its side that faces the core, a quarter of its diameter either side of its
+# centre. Leads run Manhattan from a core pin to a terminal, through the keep-out
+# channel around the core.
 #
 # The leads are TopMetal2, 5 um wide, over the Metal1 ground plane about 9.7 um below
 # (oxide, er 4.1). As a microstrip that is about 85 ohm at an effective er of 2.9,
@@ -34,6 +36,8 @@ SPIRALS = (
     ("XL6", ("N5", "T16")),
     ("XLOUT", ("OUT",)),
 )
+# Columns beside the core, from the RF edge down
+COLUMNS = {"left": ("XL1", "XLIN"), "right": ("XL6", "XLOUT")}
 SLIDE_STEP_UM = 0.5
 MIN_SPIRAL_PH = 40.0
 
@@ -88,24 +92,28 @@ def place(core, pins, inductances, keep_out=KEEP_OUT_UM):
             if abs(pins[pin][1] - top) > 1.0:
                 raise FloorplanError(f"pin {pin} is not on the core's top edge")
     outer = {name: outer_for(inductances[name]) for name, _ in SPIRALS}
+    pins_of = dict(SPIRALS)
     boxes, leads = {}, []
 
-    # Put the one-pin spirals beside the core
-    for name, spiral_pins in SPIRALS:
-        if len(spiral_pins) != 1:
-            continue
-        pin_x = pins[spiral_pins[0]][0]
-        if pin_x - x0 < x1 - pin_x:
-            left = x0 - keep_out - outer[name]
-            length = pin_x - x0 + keep_out
-        else:
-            left = x1 + keep_out
-            length = x1 - pin_x + keep_out
-        boxes[name] = (left, top - outer[name], left + outer[name], top)
-        leads.append((name, spiral_pins[0], length))
+    # Stack each column down from the RF edge, its terminals facing the core
+    for side, names in COLUMNS.items():
+        edge = x0 - keep_out if side == "left" else x1 + keep_out
+        spiral_top = top
+        for name in names:
+            size = outer[name]
+            left = edge - size if side == "left" else edge
+            boxes[name] = (left, spiral_top - size, left + size, spiral_top)
+            centre = spiral_top - size / 2
+            terminals = (centre,) if len(pins_of[name]) == 1 else (centre + size / 4, centre - size / 4)
+            # the pin nearer the corner takes the upper terminal
+            ordered = sorted(pins_of[name], key=lambda pin: abs(pins[pin][0] - edge))
+            for pin, terminal in zip(ordered, terminals):
+                leads.append((name, pin, abs(pins[pin][0] - edge) + top - terminal))
+            spiral_top -= size + keep_out
 
-    # Pack the line spirals in one row, and slide it to the least total lead
-    row = [(name, spiral_pins) for name, spiral_pins in SPIRALS if len(spiral_pins) == 2]
+    # Pack the other line spirals in one row, and slide it to the least squared lead
+    stacked = {name for names in COLUMNS.values() for name in names}
+    row = [(name, spiral_pins) for name, spiral_pins in SPIRALS if name not in stacked]
     offsets, position = [], 0.0
     for name, _ in row:
         offsets.append(position)
@@ -123,7 +131,7 @@ def place(core, pins, inductances, keep_out=KEEP_OUT_UM):
     low, high = x0 - span, x1
     steps = int((high - low) / SLIDE_STEP_UM) + 1
     start = min((low + step * SLIDE_STEP_UM for step in range(steps)),
-                key=lambda value: sum(length for _, _, length in row_leads(value)))
+                key=lambda value: sum(length ** 2 for _, _, length in row_leads(value)))
     for (name, _), offset in zip(row, offsets):
         left = start + offset
         boxes[name] = (left, top + keep_out, left + outer[name], top + keep_out + outer[name])

@@ -110,18 +110,19 @@ XM1 N5 G1 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
 
 * line capacitors
 * Each node is trimmed on its own, because the finger counts leave the bits up to 4% off.
-* The trim also nulls each bit's phase step at tt. The sizes are trimmed on the extracted
-* core, so each leaves room for its node's own wiring (2 to 6 fF).
-XCN1 N1 VSS cap_cmim w=5.52u l=5.52u
-XCN2 N2 VSS cap_cmim w=9.27u l=9.27u
-XCN3 N3 VSS cap_cmim w=6.91u l=6.91u
-XCN4 N4 VSS cap_cmim w=9.15u l=9.15u
-XCN5 N5 VSS cap_cmim w=8.39u l=8.39u
+* The sizes are trimmed on the extracted core with the leads of kvga_att, so each leaves
+* room for its node's own wiring (2 to 6 fF) and 4 to 9 fF of lead. N1 and N3 take
+* most of their capacitance from their legs and leads, and XCN1 is the kit's smallest.
+XCN1 N1 VSS cap_cmim w=2.00u l=2.00u
+XCN2 N2 VSS cap_cmim w=8.35u l=8.35u
+XCN3 N3 VSS cap_cmim w=3.16u l=3.16u
+XCN4 N4 VSS cap_cmim w=8.99u l=8.99u
+XCN5 N5 VSS cap_cmim w=7.85u l=7.85u
 * small pads complete the end sections at the pi nodes, where the wiring already carries
-* 7 to 9 fF. XCCB8 and XCCB16 are the kit's smallest cap_cmim.
+* 7 to 9 fF. XCCB8, XCCA16 and XCCB16 are the kit's smallest cap_cmim.
 XCCA8 IN VSS cap_cmim w=2.01u l=2.01u
 XCCB8 T8 VSS cap_cmim w=2.00u l=2.00u
-XCCA16 T16 VSS cap_cmim w=2.02u l=2.02u
+XCCA16 T16 VSS cap_cmim w=2.00u l=2.00u
 XCCB16 OUT VSS cap_cmim w=2.00u l=2.00u
 
 * line DC returns

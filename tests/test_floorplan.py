@@ -29,25 +29,32 @@ def test_lead_load_per_micron():
     assert resistance == pytest.approx(0.4)
 
 
-def test_port_spirals_sit_beside_the_core():
+def test_columns_stand_beside_the_core():
     boxes, leads = floorplan.place(CORE, PINS, EQUAL)
     found = lengths(leads)
-    assert found[("XLIN", "IN")] == pytest.approx(10.5 + 25.0)
-    assert found[("XLOUT", "OUT")] == pytest.approx(170.0 - 161.0 + 25.0)
-    assert boxes["XLIN"][2] == pytest.approx(-25.0)
-    assert boxes["XLOUT"][0] == pytest.approx(195.0)
+    size = floorplan.outer_for(146.0)
+    print(f"floorplan: 146 pH spiral {size:.1f} um across, XLIN lead {found[('XLIN', 'IN')]:.1f} um")
+    assert found[("XL1", "T8")] == pytest.approx(44.5 + 25.0 + size / 4)
+    assert found[("XL1", "N1")] == pytest.approx(57.5 + 25.0 + 3 * size / 4)
+    assert found[("XLIN", "IN")] == pytest.approx(10.5 + 25.0 + size + 25.0 + size / 2)
+    assert found[("XL6", "T16")] == pytest.approx(170.0 - 120.0 + 25.0 + size / 4)
+    assert found[("XL6", "N5")] == pytest.approx(170.0 - 104.5 + 25.0 + 3 * size / 4)
+    assert found[("XLOUT", "OUT")] == pytest.approx(170.0 - 161.0 + 25.0 + size + 25.0 + size / 2)
+    assert boxes["XL1"][2] == pytest.approx(-25.0)
+    assert boxes["XL6"][0] == pytest.approx(195.0)
+    assert boxes["XLIN"][3] == pytest.approx(93.5 - size - 25.0)
 
 
-def test_line_spirals_keep_pin_order_and_clearance():
+def test_row_keeps_pin_order_and_clearance():
     boxes, leads = floorplan.place(CORE, PINS, EQUAL)
-    lefts = [boxes[f"XL{index}"][0] for index in range(1, 7)]
+    lefts = [boxes[f"XL{index}"][0] for index in range(2, 6)]
     assert lefts == sorted(lefts)
-    for (first, second) in zip(lefts, lefts[1:]):
+    for first, second in zip(lefts, lefts[1:]):
         assert second - first == pytest.approx(floorplan.outer_for(146.0) + 25.0)
-    assert all(length >= 25.0 for name, _, length in leads if name.startswith("XL") and name[2:].isdigit())
+    assert all(length >= 25.0 for name, _, length in leads)
 
 
-def test_row_slides_to_least_total_lead():
+def test_row_follows_the_core():
     _, leads = floorplan.place(CORE, PINS, EQUAL)
     best = sum(length for _, _, length in leads)
     shifted = {name: (x + 30.0, y) for name, (x, y) in PINS.items()}
@@ -58,7 +65,7 @@ def test_row_slides_to_least_total_lead():
 
 def test_larger_spiral_takes_longer_leads():
     _, small = floorplan.place(CORE, PINS, EQUAL)
-    larger = dict(EQUAL, XL1=400.0)
+    larger = dict(EQUAL, XL3=400.0)
     _, large = floorplan.place(CORE, PINS, larger)
     assert sum(length for _, _, length in large) > sum(length for _, _, length in small)
 
