@@ -12,8 +12,8 @@ array set legs {
     N4 {}
     N5 {{2B 6 3 ON1} {1 6 3 ON0}}
 }
-array set line_cap {N1 5.52 N2 9.27 N3 6.91 N4 9.15 N5 8.39}
-array set pad_cap {IN 2.01 T8 2.00 T16 2.02 OUT 2.00}
+array set line_cap {N1 2.00 N2 8.35 N3 3.16 N4 8.99 N5 7.85}
+array set pad_cap {IN 2.01 T8 2.00 T16 2.00 OUT 2.00}
 # Tails are width by length, long in y so the leg keeps its pitch
 array set pi8 {series_res {12.37 0.6} held_switch {18.8 10} bridge_switch {80.34 39}
     shunt_res {6.83 0.6} shunt_switch {9.85 5} tail_cap {13.2 30.0}}
