@@ -11,8 +11,8 @@ from conftest import ROOT
 import floorplan
 
 CORE = (0.0, 0.0, 170.0, 93.5)
-PIN_X = {"IN": 10.5, "T8": 44.5, "N1": 57.5, "N2": 70.0, "N3": 82.5, "N4": 93.5, "N5": 104.5,
-         "T16": 120.0, "OUT": 161.0}
+PIN_X = {"IN": 10.5, "M8A": 25.5, "M8B": 29.5, "T8": 44.5, "N1": 57.5, "N2": 70.0, "N3": 82.5,
+         "N4": 93.5, "N5": 104.5, "T16": 120.0, "M16A": 138.5, "M16B": 142.5, "OUT": 161.0}
 PINS = {name: (x, 93.5) for name, x in PIN_X.items()}
 EQUAL = {name: 146.0 for name, _ in floorplan.SPIRALS}
 
@@ -47,7 +47,7 @@ def test_columns_stand_beside_the_core():
 
 def test_row_keeps_pin_order_and_clearance():
     boxes, leads = floorplan.place(CORE, PINS, EQUAL)
-    lefts = [boxes[f"XL{index}"][0] for index in range(2, 6)]
+    lefts = [boxes[name][0] for name in ("XLA8", "XL2", "XL3", "XL4", "XL5", "XLA16")]
     assert lefts == sorted(lefts)
     for first, second in zip(lefts, lefts[1:]):
         assert second - first == pytest.approx(floorplan.outer_for(146.0) + 25.0)
@@ -79,8 +79,8 @@ def test_clearance_check_catches_a_crowded_spiral():
 
 
 def test_fit_gives_the_totals_with_the_leads():
-    totals = {"XLIN": 146.0, "XL1": 218.0, "XL2": 206.0, "XL3": 184.0, "XL4": 131.0, "XL5": 217.0,
-              "XL6": 374.0, "XLOUT": 146.0}
+    totals = {"XLIN": 146.0, "XLA8": 250.0, "XL1": 218.0, "XL2": 206.0, "XL3": 184.0, "XL4": 131.0,
+              "XL5": 217.0, "XL6": 374.0, "XLA16": 700.0, "XLOUT": 146.0}
     spirals = floorplan.fit(CORE, PINS, totals)
     _, leads = floorplan.place(CORE, PINS, spirals)
     for name, total in totals.items():
@@ -142,7 +142,7 @@ def test_project_netlist_prints_every_lead(tmp_path):
     done = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "floorplan.py"), str(path)],
                           capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 0, done.stderr
-    assert done.stdout.count("| XL") == 8 + 14
+    assert done.stdout.count("| XL") == 10 + 18
     assert float(done.stdout.split("lead_um = ")[1]) > 0
 
 
