@@ -2,9 +2,9 @@
 
 .include $ROOT/benches/kvga_fixture.inc
 
-* Code 23 gives the worst input reflection of kvga_att between 50 ohm ports
-* (-19.1 dB at 22.8 GHz, tt), so it pulls hardest on the second stage
-.param worst_code=23
+* Code 18 gives the worst input reflection of kvga_att between 50 ohm ports
+* (-11.9 dB at 22.8 GHz, tt), so it pulls hardest on the second stage
+.param worst_code=18
 
 * Enabled from the operating point
 VEN EN 0 {vdig}

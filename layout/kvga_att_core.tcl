@@ -6,19 +6,19 @@ set replica_feed {1.0 0.6}
 set switch_length 0.13
 # Line legs of each node: name, total width, fingers and bit bus
 array set legs {
-    N1 {{4A 14 7 ON2}}
+    N1 {{4A 14.56 7 ON2}}
     N2 {}
-    N3 {{4B 14 7 ON2} {2A 8 4 ON1}}
+    N3 {{4B 14.56 7 ON2} {2A 7.48 4 ON1}}
     N4 {}
-    N5 {{2B 6 3 ON1} {1 6 3 ON0}}
+    N5 {{2B 5.91 3 ON1} {1 6.39 3 ON0}}
 }
-array set line_cap {N1 2.00 N2 8.35 N3 3.16 N4 8.99 N5 7.85}
+array set line_cap {N1 2.00 N2 8.03 N3 3.33 N4 9.27 N5 7.77}
 array set pad_cap {IN 2.01 T8 2.00 T16 2.00 OUT 2.00}
 # Tails are width by length, long in y so the leg keeps its pitch
 array set pi8 {series_res {12.37 0.6} held_switch {18.8 10} bridge_switch {80.34 39}
-    shunt_res {6.83 0.6} shunt_switch {9.85 5} tail_cap {13.2 30.0}}
+    shunt_res {6.72 0.6} shunt_switch {9.65 5} tail_cap {13.2 30.0}}
 array set pi16 {series_res {5.11 0.6} held_switch {7.72 4} bridge_switch {61.5 30}
-    shunt_res {12.24 0.6} shunt_switch {17.28 8} tail_cap {13.2 30.0}}
+    shunt_res {12.63 0.6} shunt_switch {17.92 8} tail_cap {13.2 30.0}}
 set gate_res {0.5 9.46}
 set return_res {0.5 38.65}
 set driver_nmos 0.5

@@ -3,18 +3,18 @@
 
 * input and output inductors
 * These tune out the switch and pad capacitance at the two ports.
-XLIN IN LIN VSS kvga_ind l=137p
-XLOUT LOUT OUT VSS kvga_ind l=110p
+XLIN IN LIN VSS kvga_ind l=141p
+XLOUT LOUT OUT VSS kvga_ind l=114p
 
 * line sections
 * Each section is its spiral and the two leads to it. The spirals are sized for the
 * line's section inductance less their leads' own.
-XL1 L1A L1B VSS kvga_ind l=70p
+XL1 L1A L1B VSS kvga_ind l=77p
 XL2 L2A L2B VSS kvga_ind l=109p
-XL3 L3A L3B VSS kvga_ind l=111p
-XL4 L4A L4B VSS kvga_ind l=86p
-XL5 L5A L5B VSS kvga_ind l=106p
-XL6 L6A L6B VSS kvga_ind l=310p
+XL3 L3A L3B VSS kvga_ind l=90p
+XL4 L4A L4B VSS kvga_ind l=82p
+XL5 L5A L5B VSS kvga_ind l=110p
+XL6 L6A L6B VSS kvga_ind l=307p
 
 * replica lines to kvga_ron, estimated
 * The replica's source pin joins VSS at the core's edge, and the reference ground runs
@@ -124,8 +124,8 @@ CWB B VSS 4.4f
 RWB B WB 0.52
 LWB WB SB 63p
 CWBS SB VSS 4.4f
-* trimmed with the tails on the drawn core, step 0 deg at tt
-XLA8 SA SB VSS kvga_ind l=148p
+* 63 pH with 135 pH of leads, trimmed with the tails for a flat phase step at tt
+XLA8 SA SB VSS kvga_ind l=63p
 .ends
 
 .subckt kvga_arm16 A B VSS
@@ -138,6 +138,7 @@ CWB B VSS 5.8f
 RWB B WB 0.70
 LWB WB SB 84p
 CWBS SB VSS 5.8f
-* 0.59 nH in all, under C R^2 because the drawn arm pins add their own lag
-XLA16 SA SB VSS kvga_ind l=557p
+* 319 pH with 147 pH of leads, under C R^2 because the arm's inner node, its pins and
+* leads lag like C Ra Rb
+XLA16 SA SB VSS kvga_ind l=319p
 .ends

@@ -52,77 +52,79 @@ XMA8 M8B GA8 T8 VSS sg13_lv_nmos w=18.8u l=0.13u ng=10
 XRGS8 OFF3 GS8 VSS rppd w=0.5u l=9.46u b=0
 XMS8 IN GS8 T8 VSS sg13_lv_nmos w=80.34u l=0.13u ng=39
 
-* shunt legs, 32.5 ohm of rppd and 125 ohm of switch
+* shunt legs, 33 ohm of rppd and 127 ohm of switch
 * The 0.6 pF tails add little lag, so little of the phase step follows cap_cmim.
-* The legs set the bit on its weight at tt on the drawn core.
-XRH8A IN D8A VSS rppd w=6.83u l=0.6u b=0
+* The legs set the bit on its weight at tt on the drawn core with its leads.
+XRH8A IN D8A VSS rppd w=6.72u l=0.6u b=0
 XRGH8A ON3 GH8A VSS rppd w=0.5u l=9.46u b=0
-XMH8A D8A GH8A T8A VSS sg13_lv_nmos w=9.85u l=0.13u ng=5
+XMH8A D8A GH8A T8A VSS sg13_lv_nmos w=9.65u l=0.13u ng=5
 XCT8A T8A VSS cap_cmim w=13.2u l=30.0u
 XRDT8A T8A VSS VSS rppd w=0.5u l=38.65u b=0
-XRH8B T8 D8B VSS rppd w=6.83u l=0.6u b=0
+XRH8B T8 D8B VSS rppd w=6.72u l=0.6u b=0
 XRGH8B ON3 GH8B VSS rppd w=0.5u l=9.46u b=0
-XMH8B D8B GH8B T8B VSS sg13_lv_nmos w=9.85u l=0.13u ng=5
+XMH8B D8B GH8B T8B VSS sg13_lv_nmos w=9.65u l=0.13u ng=5
 XCT8B T8B VSS cap_cmim w=13.2u l=30.0u
 XRDT8B T8B VSS VSS rppd w=0.5u l=38.65u b=0
 
 * 16 dB pi section
 * series arm 44.7 ohm of rppd and 161 ohm of switch, bridged by 20.3 ohm in the reference state
-* The arm's inductor (0.59 nH with its leads) puts omega L / R near 0.4, so the arm is
-* 28% more conductive than without it.
+* The arm's inductor (0.47 nH with its leads and the spiral's own capacitance) puts
+* omega L / R near 0.3, so the arm is made 28% more conductive than without it.
 XRS16 T16 M16A VSS rppd w=5.11u l=0.6u b=0
 XRGA16 VG GA16 VSS rppd w=0.5u l=9.46u b=0
 XMA16 M16B GA16 OUT VSS sg13_lv_nmos w=7.72u l=0.13u ng=4
 XRGS16 OFF4 GS16 VSS rppd w=0.5u l=9.46u b=0
 XMS16 T16 GS16 OUT VSS sg13_lv_nmos w=61.5u l=0.13u ng=30
 
-* shunt legs, 19.1 ohm of rppd and 74.6 ohm of switch
+* shunt legs, 19.1 ohm of rppd and 74 ohm of switch
 * The 0.6 pF tails add little lag, so little of the phase step follows cap_cmim.
-* The legs set the bit on its weight at tt on the drawn core.
-XRH16A T16 D16A VSS rppd w=12.24u l=0.6u b=0
+* The legs set the bit on its weight at tt on the drawn core with its leads.
+XRH16A T16 D16A VSS rppd w=12.63u l=0.6u b=0
 XRGH16A ON4 GH16A VSS rppd w=0.5u l=9.46u b=0
-XMH16A D16A GH16A T16A VSS sg13_lv_nmos w=17.28u l=0.13u ng=8
+XMH16A D16A GH16A T16A VSS sg13_lv_nmos w=17.92u l=0.13u ng=8
 XCT16A T16A VSS cap_cmim w=13.2u l=30.0u
 XRDT16A T16A VSS VSS rppd w=0.5u l=38.65u b=0
-XRH16B OUT D16B VSS rppd w=12.24u l=0.6u b=0
+XRH16B OUT D16B VSS rppd w=12.63u l=0.6u b=0
 XRGH16B ON4 GH16B VSS rppd w=0.5u l=9.46u b=0
-XMH16B D16B GH16B T16B VSS sg13_lv_nmos w=17.28u l=0.13u ng=8
+XMH16B D16B GH16B T16B VSS sg13_lv_nmos w=17.92u l=0.13u ng=8
 XCT16B T16B VSS cap_cmim w=13.2u l=30.0u
 XRDT16B T16B VSS VSS rppd w=0.5u l=38.65u b=0
 
 * line legs
 * Each leg is a switch alone, so its loss follows the loop-held on-resistance.
-* Legs and replica share 2 um fingers, so each leg is 667 ohm over its finger count.
+* Legs and replica share fingers near 2 um, so each leg is about 667 ohm over its finger
+* count. The finger widths (1.87 to 2.13 um) trim each bit, because the line alone moves
+* the 1 and 2 dB bits too little.
 * The two legs of a bit sit two sections apart, so their reflections cancel. The bits
 * must not interleave, because a leg inside another bit's span sits between its two
 * reflections, which then no longer cancel and make the combined codes lag (codes 6 and
 * 7 by more than 2 deg). A node may carry legs of two bits. N2 and N4 carry none.
-* 95 ohm, the 4 dB leg at N1
+* 92 ohm, the 4 dB leg at N1
 XRG4A ON2 G4A VSS rppd w=0.5u l=9.46u b=0
-XM4A N1 G4A VSS VSS sg13_lv_nmos w=14u l=0.13u ng=7
-* 95 ohm, the 4 dB leg at N3
+XM4A N1 G4A VSS VSS sg13_lv_nmos w=14.56u l=0.13u ng=7
+* 92 ohm, the 4 dB leg at N3
 XRG4B ON2 G4B VSS rppd w=0.5u l=9.46u b=0
-XM4B N3 G4B VSS VSS sg13_lv_nmos w=14u l=0.13u ng=7
-* 167 ohm, the heavier 2 dB leg, at N3
+XM4B N3 G4B VSS VSS sg13_lv_nmos w=14.56u l=0.13u ng=7
+* 178 ohm, the heavier 2 dB leg, at N3
 XRG2A ON1 G2A VSS rppd w=0.5u l=9.46u b=0
-XM2A N3 G2A VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
-* 222 ohm, the lighter 2 dB leg, at N5
+XM2A N3 G2A VSS VSS sg13_lv_nmos w=7.48u l=0.13u ng=4
+* 226 ohm, the lighter 2 dB leg, at N5
 XRG2B ON1 G2B VSS rppd w=0.5u l=9.46u b=0
-XM2B N5 G2B VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
-* 222 ohm, 1 dB bit, shares N5
+XM2B N5 G2B VSS VSS sg13_lv_nmos w=5.91u l=0.13u ng=3
+* 209 ohm, 1 dB bit, shares N5
 XRG1 ON0 G1 VSS rppd w=0.5u l=9.46u b=0
-XM1 N5 G1 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XM1 N5 G1 VSS VSS sg13_lv_nmos w=6.39u l=0.13u ng=3
 
 * line capacitors
-* Each node is trimmed on its own, because the finger counts leave the bits up to 4% off.
-* The sizes are trimmed on the extracted core with the leads of kvga_att, so each leaves
+* The sizes are trimmed with the line inductors and the legs on the extracted core with the
+* leads of kvga_att, the line bits about 1% high at tt, so each leaves
 * room for its node's own wiring (2 to 6 fF) and 4 to 9 fF of lead. N1 and N3 take
 * most of their capacitance from their legs and leads, and XCN1 is the kit's smallest.
 XCN1 N1 VSS cap_cmim w=2.00u l=2.00u
-XCN2 N2 VSS cap_cmim w=8.35u l=8.35u
-XCN3 N3 VSS cap_cmim w=3.16u l=3.16u
-XCN4 N4 VSS cap_cmim w=8.99u l=8.99u
-XCN5 N5 VSS cap_cmim w=7.85u l=7.85u
+XCN2 N2 VSS cap_cmim w=8.03u l=8.03u
+XCN3 N3 VSS cap_cmim w=3.33u l=3.33u
+XCN4 N4 VSS cap_cmim w=9.27u l=9.27u
+XCN5 N5 VSS cap_cmim w=7.77u l=7.77u
 * small pads complete the end sections at the pi nodes, where the wiring already carries
 * 7 to 9 fF. XCCB8, XCCA16 and XCCB16 are the kit's smallest cap_cmim.
 XCCA8 IN VSS cap_cmim w=2.01u l=2.01u
