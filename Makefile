@@ -122,7 +122,7 @@ switch: all
 # Print the pi sections alone, then the pi bits in the chain, over cap_cmim and process (outside CI)
 # The chain runs without the package's supply inductance until VCC has its bypass.
 SECTION_CORNERS := tt,tt_cap_bcs,tt_cap_wcs,ss_process,ff_process,ss_hot,ss_cold,ff_cold
-PI_BITS_AT ?= --at lsupply=0
+PI_BITS_AT ?=
 pi-section: all
 	mkdir -p $(RECORDS)
 	python3 scripts/records.py config $(RECORDS_CONFIG)
@@ -183,15 +183,32 @@ mismatch-yield: all
 	exit $$status
 
 # Run every sign-off configuration, then print what is still open
+# The drawn core's and the crossings' configurations run side by side, and then the
+# chain's, whose long transients take every core. TESTS names a command that runs
+# beside the short configurations.
+CHAIN_CONFIG := signoff/genkvga.toml
+SHORT_CONFIGS = $(filter-out $(CHAIN_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+TESTS ?= true
 signoff: all
-	@status=0; \
-	for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
-		echo "make: signoff run $$config"; \
-		signoff run $$config || status=1; \
+	@status=0; mkdir -p $(BUILD)/logs; \
+	$(TESTS) > $(BUILD)/logs/tests.log 2>&1 & tests=$$!; \
+	pids=""; \
+	for config in $(SHORT_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config -j 3 > $(BUILD)/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
 	done; \
+	for entry in $$pids; do \
+		wait $${entry%%:*} || status=1; \
+		echo "make: signoff run signoff/$${entry#*:}.toml"; \
+		cat $(BUILD)/logs/$${entry#*:}.log; \
+	done; \
+	wait $$tests || status=1; \
+	echo "make: signoff run $(CHAIN_CONFIG)"; \
+	signoff run $(CHAIN_CONFIG) || status=1; \
 	echo "Pending (signoff/pending):"; \
-	cat signoff/pending; \
+	cat signoff/pending || status=1; \
+	echo "make: $(TESTS)"; \
+	cat $(BUILD)/logs/tests.log; \
 	exit $$status
 
 # Write the datasheet's results table from the last `make signoff`
@@ -204,8 +221,9 @@ datasheet-table:
 		> $(BUILD)/datasheet_results.rst
 	mv $(BUILD)/datasheet_results.rst doc/datasheet_results.rst
 
-# Build, test the measurement code, then sign off
-check: all test signoff
+# Build, then test the measurement code and sign off
+check: all
+	@$(MAKE) --no-print-directory signoff TESTS="python3 -m pytest -v tests"
 
 clean:
 	rm -rf $(BUILD)

@@ -16,7 +16,8 @@ XCH RFSOURCE RFOUT A0 A1 A2 A3 A4 EN VCC VDD kvga_channel
 .control
 set wr_singlescale
 set wr_vecnames
-compose below values 40 30 26 23 20 18 16 14 12 10 8 6
+* Step from the -40 dBm reference to -14 dBm, past the compression at every corner
+compose below values 40 26 23 20 18 16 14
 let index = 0
 while index < length(below)
   let level = -below[index]

@@ -16,11 +16,12 @@ array set line_cap {N1 2.00 N2 8.03 N3 3.33 N4 9.27 N5 7.77}
 array set pad_cap {IN 2.01 T8 2.00 T16 2.00 OUT 2.00}
 # Tails are width by length, long in y so the leg keeps its pitch
 array set pi8 {series_res {12.37 0.6} held_switch {18.8 10} bridge_switch {80.34 39}
-    shunt_res {6.72 0.6} shunt_switch {9.65 5} tail_cap {13.2 30.0}}
+    shunt_res {6.66 0.6} shunt_switch {9.55 5} tail_cap {13.2 30.0}}
 array set pi16 {series_res {5.11 0.6} held_switch {7.72 4} bridge_switch {61.5 30}
     shunt_res {12.63 0.6} shunt_switch {17.92 8} tail_cap {13.2 30.0}}
 set gate_res {0.5 9.46}
-set return_res {0.5 38.65}
+set return_res {0.5 9.6}
+set tail_return_res {0.5 4.8}
 set driver_nmos 0.5
 set driver_pmos 1.0
 
@@ -136,13 +137,15 @@ proc pi_leg {section node x outward extra_return} {
     # Return the tail node, and the line node where asked, on the inner side
     set inner [expr {-$outward}]
     set return_x [expr {$x + $inner * ($room + 1.0)}]
-    lassign $::return_res return_width return_length
-    set return_y [expr {$tail_y - $return_length / 2.0 - 0.28}]
-    resistor XRDT$name $return_x $return_y $return_width $return_length
+    lassign $::tail_return_res tail_width tail_length
+    set tail_return_y [expr {$tail_y - $tail_length / 2.0 - 0.28}]
+    resistor XRDT$name $return_x $tail_return_y $tail_width $tail_length
     res_end XRDT$name 1
     rect metal2 $x [expr {$tail_y - 0.3}] $return_x [expr {$tail_y + 0.3}]
     res_end XRDT$name -1 1
-    wire metal1 $return_x [expr {$return_y - $return_length / 2.0 - 0.28}] $return_x $tie_y 0.46
+    wire metal1 $return_x [expr {$tail_return_y - $tail_length / 2.0 - 0.28}] $return_x $tie_y 0.46
+    lassign $::return_res return_width return_length
+    set return_y [expr {$tail_y - $return_length / 2.0 - 0.28}]
     if {$extra_return} {
         set extra_x [expr {$return_x + $inner * 1.5}]
         resistor XRDT[string range $section 2 end] $extra_x $return_y $return_width $return_length

@@ -19,7 +19,8 @@ TRANSIENT_FILE = "transient.txt"
 
 MODEL_FREQUENCIES = (22.0e9, 22.8e9, 23.6e9)
 FREQUENCY_TOLERANCE = 1e6
-SOURCE_VOLTS = 20e-3
+# -40 dBm available, the level that the p1db bench takes as linear
+SOURCE_VOLTS = 2 * (2 * 50 * 1e-7) ** 0.5
 INCIDENT_VOLTS = SOURCE_VOLTS / 2
 
 # Stimulus of the transient, in ns

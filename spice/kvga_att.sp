@@ -37,10 +37,10 @@ XCORE CIN COUT T8 N1 N2 N3 N4 N5 T16 M8A M8B M16A M16B A0 A1 A2 A3 A4 VG REPC RE
 * is TopMetal2, 5 um wide, over the Metal1 ground plane, taken as 0.48 pH, 0.067 fF
 * and 4 mohm a micron, with half its capacitance at each end.
 
-* 118 um to XLIN
+* 119 um to XLIN
 CWIN CIN VSS 4.0f
-RWIN CIN WIN 0.47
-LWIN WIN LIN 56p
+RWIN CIN WIN 0.48
+LWIN WIN LIN 57p
 CWINS LIN VSS 4.0f
 
 * 150 um to XLOUT
@@ -49,59 +49,59 @@ RWOUT COUT WOUT 0.60
 LWOUT WOUT LOUT 72p
 CWOUTS LOUT VSS 5.0f
 
-* 78 and 108 um to XL1
+* 78 and 109 um to XL1
 CW1A T8 VSS 2.6f
 RW1A T8 W1A 0.31
-LW1A W1A L1A 37p
+LW1A W1A L1A 38p
 CW1AS L1A VSS 2.6f
 CW1B N1 VSS 3.6f
-RW1B N1 W1B 0.43
+RW1B N1 W1B 0.44
 LW1B W1B L1B 52p
 CW1BS L1B VSS 3.6f
 
-* 112 and 104 um to XL2
-CW2A N1 VSS 3.8f
-RW2A N1 W2A 0.45
-LW2A W2A L2A 54p
-CW2AS L2A VSS 3.8f
-CW2B N2 VSS 3.5f
-RW2B N2 W2B 0.42
-LW2B W2B L2B 50p
-CW2BS L2B VSS 3.5f
+* 109 and 101 um to XL2
+CW2A N1 VSS 3.6f
+RW2A N1 W2A 0.44
+LW2A W2A L2A 52p
+CW2AS L2A VSS 3.6f
+CW2B N2 VSS 3.4f
+RW2B N2 W2B 0.40
+LW2B W2B L2B 48p
+CW2BS L2B VSS 3.4f
 
-* 58 and 50 um to XL3
+* 56 and 49 um to XL3
 CW3A N2 VSS 1.9f
-RW3A N2 W3A 0.23
-LW3A W3A L3A 28p
+RW3A N2 W3A 0.22
+LW3A W3A L3A 27p
 CW3AS L3A VSS 1.9f
 CW3B N3 VSS 1.6f
 RW3B N3 W3B 0.20
 LW3B W3B L3B 24p
 CW3BS L3B VSS 1.6f
 
-* 45 and 53 um to XL4
+* 44 and 52 um to XL4
 CW4A N3 VSS 1.5f
 RW4A N3 W4A 0.18
-LW4A W4A L4A 22p
+LW4A W4A L4A 21p
 CW4AS L4A VSS 1.5f
 CW4B N4 VSS 1.8f
 RW4B N4 W4B 0.21
 LW4B W4B L4B 25p
 CW4BS L4B VSS 1.8f
 
-* 97 and 107 um to XL5
+* 96 and 106 um to XL5
 CW5A N4 VSS 3.2f
 RW5A N4 W5A 0.39
-LW5A W5A L5A 47p
+LW5A W5A L5A 46p
 CW5AS L5A VSS 3.2f
-CW5B N5 VSS 3.6f
-RW5B N5 W5B 0.43
+CW5B N5 VSS 3.5f
+RW5B N5 W5B 0.42
 LW5B W5B L5B 51p
-CW5BS L5B VSS 3.6f
+CW5BS L5B VSS 3.5f
 
 * 144 and 95 um to XL6
 CW6A N5 VSS 4.8f
-RW6A N5 W6A 0.58
+RW6A N5 W6A 0.57
 LW6A W6A L6A 69p
 CW6AS L6A VSS 4.8f
 CW6B T16 VSS 3.2f
@@ -115,30 +115,30 @@ CW6BS L6B VSS 3.2f
 * the tails need not. The inner node's own capacitance lags like C Ra Rb, and counts
 * toward the same sum. The leads come from the same floorplan as the line's.
 .subckt kvga_arm8 A B VSS
-* 151 and 131 um of lead to its spiral
-CWA A VSS 5.0f
-RWA A WA 0.60
-LWA WA SA 72p
-CWAS SA VSS 5.0f
-CWB B VSS 4.4f
-RWB B WB 0.52
-LWB WB SB 63p
-CWBS SB VSS 4.4f
-* 63 pH with 135 pH of leads, trimmed with the tails for a flat phase step at tt
-XLA8 SA SB VSS kvga_ind l=63p
+* 139 and 125 um of lead to its spiral
+CWA A VSS 4.7f
+RWA A WA 0.56
+LWA WA SA 67p
+CWAS SA VSS 4.7f
+CWB B VSS 4.2f
+RWB B WB 0.50
+LWB WB SB 60p
+CWBS SB VSS 4.2f
+* 71 pH with 128 pH of leads, trimmed with the tails for a flat phase step at tt
+XLA8 SA SB VSS kvga_ind l=71p
 .ends
 
 .subckt kvga_arm16 A B VSS
-* 131 and 174 um of lead to its spiral
-CWA A VSS 4.4f
-RWA A WA 0.52
-LWA WA SA 63p
-CWAS SA VSS 4.4f
-CWB B VSS 5.8f
-RWB B WB 0.70
-LWB WB SB 84p
-CWBS SB VSS 5.8f
-* 319 pH with 147 pH of leads, under C R^2 because the arm's inner node, its pins and
+* 125 and 156 um of lead to its spiral
+CWA A VSS 4.2f
+RWA A WA 0.50
+LWA WA SA 60p
+CWAS SA VSS 4.2f
+CWB B VSS 5.2f
+RWB B WB 0.62
+LWB WB SB 75p
+CWBS SB VSS 5.2f
+* 330 pH with 136 pH of leads, under C R^2 because the arm's inner node, its pins and
 * leads lag like C Ra Rb
-XLA16 SA SB VSS kvga_ind l=319p
+XLA16 SA SB VSS kvga_ind l=330p
 .ends

@@ -34,7 +34,9 @@ XFN4 OFF4 ON4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XFP4 OFF4 ON4 VG VDD sg13_lv_pmos w=1u l=0.13u
 
 * Gates are fed through 5 kohm, so they float at RF and an off switch loses little through
-* its gate. The tail nodes behind the capacitors return to VSS through 20 kohm.
+* its gate. The tail nodes behind the 0.6 pF capacitors return to VSS through 2.5 kohm,
+* which settles a tail within a few ns of a code change (20 kohm took 12 ns and left the
+* pi bits moving when the level was read), and at RF is 200 times the tail's reactance.
 
 * pi arms
 * Every arm is 21% rppd, all at 0.6 um long, and the rest a switch on VG. A section then
@@ -55,16 +57,16 @@ XMS8 IN GS8 T8 VSS sg13_lv_nmos w=80.34u l=0.13u ng=39
 * shunt legs, 33 ohm of rppd and 127 ohm of switch
 * The 0.6 pF tails add little lag, so little of the phase step follows cap_cmim.
 * The legs set the bit on its weight at tt on the drawn core with its leads.
-XRH8A IN D8A VSS rppd w=6.72u l=0.6u b=0
+XRH8A IN D8A VSS rppd w=6.66u l=0.6u b=0
 XRGH8A ON3 GH8A VSS rppd w=0.5u l=9.46u b=0
-XMH8A D8A GH8A T8A VSS sg13_lv_nmos w=9.65u l=0.13u ng=5
+XMH8A D8A GH8A T8A VSS sg13_lv_nmos w=9.55u l=0.13u ng=5
 XCT8A T8A VSS cap_cmim w=13.2u l=30.0u
-XRDT8A T8A VSS VSS rppd w=0.5u l=38.65u b=0
-XRH8B T8 D8B VSS rppd w=6.72u l=0.6u b=0
+XRDT8A T8A VSS VSS rppd w=0.5u l=4.8u b=0
+XRH8B T8 D8B VSS rppd w=6.66u l=0.6u b=0
 XRGH8B ON3 GH8B VSS rppd w=0.5u l=9.46u b=0
-XMH8B D8B GH8B T8B VSS sg13_lv_nmos w=9.65u l=0.13u ng=5
+XMH8B D8B GH8B T8B VSS sg13_lv_nmos w=9.55u l=0.13u ng=5
 XCT8B T8B VSS cap_cmim w=13.2u l=30.0u
-XRDT8B T8B VSS VSS rppd w=0.5u l=38.65u b=0
+XRDT8B T8B VSS VSS rppd w=0.5u l=4.8u b=0
 
 * 16 dB pi section
 * series arm 44.7 ohm of rppd and 161 ohm of switch, bridged by 20.3 ohm in the reference state
@@ -83,12 +85,12 @@ XRH16A T16 D16A VSS rppd w=12.63u l=0.6u b=0
 XRGH16A ON4 GH16A VSS rppd w=0.5u l=9.46u b=0
 XMH16A D16A GH16A T16A VSS sg13_lv_nmos w=17.92u l=0.13u ng=8
 XCT16A T16A VSS cap_cmim w=13.2u l=30.0u
-XRDT16A T16A VSS VSS rppd w=0.5u l=38.65u b=0
+XRDT16A T16A VSS VSS rppd w=0.5u l=4.8u b=0
 XRH16B OUT D16B VSS rppd w=12.63u l=0.6u b=0
 XRGH16B ON4 GH16B VSS rppd w=0.5u l=9.46u b=0
 XMH16B D16B GH16B T16B VSS sg13_lv_nmos w=17.92u l=0.13u ng=8
 XCT16B T16B VSS cap_cmim w=13.2u l=30.0u
-XRDT16B T16B VSS VSS rppd w=0.5u l=38.65u b=0
+XRDT16B T16B VSS VSS rppd w=0.5u l=4.8u b=0
 
 * line legs
 * Each leg is a switch alone, so its loss follows the loop-held on-resistance.
@@ -134,9 +136,10 @@ XCCB16 OUT VSS cap_cmim w=2.00u l=2.00u
 
 * line DC returns
 * The leg nodes return through the line inductors to these two. A return on each leg
-* node would add its own substrate capacitance to the line.
-XRDT8 T8 VSS VSS rppd w=0.5u l=38.65u b=0
-XRDT16 T16 VSS VSS rppd w=0.5u l=38.65u b=0
+* node would add its own substrate capacitance to the line. 5 kohm settles the charge
+* that a switching leg puts on the line within about 2 ns, for 0.04 dB of loss each.
+XRDT8 T8 VSS VSS rppd w=0.5u l=9.6u b=0
+XRDT16 T16 VSS VSS rppd w=0.5u l=9.6u b=0
 
 * replica switch
 * 8 um at the legs' own length and finger gives more than 1 um2 of gate and 167 ohm at

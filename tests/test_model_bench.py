@@ -151,9 +151,9 @@ def model_amplitude(folder, parameters, times, frequency=CARRIER_HZ):
 def test_model_gives_the_held_gains(tmp_path):
     amplitude = model_amplitude(tmp_path, os.path.join(CASES, "kvga_model.txt"), [0.5, 4.9, 13.0, 19.9, 39.9])
     assert amplitude[0] == 0 and amplitude[1] == 0
-    assert amplitude[2] == pytest.approx(10e-3 * (1 - np.exp(-1)), rel=1e-6)
-    assert amplitude[3] == pytest.approx(10e-3 * (1 - np.exp(-14.9 / 8)), rel=1e-3)
-    assert amplitude[4] == pytest.approx(0.5e-3 * (1 - np.exp(-34.9 / 8)), rel=1e-3)
+    assert amplitude[2] == pytest.approx(model_bench.INCIDENT_VOLTS * (1 - np.exp(-1)), rel=1e-6)
+    assert amplitude[3] == pytest.approx(model_bench.INCIDENT_VOLTS * (1 - np.exp(-14.9 / 8)), rel=1e-3)
+    assert amplitude[4] == pytest.approx(0.05 * model_bench.INCIDENT_VOLTS * (1 - np.exp(-34.9 / 8)), rel=1e-3)
 
 
 def test_model_started_enabled_gives_the_gains_at_once(tmp_path):
@@ -163,7 +163,8 @@ def test_model_started_enabled_gives_the_gains_at_once(tmp_path):
     slots = [(0.0, 20.0, 5), (20.0, 40.0, 31)]
     amplitude = model_bench.run_model(str(tmp_path), str(path), slots, model_bench.FROM_OPERATING_POINT,
                                       [np.array([0.5, 19.9, 39.9])])
-    assert amplitude == pytest.approx([10e-3, 10e-3, 0.5e-3], rel=1e-6)
+    incident = model_bench.INCIDENT_VOLTS
+    assert amplitude == pytest.approx([incident, incident, 0.05 * incident], rel=1e-6)
 
 
 def test_model_without_a_wake_refuses_an_enable_edge(tmp_path):
@@ -177,7 +178,7 @@ def test_model_without_a_wake_refuses_an_enable_edge(tmp_path):
 def test_model_interpolates_between_frequencies(tmp_path):
     amplitude = model_amplitude(tmp_path, os.path.join(CASES, "kvga_model.txt"), [19.9], frequency=22.4e9)
     # Quadratic weights 0.375, 0.75 and -0.125 at 22.4 GHz give S21 = 0.9 + 0.55j for code 5
-    assert amplitude[0] == pytest.approx(10e-3 * abs(0.9 + 0.55j) * (1 - np.exp(-14.9 / 8)), rel=1e-3)
+    assert amplitude[0] == pytest.approx(model_bench.INCIDENT_VOLTS * abs(0.9 + 0.55j) * (1 - np.exp(-14.9 / 8)), rel=1e-3)
 
 
 @pytest.mark.parametrize("damage", ["token", "order", "short", "missing"])
