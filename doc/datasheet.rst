@@ -15,19 +15,19 @@ Blocks
      - Contents
      - Form
    * - kvga_amp
-     - two Nx=4 npn13G2 stages with shunt RC feedback (rppd and cap_cmim), load capacitors, DC blocks and base feeds
+     - two Nx=4 npn13G2 stages with shunt RC feedback (rppd and cap_cmim), load capacitors, DC blocks, base feeds, and a damped bypass at each load's feed
      - schematic
    * - kvga_bias
      - HBT mirror from IREF for the stages (VBIAS), cascoded copies of IREF, the bias current of the loop (IRON), enable and clamps
      - schematic
    * - kvga_ron
-     - constant-Ron gate supply: HBT bandgap core, OTA that drives VG so the replica switch has a fixed on-resistance, 20 pF of decoupling, VG pulled to VDD while EN is low
+     - constant-Ron gate supply: HBT bandgap core, OTA that drives VG so the replica switch has a fixed on-resistance, 20 pF of decoupling, VG pulled to VDD while EN is low, a damped VDD bypass
      - schematic
    * - kvga_att_core
-     - every switch of the attenuator, the pi sections' rppd and tail capacitors, the line legs, the bit drivers on VG and the replica switch
+     - every switch of the attenuator, the pi sections' rppd and tail capacitors, the line legs, the bit drivers on VG, the replica switch with its own source and feed pins, and an RF ground plane
      - drawn (``layout/kvga_att_core.tcl``)
    * - kvga_ind, kvga_att, kvga
-     - lumped inductor, attenuator with its eight inductors, whole chain with its three inductors
+     - lumped inductor with its winding and substrate capacitance, attenuator with its ten inductors and their estimated leads, whole chain with its three inductors
      - levels above
    * - kvga_seq
      - wake sequencer
@@ -114,7 +114,7 @@ Operating conditions
    * - Condition
      - Range
    * - VCC and VDD, each
-     - 1.08 to 1.32 V
+     - 1.08 to 1.32 V, simulated through a package of 0.5 nH and 0.2 ohm (stable from 0 to 1 nH)
    * - Temperature
      - -40 to 85 C
    * - IREF
@@ -245,7 +245,7 @@ Mismatch yield at tt over 300 fixed seeds (``make mismatch-yield``): 291 of 300 
 Real-number model
 -----------------
 
-``model/kvga_model.sv`` holds the S21 of each state at 22.0, 22.8 and 23.6 GHz and a wake time constant. It takes its parameters from a file that the model bench writes at each corner from the chain's own .ac and transient runs:
+``model/kvga_model.sv`` holds the S21 of each state at 22.0, 22.8 and 23.6 GHz and a wake time constant. The model bench writes the gains at each corner from the chain's own .ac run, and the wake bench's post script fits the wake to the chain's own transient at the same corner (wake_tau_ns and wake_delay_ns in its run):
 
 .. list-table::
    :header-rows: 1
@@ -269,14 +269,14 @@ Real-number model
      - output, real
      - output across the 50 ohm load (V peak)
 
-The output is the input times the state's S21, interpolated by a quadratic through the three frequencies, times the wake factor 1 - exp(-(t - t_EN - delay)/tau), which is 0 before the delay and while EN is low. tau and the delay are fitted to the rise of the chain's output after the enable edge. The rise is about 2 ns (tau 1.91 ns and delay 7.4 ns from the model bench at tt, extracted core), but the chain then overshoots about 0.4 dB near 20 ns and settles over tens of ns, which a single pole doesn't carry. So the model settles within 0.5 dB about 13 ns after the edge at tt, while the chain's wake figure is 33 ns. Use the wake row, not the model, to choose the hold.
+The output is the input times the state's S21, interpolated by a quadratic through the three frequencies, times the wake factor 1 - exp(-(t - t_EN - delay)/tau), which is 0 before the delay and while EN is low. A simulation whose en is high at time zero starts at the enabled operating point, with the wake complete, and a parameter file whose first line is ``0 0`` holds gains only and stops the simulation if en rises. tau and the delay are fitted to the first rise of the chain's output after the enable edge (@@TAU@@ at tt in the CI run named under Results, extracted core), but the chain then overshoots and settles over tens of ns, which a single pole doesn't carry. So the model settles within 0.5 dB long before the chain's wake figure. Use the wake row, not the model, to choose the hold.
 
-At -30 dBm the transistors read 0.07 to 0.15 dB below .ac, more with the 8 and 16 dB sections switched in, which the linear model does not carry.
+The model's gains agree with a transient of the transistors at -40 dBm within the model row's figure under Results. At -30 dBm the transistors read 0.16 to 0.2 dB below .ac, which the linear model does not carry.
 
 Area
 ----
 
-The drawn core is 15,941 um2 (``signoff run signoff/kvga_att_core.toml``). The rest of the chain is not drawn. ``scripts/chain_area.py`` estimates the chain at about 0.18 mm2: the core, eleven inductors as two-turn octagonal spirals (6 um trace, 2 um spacing, 25 um keep-out, sized by the modified Wheeler expression), and the other blocks as 1.5 times their cap_cmim area. The inductors take about 130,000 um2 and the 20 pF of the gate supply's decoupling about 13,000 um2. The routed sequencer is 1,885 um2 of cells at 48% utilisation.
+The drawn core is 17,095 um2 (``signoff run signoff/kvga_att_core.toml``). The rest of the chain is not drawn. ``scripts/chain_area.py`` estimates the chain at about 0.19 mm2: the core, thirteen inductors as two-turn octagonal spirals (6 um trace, 2 um spacing, 25 um keep-out, sized by the modified Wheeler expression), and the other blocks as 1.5 times their cap_cmim area. The inductors take about 136,000 um2 and the 20 pF of the gate supply's decoupling about 13,000 um2. ``scripts/floorplan.py`` places the spirals around the core and gives the leads that kvga_att carries. The routed sequencer is 1,885 um2 of cells at 48% utilisation.
 
 Departures from the 65 nm CMOS form
 -----------------------------------
@@ -287,7 +287,7 @@ HBT gain stages
    Section II.A of the paper uses two common-source stages of 40 um total gate width (Table I). genkvga uses Nx=4 npn13G2 stages at about 3.2 mA each, whose fT near 290 GHz gives the gain at 1.08 V with RC feedback of 370 and 240 ohm. The HBTs need a bias mirror from IREF with an enable, where the paper sets the gates from fixed voltages.
 
 Switches sized by on-resistance and off-capacitance
-   The paper's switch widths (Table II) fit its 65 nm devices. Every switch here was sized from its own on-resistance and off-capacitance at the gate level that the loop holds, with 2 um fingers at 0.13 um like the replica. The unit switch's figures (``make switch``, schematic device at the corner's VG) are:
+   The paper's switch widths (Table II) fit its 65 nm devices. Every switch here was sized from its own on-resistance and off-capacitance at the gate level that the loop holds, with fingers near 2 um at 0.13 um like the replica. The unit switch's figures (``make switch``, schematic device at the corner's VG) are:
 
    .. list-table::
       :header-rows: 1
@@ -325,8 +325,8 @@ Switches sized by on-resistance and off-capacitance
 
    The loop moves VG from 0.829 V (ff_cold) to 0.940 V (ss_hot), so the unit switch's on-resistance stays within -1.9% and +2.7% of tt.
 
-Resized tail capacitors
-   The paper uses 400 and 800 fF tails on its 8 and 16 dB sections (Table II). Here the series arms are bridged by large switches whose off capacitance makes the sections lead, and the tails supply the lag that cancels that lead on the drawn core: 131 fF on each 8 dB leg and 160 fF on each 16 dB leg. Every arm of both sections carries the same 21% share of rppd, so rppd's spread scales each section as a whole.
+Resized tail capacitors and arm inductors
+   The paper uses 400 and 800 fF tails on its 8 and 16 dB sections (Table II). Here the series arms are bridged by large switches whose off capacitance makes the sections lead, and a spiral in series with each resistive arm (71 and 330 pH with 128 and 136 pH of leads) cancels that lead where it arises, so the tails (about 0.6 pF on every leg) carry little of the phase step and little of it follows cap_cmim. Every arm of both sections carries the same 21% share of rppd, so rppd's spread scales each section as a whole.
 
 Constant-Ron gate supply
    The paper drives its switch gates from 0 and 1 V control levels (Section III). Here every gate that is on sits at VG, which kvga_ron sets so that a replica switch has a fixed absolute on-resistance over process, supply and temperature. A common scale error of the bits costs about 0.18 dB of RMS attenuation error a percent, so the switches can't be left to follow the corners.
@@ -334,4 +334,4 @@ Constant-Ron gate supply
 Split legs of the line bits
    The paper treats the capacitance of its small 1 and 2 dB switches as one lumped capacitance of the distributed line and removes the inductor between them (Section II.B). Here the 4 dB bit has legs on N1 and N3, the 2 dB bit on N3 and N5 and the 1 dB bit on N5, so each bit's two legs cancel each other's reflection and no bit sits inside another bit's span. One leg a bit gives about 1 dB of RMS error on the ideal line.
 
-The paper reports RMS phase and attenuation errors below 2.25 deg and 0.22 dB in simulation and below 6.40 deg and 1.24 dB measured (Sections III and IV). genkvga holds 5 deg and 0.5 dB at the four locked corners, untrimmed, on its extracted core, and misses 5 deg by 0.11 deg at one crossing (Pending figures).
+The paper reports RMS phase and attenuation errors below 2.25 deg and 0.22 dB in simulation and below 6.40 deg and 1.24 dB measured (Sections III and IV). genkvga holds 5 deg and 0.5 dB untrimmed on its extracted core at the four locked corners and at the six crossings of the CI run (Results).

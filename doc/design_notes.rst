@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep the runs that set the chain, and every design failure met on the way with its cause and fix. The attenuator core is drawn (``layout/kvga_att_core.tcl``), and every configuration simulates its extracted netlist, capacitance only, while the other blocks stay schematics. Each figure below says whether it comes from the schematic or the extracted core. Figures named after a project bench come from ``signoff sim CONFIG BENCH --corner CORNER --samples 0`` at the commit that landed with these notes, or from the CI run named with them. Figures of a single block come from block testbenches that were run during design and are not kept in the repository.
+These notes keep the runs that set the chain, and every design failure met on the way with its cause and fix. The attenuator core is drawn (``layout/kvga_att_core.tcl``), and every configuration simulates its extracted netlist, capacitance only, while the other blocks stay schematics. Every bench feeds VCC and VDD through a package, and kvga_att carries the leads to the spirals as estimated wire loads (see Supply, ground and leads). Each figure below says whether it comes from the schematic or the extracted core. Figures named after a project bench come from ``signoff sim CONFIG BENCH --corner CORNER --samples 0`` at the commit that landed with these notes, or from the CI run named with them. Figures of a single block come from block testbenches that were run during design and are not kept in the repository.
 
 Ideal line
 ----------
@@ -16,123 +16,49 @@ Pi sections
 
 Every arm of both pi sections carries the same share of rppd (21%, every resistor 0.6 um long), and the rest of each arm is a switch whose gate sits at VG. The series arms take an always-on switch in series with their rppd (XMA8, XMA16), bridged in the reference state by a large switch (XMS8 80.3 um, XMS16 61.5 um). So rppd's spread scales each section as a whole, and the loop holds the rest.
 
-Drawn, the bridges lead strongly in the attenuating state. Their off capacitance and the coupling inside the device (4.1 fF from IN to T8 and 3.1 fF from T16 to OUT) sit across a series arm of 87 and 263 ohm. With tails far too large to act, the 16 dB section leads 23 deg and the 8 dB section 9 deg. The tails (131 and 160 fF) cancel that lead, and a tenth of it (about 2 deg) follows cap_cmim. So the pi bits keep a corner spread that the equal shares can't remove, and both are set 0.14 dB high at tt, in the middle of that spread, rather than on the typical bit budget.
+In the attenuating state the bridge's off capacitance and the coupling inside it sit across the series arm and lead. An inductance in series with the arm's resistance gives Y = 1/R + jw(C - L/R^2), so L = C R^2 cancels that lead to first order across the band, where it arises. Each series arm is therefore split between its rppd and its held switch at two core pins (M8A, M8B and M16A, M16B), and kvga_att puts a spiral with its leads between them (``kvga_arm8``, ``kvga_arm16``). The arm's inner node takes the pins, the leads and the spiral's own capacitance, which lag like an inductance of C Ra Rb, so the arm was sized as a whole on the extracted core: at 16 dB 330 pH of spiral and 136 pH of leads, under C R^2, and at 8 dB 71 pH and 128 pH. At omega L / R near 0.3 the arm's conductance falls, so the 16 dB arm was made 28% more conductive (5.11 um of rppd and a 7.72 um held switch). The tails grew to about 0.6 pF (13.2 by 30 um, the longest side that the kit's generator draws), where they carry little of the phase step. They return to VSS through 2.5 kohm, so a tail settles within a few ns of a code change. In the first drawing 131 and 160 fF tails cancelled about 9 and 23 deg of the bridges' lead, and a tenth of it followed cap_cmim and process: the 16 dB phase step ran from -4.1 to +3.4 deg over the locked corners and the RMS phase reached 5.11 deg at a crossing.
 
-The runs with rppd alone at its ends are in the crossing sweep below (corners tt_res_bcs and tt_res_wcs).
+``benches/section.sp`` runs both sections alone (the core as signoff gives it, with the bias, the loop and the arm spirals, the other pins returned through 1 Mohm) at codes 0 and 24 from 22.0 to 23.6 GHz, and ``make pi-section`` runs it at eight corners (``scripts/records.py`` adds tt with cap_cmim at each end and ss and ff process with typical passives) and prints the table. The section alone sits in other surroundings than in the chain, so its offsets differ from the chain's bits, and it is read for the spread over the corners.
+
+@@SECTION_TABLES@@
 
 Line
 ~~~~
 
-The 1, 2 and 4 dB legs are switches alone on the nodes of the lumped line, 2 um fingers at 0.13 um like the replica, so a leg of n fingers is four n-ths of the replica's on-resistance. No bit sits inside another bit's span (see the design failures), so N2 and N4 carry capacitors only. The node capacitors, end pads and line inductors were trimmed on the extracted core, so each node carries what it needs after its own wiring.
+The 1, 2 and 4 dB legs are switches alone on the nodes of the lumped line, with fingers near 2 um at 0.13 um like the replica, so a leg of n fingers is about four n-ths of the replica's on-resistance. No bit sits inside another bit's span (see the design failures), so N2 and N4 carry capacitors only. The line's capacitors, its spirals and the port spirals were solved together with the arm spirals and the pi legs' widths at tt on the extracted core with the leads, by Gauss-Newton steps on codes 0, 1, 2, 4, 8 and 16 at 22.0, 22.8 and 23.6 GHz (a deck of the ac bench's fixture, not kept in the repository). The line alone moves the 1 and 2 dB bits by less than 0.04 dB for a step of any capacitor or spiral, so the legs' finger widths (1.87 to 2.13 um) set each line bit, and the pi legs' widths set the pi bits.
 
-.. list-table:: Bits at 22.8 GHz with cap_cmim at its ends, tt otherwise, extracted core, ac bench (dB / deg of phase step)
+.. list-table:: Line as trimmed
    :header-rows: 1
 
-   * - cap_cmim
-     - 1 dB
-     - 2 dB
-     - 4 dB
-     - 8 dB
-     - 16 dB
-   * - bcs (tt_cap_bcs)
-     - 0.993 / -0.19
-     - 2.098 / +0.35
-     - 4.132 / +0.04
-     - 8.015 / -1.15
-     - 15.788 / -1.89
-   * - typical (tt)
-     - 0.990 / -0.19
-     - 2.006 / +0.31
-     - 4.004 / +0.20
-     - 8.136 / -0.31
-     - 16.144 / -0.26
-   * - wcs (tt_cap_wcs)
-     - 0.990 / -0.11
-     - 1.933 / +0.29
-     - 3.891 / +0.42
-     - 8.228 / +0.54
-     - 16.425 / +1.40
+   * - Node or section
+     - N1
+     - N2
+     - N3
+     - N4
+     - N5
+   * - cap_cmim side (um)
+     - 2.00
+     - 8.03
+     - 3.33
+     - 9.27
+     - 7.77
+   * - Legs (um, fingers)
+     - 4 dB: 14.56, 7
+     -
+     - 4 dB: 14.56, 7; 2 dB: 7.48, 4
+     -
+     - 2 dB: 5.91, 3; 1 dB: 6.39, 3
 
-The typical row is from the CI run below, and the cap_cmim rows from ``signoff run signoff/genkvga_crossings.toml``. The 1 dB bit hardly moves with cap_cmim, and the 2 and 4 dB bits move about ±3%. The line bits at tt are within 0.010 dB of their weights. The 2 dB phase step (+0.31 deg) is 0.01 deg over its budget, and the pi bits are set off their budget on purpose (above).
+The spirals are 141 pH (input port), 77, 109, 90, 82, 110 and 307 pH (XL1 to XL6) and 114 pH (output port), each with the leads of the floorplan below. The line's cap_cmim plates fell from 334 to 242 um2, but N2 and N4, which carry no leg, still take nearly all their capacitance from cap_cmim, and the line bits follow it:
 
-.. list-table:: Bits at 22.8 GHz at the four corners, extracted core, ac bench (dB / deg of phase step)
-   :header-rows: 1
-
-   * - Corner
-     - 1 dB
-     - 2 dB
-     - 4 dB
-     - 8 dB
-     - 16 dB
-   * - tt
-     - 0.990 / -0.19
-     - 2.006 / +0.31
-     - 4.004 / +0.20
-     - 8.136 / -0.31
-     - 16.144 / -0.26
-   * - ss_hot
-     - 0.946 / +0.21
-     - 1.899 / +0.30
-     - 3.772 / +0.99
-     - 8.324 / +1.35
-     - 16.428 / +3.43
-   * - ss_cold
-     - 0.997 / +0.02
-     - 1.970 / +0.32
-     - 3.934 / +0.68
-     - 8.302 / +0.83
-     - 16.476 / +1.99
-   * - ff_cold
-     - 0.979 / -0.54
-     - 2.097 / +0.51
-     - 4.198 / -0.66
-     - 7.803 / -1.61
-     - 15.654 / -4.13
-
-These are from the CI run below. The 16 dB phase step moves -4.1 to +3.4 deg over the locked corners, which is most of the RMS phase error there.
+@@LINE_TABLES@@
 
 Drawn core
 ----------
 
-``make layout`` runs ``layout/kvga_att_core.tcl`` in Magic, which places every device from the kit's generators, paints the wires and labels the ports, and then ``layout/extblock.py`` adds the EXTBlock layer over each rppd that Magic leaves off. The RF path runs straight from IN to OUT with the line nodes in order, each pi section is mirrored about its series arm, and the replica sits under N4 among the line legs with their finger width, length and orientation. The bit drivers and gate resistors sit below a substrate tie, away from the RF path. Ground runs on Metal4 straps, because a full plane breaks the slit rule.
+``make layout`` runs ``layout/kvga_att_core.tcl`` in Magic, which places every device from the kit's generators, paints the wires and labels the ports, and then ``layout/extblock.py`` adds the EXTBlock layer over each rppd that Magic leaves off. The RF path runs straight from IN to OUT with the line nodes in order, each pi section is mirrored about its series arm, and the replica sits under N4 among the line legs with their finger width, length and orientation. The bit drivers and gate resistors sit below a substrate tie, away from the RF path, and the pi sections' arm pins, the replica's pins and twelve ground pins sit on the RF edge. The RF ground is a plane of Metal4 and Metal5 with via arrays (see Supply, ground and leads), cut into a block, columns and a band, because a full Metal4 plane breaks the slit rule.
 
-``signoff run signoff/kvga_att_core.toml`` in the CI run: DRC 0 errors in the kit's deck, LVS match (76 devices, 18 ports), area 15,941 um2, core_range 30.90, 31.02, 31.29 and 30.61 dB at tt, ss_hot, ss_cold and ff_cold, and the planted layout fault (replica drawn with 2.25 um fingers) caught by LVS. The picture in ``doc/kvga_att_core_layout.png`` comes from ``make plots``.
-
-.. list-table:: Wiring capacitance of the RF nodes, from the extracted netlist (fF)
-   :header-rows: 1
-
-   * - Node
-     - To VSS
-     - To other nets
-   * - IN
-     - 6.94
-     - 8.01
-   * - T8
-     - 7.52
-     - 9.30
-   * - N1
-     - 4.76
-     - 0.46
-   * - N2
-     - 1.76
-     - 0.48
-   * - N3
-     - 6.00
-     - 0.98
-   * - N4
-     - 1.73
-     - 0.83
-   * - N5
-     - 5.24
-     - 0.73
-   * - T16
-     - 8.22
-     - 7.04
-   * - OUT
-     - 8.74
-     - 7.25
-
-These were read from ``build/extracted/kvga_att_core.spice`` before the last resize of the bridges and shunt legs, which moved them by less than a few percent. Before the core was centred on its layout, extraction cost about 0.6 dB of range at ss_hot, about 0.22 dB from the finger-by-finger simulation of the extracted RF transistors and about 0.37 dB from the wiring.
+``signoff run signoff/kvga_att_core.toml`` in the CI run: DRC 0 errors in the kit's deck, LVS match (77 devices, 24 ports), area 17,095 um2, core_range @@CORE_RANGE@@ dB at tt, ss_hot, ss_cold and ff_cold, ground_resistance @@GROUND@@ ohm, replica_line @@REPLICA@@ ohm, and the planted layout fault (replica drawn with 2.25 um fingers) caught by LVS. signoff's extraction counts 429.4 fF of wiring. The picture in ``doc/kvga_att_core_layout.png`` comes from ``make plots``. The core grew from 15,941 um2 with the ground plane's columns and the arm pins.
 
 The bridges run at 25% contact cover, the least that leaves one contact on each column, because full contacts couple drain and source by several fF. Each column then has one contact (17 ohm in Magic's extraction rules) against three at 50%, which adds about 7% to the bridges' on-resistance, 1.1 ohm (8 dB) and 1.5 ohm (16 dB). A capacitance-only extraction doesn't see it. By estimate, not simulated, the reference state then loses about 0.1 and 0.13 dB more, so the real 8 and 16 dB bits and the code 0 gain read that much low.
 
@@ -140,14 +66,124 @@ The bridges run at 25% contact cover, the least that leaves one contact on each 
 Extraction with merged fingers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Magic writes every finger of a transistor as a device of its own, 173 devices in all for the core's 38 transistors, and ngspice spends most of a transient evaluating them (a perf profile of the wake bench put 40% of the time in the PSP model). ``make layout`` therefore extracts the core itself (``layout/extract.tcl``, flattened, capacitance to every net), and ``layout/merge_fingers.py`` folds the fingers of one width that share gate, bulk and both diffusion nets into one device with m copies. Each diffusion net keeps the junction area and perimeter that it had, averaged over the copies, and every merged device carries ``pre_layout=0`` as Magic's own netlist does, so the kit's estimate of overlap and fringe capacitance is not added to the extracted one. Every configuration names this netlist under ``extracted``, and signoff matches it to the schematic by LVS (76 devices, 18 ports) and counts its wiring (339.3 fF, the same as Magic's netlist for signoff).
+Magic writes every finger of a transistor as a device of its own, 173 devices in all for the core's 38 transistors, and ngspice spends most of a transient evaluating them (a perf profile of the wake bench put 40% of the time in the PSP model). ``make layout`` therefore extracts the core itself (``layout/extract.tcl``, flattened, capacitance to every net), and ``layout/merge_fingers.py`` folds the fingers of one width that share gate, bulk and both diffusion nets into one device with m copies. Each diffusion net keeps the junction area and perimeter that it had, averaged over the copies, and every merged device carries ``pre_layout=1``, so the kit adds its estimate of the gate-to-contact overlap and fringe capacitance, which Magic's extraction does not find (see Device capacitance). Every configuration names this netlist under ``extracted``, and signoff matches it to the schematic (77 devices, 24 ports).
 
-The merge is exact. On a bench of the core alone with its inductors between 50 ohm ports at tt (VG at 0.85 V), codes 0, 1, 2, 4, 8, 16 and 31 gave the same S21 to every printed digit (for example -4.25947 dB and 64.06 deg at code 0) with signoff's finger-by-finger netlist and with the merged one, and the ac bench of the chain at tt gave 0.20077 dB RMS error and 1.7738 deg RMS phase in both. The wake bench at tt took 11.5 minutes against 32 to 34 minutes before, with the same figures (33.06 ns, 7.467 mA). Mismatch draws follow the kit's formulas, which scale the threshold and mobility terms with m times the area, so the merged device keeps the mismatch of its fingers taken together. Its 4 nm width term is drawn once for all copies, where separate fingers would average it, which overstates that small term.
+The merge was compared where it could be. On a bench of the core alone with its inductors between 50 ohm ports at tt (VG at 0.85 V), codes 0, 1, 2, 4, 8, 16 and 31 gave the same S21 to every printed digit (for example -4.25947 dB and 64.06 deg at code 0) with signoff's finger-by-finger netlist and with the merged one, and the ac bench of the chain at tt gave 0.20077 dB RMS error and 1.7738 deg RMS phase in both, both with ``pre_layout=0`` on the first drawing. Other codes, corners and the transients were not compared. The wake bench at tt took 11.5 minutes against 32 to 34 minutes before, with the same figures (33.06 ns, 7.467 mA). Mismatch draws follow the kit's formulas, which scale the threshold and mobility terms with m times the area, so the merged device keeps the mismatch of its fingers taken together. Its 4 nm width term is drawn once for all copies, where separate fingers would average it, which overstates that small term.
 
 Two tries failed first:
 
 - The kit's ``ng`` in place of ``m`` changed the off admittance of a 39-finger switch at 22.8 GHz from 9.56 to 7.33 mS, because the model divides its fringe capacitance by ng. With m it matches the separate fingers exactly.
-- Without ``pre_layout=0`` the kit adds its own overlap and fringe capacitance on top of the extracted wiring, and the RMS phase at tt read 4.34 deg in place of 1.77.
+- On the first drawing, ``pre_layout=1`` read 4.34 deg RMS phase at tt in place of 1.77, because the pi tails had been trimmed with ``pre_layout=0``. The switch comparison below showed that ``pre_layout=1`` suits Magic's extraction, and the pi sections were trimmed anew on it.
+
+Supply, ground and leads
+------------------------
+
+The chain is simulated as it sits on a die. Every bench feeds VCC and VDD through a package (``kvga_package`` in ``benches/kvga_fixture.inc``): a series inductance ``lsupply``, 0.5 nH unless a row sets it, and 0.2 ohm from the bench's source. The core's ground, the replica's lines and the leads to the spirals are drawn or estimated as below.
+
+Supply bypass
+~~~~~~~~~~~~~
+
+Each load of kvga_amp has its own feed (VCC1, VCC2), 10 ohm of rppd from VCC, and a 2 pF cap_cmim bypass damped by 2 ohm of rppd, so the stages share no inductive supply and the bypass can't ring with the package. kvga_ron has a 3.75 pF VDD bypass damped by 8 ohm, because the bit drivers switch from VDD. Without the bypass, K_min at tt was -0.13 with 0.5 nH and -0.32 with 1 nH.
+
+.. list-table:: Stability with the bypass, ``signoff sim signoff/genkvga.toml stability --at lsupply=0,0.5e-9,1e-9``, extracted core before the retrim
+   :header-rows: 1
+
+   * - Corner
+     - K_min at 0, 0.5 and 1 nH
+     - Largest abs(delta) at 0, 0.5 and 1 nH
+   * - tt
+     - 4.778, 4.751, 4.749
+     - 0.796, 0.798, 0.800
+   * - ss_hot
+     - 5.757, 5.730, 5.727
+     - 0.769, 0.772, 0.773
+   * - ss_cold
+     - 4.798, 4.776, 4.774
+     - 0.774, 0.776, 0.778
+   * - ff_cold
+     - 4.092, 4.069, 4.068
+     - 0.820, 0.822, 0.824
+
+A 4 pF bypass gave 0.06 dB more gain at tt, so 2 pF was kept. The rows ``rollett_k`` and ``rollett_delta`` (0.5 nH) and the project's row ``rollett_k_supply`` (0 and 1 nH) hold these at every corner in CI.
+
+Core ground
+~~~~~~~~~~~
+
+The core's RF ground is a plane of Metal4 and Metal5 with Via4 arrays under the line, columns at the four pi legs down to the tail plates, and a band along the RF edge. Each line leg's source is a Metal2 to Metal5 pad 14.5 um tall with via arrays into the plane. Twelve VSS pins on TopMetal1 sit along the RF edge beside every RF pin and at both ends, and the level above joins them to the chain's ground. The first drawing ran every strap onto a 1 um Metal1 tie across 169 um with one pin at its corner, and signoff's rc extraction read 57 ohm from each pi tail and 63 to 72 ohm from the leg sources to that pin.
+
+``scripts/ground_resistance.py`` (bench ``ground`` of ``signoff/kvga_att_core.toml``, or ``make resistance``) checks the plane. It extracts the core's resistance in Magic once for each ground pin, with the other VSS labels erased, solves each net's resistor network, and reports the resistance from every cap_cmim ground plate and every line leg's source to its nearest pin. A leg's source is taken past its own contact and finger resistance, because the replica has the same one and the loop holds it. The check fails if Magic or the netlist is missing, a line can't be read, a network doesn't connect, or the count of ground capacitors differs from the netlist that signoff simulates.
+
+Vias set most of the resistance: Magic counts 9 ohm a cut for Via1 to Via4, 2.2 ohm for TopVia1 and 1.1 ohm for TopVia2. The worst terminals are N5's legs (0.269 ohm), N3's 2 dB leg (about 0.23 ohm) and the 16 dB outer tail (about 0.20 ohm). The row ``ground_resistance`` reads the worst at the kit's typical metal and via values; at the high end of the sheet resistance (about 15% more) it would be near 0.31 ohm.
+
+Replica lines
+~~~~~~~~~~~~~
+
+The replica's source is its own pin, REPS, and kvga_ron's divider and bandgap return to it alone. kvga_att joins REPS to VSS at the core's pin and carries the reference ground from there to kvga_ron as 0.18 ohm (TopMetal1, 10 um by 100 um). The drain takes the mirror's feed on REPF, through a short rppd inside the core (LVS refuses two port names on one net), and the divider's sense on REP, each carried as 0.36 ohm (5 um by 100 um). The sense line then carries only the divider's current (about 7 uA). The old REP wire was 0.3 um of Metal3 for 78 um, about 23 ohm with the replica's 300 uA inside the sensed loop, about 7 mV against the 51 mV target, which the capacitance-only extraction could not show. The row ``replica_line`` reads the replica's source to REPS in the core (0.286 ohm, mostly the TopVia2 array and the TopMetal2 run) plus the 0.18 ohm line, 0.466 ohm against 0.5. A 5 um line would read 0.65 ohm.
+
+.. list-table:: Replica and loop before and after the replica's own pins, ``signoff sim signoff/genkvga.toml op ron --at lsupply=0``, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Ron (ohm um), before, after
+     - REP (mV)
+     - VG (V)
+     - Phase margin (deg), before, after
+   * - tt
+     - 1329.9, 1330.9
+     - 50.90
+     - 0.878
+     - 60.1, 60.0
+   * - ss_hot
+     - 1354.0, 1355.1
+     - 51.39
+     - 0.939
+     - 77.0, 77.0
+   * - ss_cold
+     - 1334.8, 1336.0
+     - 51.00
+     - 0.926
+     - 59.9, 59.8
+   * - ff_cold
+     - 1314.8, 1315.7
+     - 50.80
+     - 0.829
+     - 53.2, 53.2
+
+Floorplan and leads
+~~~~~~~~~~~~~~~~~~~
+
+The spirals sit outside the core, so each needs a lead from its core pin. ``scripts/floorplan.py`` reads the core's box and RF pins from the drawn GDS and the spiral sizes from ``spice/kvga_att.sp``, sizes each spiral as the area script does, and places them with 25 um of keep-out to the core and to each other. The end sections' spirals stand in a column beside each end of the core, each over its port spiral, and the other line spirals and the pi sections' arm spirals sit in one row above the RF edge in the order of their pins, slid to the least sum of squared lead lengths. The arm spirals take the ends of that row, so their leads cross those of the end sections on TopMetal1 under TopMetal2.
+
+Each lead is taken as TopMetal2, 5 um wide, about 9.7 um over the Metal1 plane: a microstrip of about 85 ohm at an effective permittivity of 2.9, so 0.48 pH, 0.067 fF and 4 mohm a micron (11 mohm/sq raised 1.8 times for the skin depth at 23 GHz). kvga_att carries each lead as half its capacitance at each end around its resistance and inductance. The leads run from 45 to 174 um, 1,905 um in all. kvga_ind carries each spiral's winding capacitance (the sidewalls of its two turns and the underpass) and its substrate capacitance (0.0045 fF/um2 of trace), half at each end, from its size. A spiral's own self-resonance then lies at 106 to 440 GHz, so the stability sweep to 50 GHz sees its capacitance but not the resonance itself. kvga_bias and kvga_ron carry estimated wire loads of 10 to 20 fF on IREF, EN, VBIAS, IRON, VG and REP.
+
+With the leads first in one row of all six line spirals, the end sections' leads ran 170 to 220 um and took about 166 of the 218 pH of the first section, so the spirals of the end sections were moved into the columns beside the core.
+
+Device capacitance
+~~~~~~~~~~~~~~~~~~
+
+The extraction gives Magic's wiring and junctions, and the merged devices take the kit's ``pre_layout`` setting. To decide it, one 10-finger, 2 um switch was drawn with the core's own procedures (``layout/switch.tcl``, which sources ``layout/kvga_layout.tcl`` as the core does), extracted and merged as the core is, and compared at 22.8 GHz with the kit's device of the same size, with the gate through 5 kohm (``make device-capacitance``, tt).
+
+.. list-table:: One 20 um switch at 22.8 GHz, tt
+   :header-rows: 1
+
+   * - Figure
+     - Extracted, pre_layout=0
+     - Extracted, pre_layout=1
+     - Kit's device, pre_layout=1
+   * - Off, drain to ground (fF)
+     - 13.615
+     - 15.008
+     - 9.220
+   * - Off, drain to source (fF)
+     - 6.426
+     - 7.530
+     - 3.816
+   * - On resistance (ohm)
+     - 59.9
+     - 59.9
+     - 59.9
+
+The drawn switch has more capacitance than the kit's schematic device in either setting: 1.80 fF because the kit divides its fringe term by ng, 0.72 fF from the outer diffusions as drawn, and 3.27 fF of Magic's wiring. The kit's Magic rules ignore the device types, and Magic finds only 0.28 fF from drain to gate in the whole switch, where the kit's estimate with the gate grounded is 2.49 fF. So Magic does not put back what ``pre_layout=0`` removes, and ``pre_layout=1`` is the setting that suits this extraction, with about 0.3 fF counted twice per 20 um. The core is now merged with ``pre_layout=1``. The setting adds 1.39 fF to a 20 um switch's off capacitance to ground and 1.10 fF across it, which scaled to the bridges is 3.4 fF (16 dB) and 4.4 fF (8 dB), about a third of the capacitance that sets the 16 dB section's lead. On the chain before the last retrim (ac bench at tt), ``pre_layout=0`` read 4.57 deg RMS phase and ``pre_layout=1`` 1.61 deg, with the 16 dB step at -6.26 and -0.75 deg, because the arm inductors had been sized with ``pre_layout=0`` before the leads were added. The retrim below is on ``pre_layout=1``.
 
 Constant-Ron loop
 -----------------
@@ -620,15 +656,26 @@ The row ``rms_atten_error`` (at most 0.5 dB) was missed at ff_cold by the first 
 2. Cascoded copy of IRON in kvga_bias, gated from IREF (block runs, not kept). It held IRON to 1.15% over the corners, but its gate load on IREF slowed IRON's wake to 44 to 83 ns, so it was not kept.
 3. Cascodes on IREF's diode and every copy, biased from a copy of their own (``Constant-Ron loop`` above), with the pi sections on equal rppd shares, the line legs reordered, and the core drawn and centred on its extracted netlist. The row is met at every locked corner on the extracted core (table above), and the row leaves the pending list.
 
+Attempts on the steps and the cap_cmim term
+-------------------------------------------
+
+The project's rows ``steps_every_corner`` (chain and crossings) ask for every step within 0.5 to 1.5 dB at every corner and crossing. The carry steps take the difference of a pi bit and the line bits below it, and the line bits follow cap_cmim while the pi bits no longer do.
+
+1. The line retrimmed on the leads with less cap_cmim (plates from 334 to about 240 um2), on the design before the arm inductors: the 1, 2 and 4 dB bits moved 6.3%, 9.8% and 5.2% from cap_cmim bcs to wcs, ss_hot read 28 steps and ss_cold 0.594 dB of RMS error (ac bench, extracted core).
+2. The same knobs with the pi bits' arms and legs solved together, and the spread of every bit from cap_cmim bcs to wcs as a term of the solve: the spread's sensitivity to every capacitor and spiral was under 0.01 dB a step against 0.29 dB on the 2 dB bit, so the solve could not trade it away. It centred the bits at tt and left ss_hot at 0.471 dB and 30 steps.
+3. The line bits set 2.5% and then 1.2% high at tt, to centre their spread over the corners: ss_hot came to 0.245 dB and 31 steps, but ff_cold read 0.399 dB and 29 steps and ss_cold_fastpass_high 0.496 dB and 28 steps. The legs' finger widths then set the line bits on their weights, with the 8 dB bit 0.4% low: every step holds at the four locked corners and the six crossings of the CI configuration (as landed), with the steps into codes 8 and 24 at 1.48 dB at ff_hot_slowpass and 0.54 dB at ss_cold_fastpass_high.
+
+The spread itself stays: N2 and N4 carry no leg and take nearly all their capacitance from cap_cmim. Lowering it further needs capacitance on those nodes that does not follow cap_cmim, for example the off capacitance of switches that stay off, which was not tried.
+
 Plan targets not reached
 ------------------------
 
 These are targets of the plan, not rows of the specification. Each stands on the pending list with its best figure.
 
-- The replica's mismatch is 2.68% sigma against 1.5% (``Constant-Ron loop``).
-- The design aims at 0.35 dB and 3.5 deg RMS at every corner and crossing, so that the drawn core keeps room within 0.5 dB and 5 deg. On the drawn core the worst figures are 0.469 dB (ss_cold) and 4.59 deg (ff_cold) at the locked corners, and 0.494 dB and 5.11 deg over the crossing sweep. The 16 dB section's phase step, which follows cap_cmim and process through the tails that cancel its bridge's lead, is the largest term.
-- The pi bits are both set 0.14 dB high at tt to centre their corner spread, outside the typical bit budget of 0.025 and 0.04 dB, and the 2 dB phase step is 0.31 deg against 0.3.
-
+- The replica's mismatch is 2.68% sigma against 1.5% (``Constant-Ron loop``), measured before the replica's own pins.
+- The design aims at 0.35 dB and 3.5 deg RMS at every corner and crossing. @@AIM@@
+- The bits sit within 0.4% of their weights at tt, but the 1 and 4 dB phase steps read 0.35 and 1.04 deg at 22.8 GHz against budgets of 0.2 and 0.5 deg.
+- kvga_att's input return loss between 50 ohm ports is 11.9 dB at worst (code 18, 22.8 GHz, tt) against 17 dB. The line was trimmed for the bits, and the chain's match row holds.
 
 Design failures
 ---------------
@@ -701,6 +748,43 @@ Benches
 - Icarus 13 overrides a string parameter of an instance only with a literal, a macro or ``-P`` on the top module, so the model's parameter file reached neither bench as a parameter of the parent. Both testbenches pass the file name in a macro.
 - Three model instances in the sequencer's testbench each stepped their own wake every 50 ps, so their outputs were compared at different instants and read as false failures. The testbench moves the carrier by 1 Hz before each check, so every instance updates at the same time.
 - The Touchstone writer took the core as extracted only when its netlist said "extracted by Magic", which the merged netlist does not. It now takes any netlist of the core that says it was extracted.
+
+Supply, ground plane and floorplan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- With no capacitor between VCC and VSS in the IP, K_min at tt read -0.13 with 0.5 nH of supply inductance and -0.32 with 1 nH. Each load now has its own damped bypass, the feeds sit 10 ohm apart, and VDD has a damped bypass of its own.
+- With all six line spirals in one row above the core, the end sections' leads ran 170 to 220 um and took about 166 of the 218 pH of the first section, and the trim pushed XL1 below the smallest two-turn spiral and XCN1 to the kit's smallest capacitor. The end sections' spirals now stand in columns beside the core.
+- With the port spirals held fixed, the line could not bring the 1 dB bit above about 0.96 dB. They are trimmed with the line.
+- The pi sections' arm leads first came from a guess of 20 and 30 um. The floorplan put them at 131 to 174 um, which moved the 16 dB step by about -11 deg and the 8 dB step by -5 deg until the arm spirals were trimmed down (557 to 319 pH and 148 to 63 pH).
+- The line alone moved the 1 and 2 dB bits by less than 0.04 dB a step of any capacitor or spiral, while the 2 dB bit read 5% high and the 1 dB bit 6% low. The legs now trim each bit with their finger width (1.87 to 2.13 um).
+- N5's outer source pad first ran to the end of its strap and shorted the 16 dB section's gate wire on Metal3, and LVS showed every gate net on VSS. The pads stop at the tap.
+- LVS refuses two port names on one net, so the replica's feed (REPF) reaches its drain through a short rppd, and REPS is its own net in the core, joined to VSS in kvga_att at the pin.
+- With several VSS labels, signoff's rc extraction keeps one as the port and treats the rest as plain nodes. The ground check extracts once for each pin with the other labels erased.
+- The first leg source pads, 5 um tall, read 0.345 ohm at N5, because Magic counts 9 ohm a via cut. Pads 14.5 um tall read 0.25 ohm. Wide plane holes at every riser cut the pi straps (0.347 and 0.326 ohm at the T8 and T16 pads), so wide holes are used only inside the line, and clearing the band under the pi islands left three VSS pins unconnected until only the line islands were cleared.
+- Magic's ext2sim writes into the working folder, so two resistance extractions running at once shared their files. Each runs in a folder of its own.
+- signoff refuses a command bench that never reads ``$SIGNOFF_NETLIST``, so the ground check compares its capacitor count and ports with that netlist.
+
+Pi sections with arm inductors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The kit's cap_cmim generator draws at most 30 um a side, so a 12 by 33 um tail came out 12 by 30 and failed LVS. The tails are 13.2 by 30 um.
+- The finger-merge script held the core's ports in a fixed list, so every new pin stopped the merge until it was added there.
+- With the arm at its old 263 ohm, the 16 dB step stayed near +1.7 to +2.0 deg as L rose from 1.0 to 1.4 nH, because omega L / R passed 0.5. The arm was made 28% more conductive, and about 0.6 nH then nulled the step.
+- Offsets of the section alone against the chain, read from the old design, did not carry into the chain (+6.9 deg in the section against -0.2 deg in the chain at 16 dB), so the arms are trimmed on the chain and the section bench is used for spreads only.
+- The drawn arm pins added lag that the estimate with the node split in the netlist did not have, and the 16 dB spiral came down below C R squared, as the inner node's C Ra Rb says it should.
+
+Device capacitance and the trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The arm inductors were first sized with ``pre_layout=0``. The switch comparison showed that Magic finds almost none of the gate-to-contact capacitance that this setting removes, so the core is now merged with ``pre_layout=1`` and the arms were trimmed again.
+- The model bench included the bench fixture after signoff's header, so the fixture's default of ``lsupply`` overrode the corner's value, and a run meant at 0 nH ran at 0.5 nH with no bypass (18.7 dB of gain, 1.67 dB of model error). The fixture now comes first.
+- The tails first returned to VSS through 20 kohm, as every switch terminal had, which with 0.6 pF took 12 ns to settle after a code change. They return through 2.5 kohm, and the line's two returns through 5 kohm.
+
+Benches after the CPU cut
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- With the walk of the function bench 5 ns after the release, the change from code 31 to code 0, which switches every gate and dips VG by 7 mV, had not settled when code 0's level was read (55.6 to 57.5 ns, 0.5 to 0.8 dB low at ss_cold), so every walk code read about 0.6 dB low and five checks failed at ss_cold in CI. Code 0 now holds for 10 ns.
+- At -30 dBm the chain with the leads compresses 0.16 to 0.2 dB at code 0, which the linear model can't carry, and with the 3 ns slots of the Gray walk the model bench read 0.24 to 0.43 dB in CI against 0.3 dB. The walk now runs at -40 dBm, the level the p1db bench takes as linear, and reads 0.18 to 0.28 dB. ss_cold is the tightest, at code 20, the first 5 ns slot after the 8 dB bit turns off.
 
 
 CI time

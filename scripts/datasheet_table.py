@@ -90,8 +90,11 @@ def cells(row, corners, places):
         if corner not in by_corner:
             raise TableError(f"row {row['name']}: place {where!r} is no corner")
         by_corner[corner].append(value)
-        if where != corner:
-            notes.append(where[len(corner):].strip())
+        extra = where[len(corner):].strip()
+        if extra and extra not in notes:
+            notes.append(extra)
+    if len(notes) > 1:
+        notes = ["worst of " + ", ".join(notes)]
     if samples:
         notes.append(f"worst of {len(samples)} mismatch samples at tt")
         by_corner["tt"] = [worst(row, samples)]

@@ -77,3 +77,17 @@ def test_missing_input_fails(tmp_path):
     assert run(CONFIG, tmp_path / "absent.csv").returncode != 0
     assert run(tmp_path / "absent.toml", VALUES).returncode != 0
     assert run(CONFIG).returncode != 0
+
+
+@pytest.mark.parametrize("order", [(4.9, 5.8), (5.8, 4.9)])
+def test_worst_of_a_swept_row_in_both_orders(tmp_path, order):
+    print(f"table: K at lsupply 0 and 1 nH reads {order}")
+    config = tmp_path / "chain.toml"
+    config.write_text(open(os.path.join(ROOT, CONFIG)).read() + '\n[[spec]]\nname = "rollett_k_supply"\n'
+                      'figure = "stability.k_min"\nmin = 1\nat = {lsupply = [0, 1e-9]}\n')
+    values = tmp_path / "values.csv"
+    values.write_text(open(VALUES).read() + f"rollett_k_supply,tt lsupply=0,{order[0]},,schematic\n"
+                      f"rollett_k_supply,tt lsupply=1e-09,{order[1]},,schematic\n")
+    cells = row_cells(run(config, values).stdout, "rollett_k_supply")
+    assert cells[2] == "4.9" and cells[3] == ""
+    assert cells[-1].endswith("worst of lsupply=0, lsupply=1e-09")

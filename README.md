@@ -1,6 +1,6 @@
 # genkvga
 
-genkvga is a 5-bit K-band variable-gain amplifier for one channel of a 22.0 to 23.6 GHz phased-array transceiver in IHP SG13G2. Two npn13G2 common-emitter stages with RC feedback give about 17 dB of gain, and a step attenuator takes it down in 1 dB steps over 31 dB. The 8 and 16 dB bits are pi sections whose shunt legs end in cap_cmim tail capacitors, which cancel the phase step of the large switches. The 1, 2 and 4 dB bits are switches alone on the nodes of a lumped line. Every switch gate swings to VG, which a replica loop sets so that the switches hold an absolute on-resistance over process, supply and temperature. A wake sequencer (SystemVerilog) holds the attenuator at 31 dB while the channel wakes from power-down.
+genkvga is a 5-bit K-band variable-gain amplifier for one channel of a 22.0 to 23.6 GHz phased-array transceiver in IHP SG13G2. Two npn13G2 common-emitter stages with RC feedback give about 12 dB of gain between 50 ohm ports at tt (@@GAINRUN@@), and a step attenuator takes it down in 1 dB steps over 31 dB. The 8 and 16 dB bits are pi sections whose shunt legs end in cap_cmim tail capacitors, which cancel the phase step of the large switches. The 1, 2 and 4 dB bits are switches alone on the nodes of a lumped line. Every switch gate swings to VG, which a replica loop sets so that the switches hold an absolute on-resistance over process, supply and temperature. A wake sequencer (SystemVerilog) holds the attenuator at 31 dB while the channel wakes from power-down.
 
 ```
               VCC          VCC
@@ -17,10 +17,10 @@ RFIN --LIN--[ Q1 ---Cc--- Q2 ]--Co--[ 8 dB pi | L | legs 4, -, 4+2, -, 2+1 dB on
 | Cell | Contents |
 |---|---|
 | kvga_bias | cascoded nMOS copies of IREF with their own cascode bias, the pMOS mirror that sets the stage reference (VBIAS), the IRON sink, enable inverters and clamps |
-| kvga_amp | two Nx=4 npn13G2 stages with shunt RC feedback, load capacitors, DC blocks and base feeds |
-| kvga_ron | HBT bandgap core, OTA that servoes VG so the replica drops a fixed voltage, VG decoupling and pull-up to VDD while EN is low |
-| kvga_att_core | switches, rppd and tail capacitors of both pi sections, line legs and capacitors, bit drivers on VG, replica switch; drawn by `layout/kvga_att_core.tcl` |
-| kvga_ind, kvga_att, kvga | lumped inductor (Q of 15 at 22.8 GHz), attenuator with its inductors, whole chain |
+| kvga_amp | two Nx=4 npn13G2 stages with shunt RC feedback, load capacitors, DC blocks, base feeds, and a damped bypass at each load's feed |
+| kvga_ron | HBT bandgap core, OTA that servoes VG so the replica drops a fixed voltage, VG decoupling and pull-up to VDD while EN is low, damped VDD bypass; its reference ground meets VSS only at the replica's source (REPS) |
+| kvga_att_core | switches, rppd and tail capacitors of both pi sections, line legs and capacitors, bit drivers on VG, replica switch with its own source (REPS) and feed (REPF) pins, RF ground plane with twelve ground pins; drawn by `layout/kvga_att_core.tcl` |
+| kvga_ind, kvga_att, kvga | lumped inductor (Q of 15 at 22.8 GHz) with its winding and substrate capacitance; attenuator with its ten spirals (the line's, the ports' and one in each pi section's series arm) and their leads from the floorplan (`scripts/floorplan.py`) as estimated wire loads; whole chain |
 | kvga_seq | wake sequencer, run with the chain through ngspice d_cosim (Icarus) |
 
 ## Results
