@@ -131,7 +131,7 @@ The attenuation is the code on A[4:0], counted against code 0 (all bits off), wh
 
 When en rises, the bias, the stages and the gate supply start at once, and kvga_seq holds 31 dB for hold cycles after its synchroniser, then applies the latched code. Later frame strobes take effect at the next edge. The chain settles within 0.5 dB of its final level within the wake time below, counted from the enable edge with a hold of 0, so a hold of 24 cycles (120 ns) covers the wake at every corner with margin. When en falls, att returns to 31 dB at the next edge and the chain powers down. If en falls close to a clk edge, a flip-flop of att can resolve either way for one cycle, but each bit then reads either the latched code's bit or 1, so the attenuation never falls below the latched code.
 
-IREF sets the on-resistance of every switch, because the loop makes the replica drop a fixed fraction of a bandgap voltage at a current copied from IREF. An error of IREF therefore scales every switch and moves every bit. With IREF 1% high the replica's on-resistance falls 0.95% and the RMS attenuation error at tt rises from 0.201 to 0.236 dB. With IREF 1% low it rises 0.97% and the error falls to 0.169 dB, because the bits sit slightly high at tt. You should hold IREF within about 2% of 100 uA to keep the RMS attenuation error at tt below 0.3 dB (``make iref``, ``signoff sim`` of the op and ac benches at tt with IREF scaled, extracted core).
+IREF sets the on-resistance of every switch, because the loop makes the replica drop a fixed fraction of a bandgap voltage at a current copied from IREF. An error of IREF therefore scales every switch and moves every bit. With IREF 1% high the replica's on-resistance falls 0.95% and the RMS attenuation error at tt falls from 0.120 to 0.105 dB. With IREF 1% low it rises 0.97% and the error rises to 0.160 dB. You should hold IREF within about 2% of 100 uA to keep the RMS attenuation error at tt near 0.2 dB (``make iref`` at commit 247699f, ``signoff sim`` of the op and ac benches at tt with IREF scaled, extracted core). The worst corner was not run with IREF scaled.
 
 Results
 -------
@@ -143,7 +143,7 @@ Every row of the specification is judged by ``signoff run`` in CI at four corner
 - RTL in Icarus: the sequencer's self-checking testbench and reset test.
 - routed sg13g2_stdcell layout: the sequencer after the stock OpenROAD flow, timed at the slow and fast Liberty corners with a 5% derate.
 
-The figures below are from the CI run of ``.ci/run`` at commit ca167f6 in a fresh clone on 8 cores, in which the chain's configuration and the drawn core's configuration ended in SIGNOFF PASS and the crossings configuration in SIGNOFF OPEN (its RMS phase row is pending). Rows marked stretch are printed and gate nothing. Errors are taken against code 0 over the other 31 states, at the worst of 22.0, 22.8 and 23.6 GHz. The mismatch row is the worst of 10 fixed-seed samples at tt. The crossings configuration runs the ac bench at six crossings of process, supply, temperature and the passives where the terms add with one sign. The drawn core's configuration checks DRC and LVS of the layout and the range of the core alone between 50 ohm ports.
+The figures below are from the CI run of ``.ci/run`` at commit 247699f in a fresh clone on 8 cores, in which all three configurations ended in SIGNOFF PASS. Every bench feeds VCC and VDD through a package of 0.5 nH and 0.2 ohm (the row rollett_k_supply takes 0 and 1 nH), and kvga_att carries the leads to its spirals as estimated wire loads. Rows marked stretch are printed and gate nothing. Errors are taken against code 0 over the other 31 states, at the worst of 22.0, 22.8 and 23.6 GHz. The mismatch row is the worst of 10 fixed-seed samples at tt. The crossings configuration runs the ac bench at six crossings of process, supply, temperature and the passives where the terms add with one sign. The drawn core's configuration checks DRC and LVS of the layout, the range of the core alone between 50 ohm ports, and the resistance of its ground and of the replica's source line from Magic's resistance extraction at typical metal.
 
 .. include:: datasheet_results.rst
 
@@ -159,26 +159,30 @@ These figures are not met and stand on the pending list, which CI prints:
      - Target
      - Best figure
      - Reason
-   * - RMS phase error at the crossing ss, -40 C, VCC and VDD 1.32 V, every passive at bcs
-     - at most 5 deg (specification)
-     - 5.11 deg
-     - the 16 dB section's tails cancel about 23 deg of the bridge's lead and follow cap_cmim, so its phase step reads -4.6 deg there
+   * - output P1dB at 22.8 GHz, code 0, tt
+     - at least -10 dBm (specification, stretch)
+     - -10.04 dBm
+     - the code 0 gain fell 1.5 dB with the supply feeds, the leads, the arm inductors and the kit's device capacitance
    * - replica on-resistance with mismatch
      - 1.5% sigma (plan)
      - 2.68% sigma over 20 seeds
      - the OTA's input pair, the HBTs and the load mirrors take most of it
    * - RMS error and phase at every corner and crossing
      - 0.35 dB and 3.5 deg (plan)
-     - 0.494 dB and 5.11 deg
-     - the pi sections' corner spread
-   * - typical bit errors of the pi bits
-     - 0.025 and 0.04 dB (plan)
-     - 0.14 dB high, on purpose
-     - centred over their corner spread
+     - 0.365 dB and 3.81 deg over the CI crossings
+     - the line bits follow cap_cmim by 7 to 13% from bcs to wcs
+   * - phase steps of the 1 and 4 dB bits at tt
+     - 0.2 and 0.5 deg (plan)
+     - 0.31 and 0.87 deg
+     - the legs' reflections cancel only in part on the trimmed line
+   * - input return loss of kvga_att alone
+     - 17 dB (plan)
+     - 11.9 dB at code 18, tt
+     - the line was trimmed for the bits; the chain's match row holds
    * - every ac row over 300 mismatch samples at tt
      - at most 5 deg RMS phase and 0.5 dB RMS error (specification's limits, outside CI)
-     - 291 of 300 samples, worst 5.55 deg and 0.657 dB
-     - not traced, the samples that miss the RMS error all have a large range
+     - not run on this design (291 of 300 on the first drawing)
+     - the 300-sample record takes about 70 minutes
 
 Plots
 -----
@@ -189,11 +193,11 @@ Plots
 
 .. figure:: kvga_errors_worst_phase.png
 
-   The same at ff_cold, the locked corner with the worst RMS phase error (4.59 deg).
+   The same at ss_hot, the locked corner with the worst RMS phase error (3.06 deg).
 
 .. figure:: kvga_wake.png
 
-   Envelope of the 22.8 GHz output at codes 0 and 31 after the enable edge, hold 0, at tt and at ff_cold, the slowest corner besides tt. ``make datasheet-plots`` from the wake runs of the same ``signoff run``, extracted core.
+   Envelope of the 22.8 GHz output at codes 0 and 31 after the enable edge, hold 0, at tt and at ff_cold, the slowest corner. ``make datasheet-plots`` from the wake runs of the same ``signoff run``, extracted core.
 
 .. figure:: kvga_att_core_layout.png
 
@@ -217,21 +221,23 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
      - NF at code 31, 22.0 / 22.8 / 23.6 GHz (dB)
      - Gain at code 0, 22.8 GHz (dB)
    * - tt
-     - 4.72 / 4.71 / 4.70
-     - 17.58 / 17.78 / 18.00
-     - 13.43
+     - 4.73 / 4.71 / 4.70
+     - 18.94 / 19.17 / 19.46
+     - 12.16
    * - ss_hot
-     - 5.90 / 5.88 / 5.86
-     - 20.88 / 21.06 / 21.28
-     - 11.03
+     - 5.92 / 5.89 / 5.87
+     - 21.77 / 22.02 / 22.34
+     - 9.54
    * - ss_cold
-     - 4.38 / 4.36 / 4.35
-     - 17.02 / 17.22 / 17.44
-     - 13.32
+     - 4.37 / 4.35 / 4.34
+     - 18.06 / 18.31 / 18.63
+     - 11.92
    * - ff_cold
-     - 3.45 / 3.45 / 3.46
-     - 13.55 / 13.77 / 14.01
-     - 16.08
+     - 3.46 / 3.45 / 3.46
+     - 15.44 / 15.66 / 15.92
+     - 15.05
+
+These are from ``make noise`` at commit 247699f, the commit of the CI run under Results.
 
 Records outside CI
 ------------------
@@ -240,7 +246,7 @@ These figures come from make targets that are too long for CI, on the extracted 
 
 Output P1dB at 22.8 GHz, code 0 (``make p1db-corners``): -7.26 dBm at tt, -10.46 dBm at ss_hot, -9.10 dBm at ss_cold and -4.07 dBm at ff_cold. The stretch row asks for -10 dBm at tt only.
 
-Mismatch yield at tt over 300 fixed seeds (``make mismatch-yield``): 291 of 300 samples meet every ac row at once. The RMS phase error has a mean of 2.30 deg and a sigma of 0.74 deg, and two samples exceed 5 deg (5.55 and 5.16 deg). The RMS attenuation error has a mean of 0.241 dB and a sigma of 0.098 dB, and six samples exceed 0.5 dB. The code 0 gain has a sigma of 0.90 dB. The specification's mismatch row is judged on ten fixed seeds in CI, and the miss over 300 seeds stands on the pending list.
+Mismatch yield at tt over 300 fixed seeds (``make mismatch-yield``), run on the first drawing of the core, before the ground plane, the arm inductors and the leads, and not run again on this design: 291 of 300 samples met every ac row at once. The RMS phase error had a mean of 2.30 deg and a sigma of 0.74 deg, and two samples exceeded 5 deg (5.55 and 5.16 deg). The RMS attenuation error had a mean of 0.241 dB and a sigma of 0.098 dB, and six samples exceeded 0.5 dB. The code 0 gain had a sigma of 0.90 dB. On this design the ten samples of CI read at most 0.295 dB and 2.05 deg. The specification's mismatch row is judged on ten fixed seeds in CI, and the miss over 300 seeds stands on the pending list.
 
 Real-number model
 -----------------
@@ -302,28 +308,28 @@ Switches sized by on-resistance and off-capacitance
         - 0.878
         - 1203
         - 0.191
-        - 229
-        - 0.694
+        - 230
+        - 0.69
       * - ss_hot
-        - 0.940
-        - 1235
+        - 0.939
+        - 1236
         - 0.182
         - 225
-        - 0.708
+        - 0.71
       * - ss_cold
         - 0.926
-        - 1184
+        - 1185
         - 0.188
         - 223
-        - 0.715
+        - 0.71
       * - ff_cold
         - 0.829
         - 1180
         - 0.201
         - 238
-        - 0.670
+        - 0.67
 
-   The loop moves VG from 0.829 V (ff_cold) to 0.940 V (ss_hot), so the unit switch's on-resistance stays within -1.9% and +2.7% of tt.
+   The loop moves VG from 0.829 V (ff_cold) to 0.939 V (ss_hot), so the unit switch's on-resistance stays within -1.9% and +2.7% of tt (``make switch`` at commit 247699f).
 
 Resized tail capacitors and arm inductors
    The paper uses 400 and 800 fF tails on its 8 and 16 dB sections (Table II). Here the series arms are bridged by large switches whose off capacitance makes the sections lead, and a spiral in series with each resistive arm (71 and 330 pH with 128 and 136 pH of leads) cancels that lead where it arises, so the tails (about 0.6 pF on every leg) carry little of the phase step and little of it follows cap_cmim. Every arm of both sections carries the same 21% share of rppd, so rppd's spread scales each section as a whole.

@@ -20,7 +20,38 @@ In the attenuating state the bridge's off capacitance and the coupling inside it
 
 ``benches/section.sp`` runs both sections alone (the core as signoff gives it, with the bias, the loop and the arm spirals, the other pins returned through 1 Mohm) at codes 0 and 24 from 22.0 to 23.6 GHz, and ``make pi-section`` runs it at eight corners (``scripts/records.py`` adds tt with cap_cmim at each end and ss and ff process with typical passives) and prints the table. The section alone sits in other surroundings than in the chain, so its offsets differ from the chain's bits, and it is read for the spread over the corners.
 
-@@SECTION_TABLES@@
+.. list-table:: Each section alone at 22.8 GHz before the arm inductors (``make pi-section`` on the first drawing, extracted core, dB / deg of phase step)
+   :header-rows: 1
+
+   * - Corner
+     - 8 dB
+     - 16 dB
+   * - tt
+     - 8.202 / +1.04
+     - 16.414 / +6.93
+   * - tt_cap_bcs
+     - 8.149 / +0.34
+     - 16.189 / +5.42
+   * - tt_cap_wcs
+     - 8.243 / +1.65
+     - 16.596 / +8.33
+   * - ss_process
+     - 8.215 / +0.80
+     - 16.485 / +6.49
+   * - ff_process
+     - 8.186 / +1.32
+     - 16.331 / +7.41
+   * - ss_hot
+     - 8.272 / +1.92
+     - 16.647 / +9.47
+   * - ss_cold
+     - 8.279 / +1.67
+     - 16.676 / +8.59
+   * - ff_cold
+     - 8.107 / +0.13
+     - 16.085 / +4.60
+
+@@SECTION_AFTER@@
 
 Line
 ~~~~
@@ -51,14 +82,90 @@ The 1, 2 and 4 dB legs are switches alone on the nodes of the lumped line, with 
 
 The spirals are 141 pH (input port), 77, 109, 90, 82, 110 and 307 pH (XL1 to XL6) and 114 pH (output port), each with the leads of the floorplan below. The line's cap_cmim plates fell from 334 to 242 um2, but N2 and N4, which carry no leg, still take nearly all their capacitance from cap_cmim, and the line bits follow it:
 
-@@LINE_TABLES@@
+.. list-table:: Bits at 22.8 GHz with cap_cmim at its ends, tt otherwise, extracted core, ac bench (dB / deg of phase step)
+   :header-rows: 1
+
+   * - cap_cmim
+     - 1 dB
+     - 2 dB
+     - 4 dB
+     - 8 dB
+     - 16 dB
+   * - bcs (tt_cap_bcs)
+     - 1.07 / +0.22
+     - 2.12 / +0.02
+     - 4.10 / +0.67
+     - 8.03 / -0.93
+     - 15.92 / -0.38
+   * - typical (tt)
+     - 1.01 / +0.31
+     - 1.99 / +0.33
+     - 3.96 / +0.87
+     - 8.01 / -0.34
+     - 15.98 / +0.28
+   * - wcs (tt_cap_wcs)
+     - 0.96 / +0.33
+     - 1.87 / +0.50
+     - 3.83 / +0.99
+     - 7.97 / +0.14
+     - 16.04 / +0.90
+
+These are from the CI run named under Chain in CI (the chain's configuration for tt, the crossings configuration for the cap_cmim rows). From cap_cmim bcs to wcs the 1, 2 and 4 dB bits move 11%, 13% and 7%, where the first drawing moved them 0.3%, 8% and 6%, because the leads and the winding capacitance took over most of the line's inductance and N1 and N3 most of their capacitance, and only N2 and N4 kept theirs in cap_cmim. The pi bits move 0.06 and 0.12 dB and their phase steps 1.1 and 1.3 deg, against 0.21 and 0.64 dB and 1.7 and 3.3 deg with the old tails.
+
+.. list-table:: Bits at 22.8 GHz at the four corners and the two worst crossings, extracted core, ac bench (dB / deg of phase step)
+   :header-rows: 1
+
+   * - Corner
+     - 1 dB
+     - 2 dB
+     - 4 dB
+     - 8 dB
+     - 16 dB
+   * - tt
+     - 1.01 / +0.31
+     - 1.99 / +0.33
+     - 3.96 / +0.87
+     - 8.01 / -0.34
+     - 15.98 / +0.28
+   * - ss_hot
+     - 0.95 / +0.59
+     - 1.86 / +0.55
+     - 3.72 / +1.48
+     - 7.95 / +0.70
+     - 16.00 / +1.39
+   * - ss_cold
+     - 0.98 / +0.48
+     - 1.91 / +0.55
+     - 3.88 / +1.23
+     - 8.00 / +0.34
+     - 16.15 / +0.91
+   * - ff_cold
+     - 1.04 / +0.01
+     - 2.09 / +0.23
+     - 4.18 / +0.26
+     - 8.00 / -1.26
+     - 15.97 / -0.49
+   * - ss_cold_fastpass_high
+     - 1.06 / +0.08
+     - 2.15 / +0.23
+     - 4.23 / +0.48
+     - 8.01 / -1.86
+     - 16.04 / -1.98
+   * - ff_hot_slowpass
+     - 0.95 / +0.49
+     - 1.83 / +0.44
+     - 3.73 / +1.20
+     - 7.97 / +1.09
+     - 15.93 / +2.56
+
+These are from the same CI run. The 16 dB phase step moves -2.0 to +2.6 deg over the corners and crossings, against -4.6 to +3.4 deg with the old tails, and the line bits' spread now sets the carry steps (see Attempts on the steps and the cap_cmim term).
 
 Drawn core
 ----------
 
 ``make layout`` runs ``layout/kvga_att_core.tcl`` in Magic, which places every device from the kit's generators, paints the wires and labels the ports, and then ``layout/extblock.py`` adds the EXTBlock layer over each rppd that Magic leaves off. The RF path runs straight from IN to OUT with the line nodes in order, each pi section is mirrored about its series arm, and the replica sits under N4 among the line legs with their finger width, length and orientation. The bit drivers and gate resistors sit below a substrate tie, away from the RF path, and the pi sections' arm pins, the replica's pins and twelve ground pins sit on the RF edge. The RF ground is a plane of Metal4 and Metal5 with via arrays (see Supply, ground and leads), cut into a block, columns and a band, because a full Metal4 plane breaks the slit rule.
 
-``signoff run signoff/kvga_att_core.toml`` in the CI run: DRC 0 errors in the kit's deck, LVS match (77 devices, 24 ports), area 17,095 um2, core_range @@CORE_RANGE@@ dB at tt, ss_hot, ss_cold and ff_cold, ground_resistance @@GROUND@@ ohm, replica_line @@REPLICA@@ ohm, and the planted layout fault (replica drawn with 2.25 um fingers) caught by LVS. signoff's extraction counts 429.4 fF of wiring. The picture in ``doc/kvga_att_core_layout.png`` comes from ``make plots``. The core grew from 15,941 um2 with the ground plane's columns and the arm pins.
+``signoff run signoff/kvga_att_core.toml`` in the CI run: DRC 0 errors in the kit's deck, LVS match (77 devices, 24 ports), area 17,095 um2, core_range 30.91, 30.45, 30.94 and 31.29 dB at tt, ss_hot, ss_cold and ff_cold, ground_resistance 0.269 ohm, replica_line 0.466 ohm, and the planted layout fault (replica drawn with 2.25 um fingers) caught by LVS. signoff's extraction counts 429.4 fF of wiring. The picture in ``doc/kvga_att_core_layout.png`` comes from ``make plots``. The core grew from 15,941 um2 with the ground plane's columns and the arm pins.
 
 The bridges run at 25% contact cover, the least that leaves one contact on each column, because full contacts couple drain and source by several fF. Each column then has one contact (17 ohm in Magic's extraction rules) against three at 50%, which adds about 7% to the bridges' on-resistance, 1.1 ohm (8 dB) and 1.5 ohm (16 dB). A capacitance-only extraction doesn't see it. By estimate, not simulated, the reference state then loses about 0.1 and 0.13 dB more, so the real 8 and 16 dB bits and the code 0 gain read that much low.
 
@@ -192,7 +299,7 @@ The replica's on-resistance is REP over the replica's current, and both came fro
 
 The pMOS line's own cascode gate (PC) inside kvga_ron sinks 20 uA from VCN, which the line itself biases. That loop can't rest without current, because IRON is forced from kvga_bias and pulls the line down, and the file says so beside the device.
 
-Run: ``signoff sim signoff/genkvga.toml op --corner CORNER`` and ``signoff sim signoff/genkvga.toml ron --corner CORNER`` at the landed commit, extracted core and schematic loop. The first cut's figures are from its own op runs, schematic.
+Run: ``signoff sim signoff/genkvga.toml op --corner CORNER`` at commit 247699f and the ron rows of the CI run at that commit, extracted core and schematic loop, with the replica's own pins (see Replica lines). The first cut's figures are from its own op runs, schematic.
 
 .. list-table:: Replica on-resistance and the loop at the four corners
    :header-rows: 1
@@ -206,38 +313,38 @@ Run: ``signoff sim signoff/genkvga.toml op --corner CORNER`` and ``signoff sim s
      - Loop phase margin (deg)
    * - tt
      - 1283
-     - 1329.9
+     - 1330.9
      - 99.63
      - 0.878
-     - 50.88
-     - 60.1
+     - 50.90
+     - 60.0
    * - ss_hot
      - 1387 (+8.1%)
-     - 1354.0 (+1.81%)
+     - 1355.1 (+1.82%)
      - 99.25
-     - 0.940
-     - 51.37
+     - 0.939
+     - 51.39
      - 77.0
    * - ss_cold
      - 1359 (+5.9%)
-     - 1334.8 (+0.37%)
+     - 1336.0 (+0.38%)
      - 99.31
      - 0.926
-     - 50.97
-     - 59.9
+     - 51.00
+     - 59.8
    * - ff_cold
      - 1210 (-5.7%)
-     - 1314.8 (-1.14%)
+     - 1315.7 (-1.14%)
      - 99.91
      - 0.829
-     - 50.77
-     - 53.2
+     - 50.80
+     - 53.1
 
 Over 64 crossings (ss and ff, -40 and 85 C, VCC and VDD each at 1.08 and 1.32 V, rppd and cap_cmim together at bcs or wcs, hbt at bcs or wcs), run from a configuration of block runs that is not kept (schematic core), the replica stays within -1.67% and +1.87% of tt and the phase margin is at least 52.7 deg (worst at ff, -40 C, VDD 1.32 V). The copy of IREF alone moves -0.44% to +0.58%, against -4.8% to +4.5% in the first cut. The largest term left is the hbt corner (about 1.1% from bcs to wcs), which is VBE in the bandgap fraction and can't be fitted out without a trim. The mirror ratio moves about 0.25% with VDD and the rppd corner about 0.6% through the divider current into REP. The full sweep of ``make crossings`` (below) repeats these figures with the drawn core.
 
 A leg's resistance at 22.8 GHz, over the replica's DC on-resistance, reads 0.861 to 0.898 over the corners and crossings (0.879 at tt), about 2% lower cold than hot, in block runs of one leg and the replica that are not kept. So the legs move about ±2% even with an exact replica. REP stays at 51 mV, because a larger REP moves the replica further from the legs' small-signal resistance.
 
-The stage currents moved a little, because the stage copy is now drain-matched too: +2% at ss_hot, +1.6% at ss_cold, -2.5% at ff_cold, unchanged at tt (3.18 mA). The stage mirror keeps 148 mV of headroom at ss_cold. The VCC current at code 0 at tt is 7.37 mA (op bench).
+The stage currents moved a little, because the stage copy is now drain-matched too: +2% at ss_hot, +1.6% at ss_cold, -2.5% at ff_cold, unchanged at tt (3.18 mA). The stage mirror keeps 148 mV of headroom at ss_cold. The VCC current at code 0 at tt is 7.34 mA (op bench).
 
 Wake, from block transients of kvga_bias, kvga_ron and kvga_att that are not kept: IRON settles within 0.5% in 9.5 to 14.9 ns and VBIAS within 1.5 mV in 13.5 to 21 ns. VG comes within 3 mV of its target at 59.5, 40.0, 34.7 and 50.1 ns (tt, ss_hot, ss_cold, ff_cold), against a block budget of 60 ns, so tt has only 0.5 ns in hand. The whole chain's wake row is in the CI table below. VG is held at VDD while EN is low, and the power-down current at ff and 85 C is 0.34 uA.
 
@@ -246,7 +353,7 @@ Mismatch of the replica, over 20 fixed seeds (1 to 20) at tt, from a configurati
 Operating point at the four corners
 -----------------------------------
 
-Run: ``signoff sim signoff/genkvga.toml op --corner CORNER`` at the landed commit (chain enabled at code 0, extracted core).
+Run: ``signoff sim signoff/genkvga.toml op --corner CORNER`` at commit 247699f (chain enabled at code 0, extracted core). The op bench reads VCC alone, without VDD, whose 1.18 mA the wake bench's supply row adds.
 
 .. list-table::
    :header-rows: 1
@@ -258,28 +365,28 @@ Run: ``signoff sim signoff/genkvga.toml op --corner CORNER`` at the landed commi
      - VCC current (mA)
      - VCC minus VBIAS (mV)
    * - tt
-     - 3.18, 3.18
+     - 3.16, 3.16
      - 0.755
      - 99.6
-     - 7.37
+     - 7.34
      - 326
    * - ss_hot
-     - 2.93, 2.93
-     - 0.716
+     - 2.92, 2.92
+     - 0.715
      - 99.3
-     - 6.84
+     - 6.82
      - 223
    * - ss_cold
-     - 2.80, 2.79
-     - 0.680
+     - 2.78, 2.78
+     - 0.679
      - 99.3
-     - 6.52
+     - 6.50
      - 148
    * - ff_cold
-     - 3.49, 3.49
+     - 3.46, 3.46
      - 0.781
      - 99.9
-     - 8.02
+     - 7.95
      - 413
 
 The stage currents follow the reference with a ratio of 4.1 to 4.5, above the device ratio of 4, because the Nx=4 stages heat more than the reference. The stage mirror's pMOS output (XMPO) has 148 mV at ss_cold against a VDSAT of about 127 mV.
@@ -287,50 +394,50 @@ The stage currents follow the reference with a ratio of 4.1 to 4.5, above the de
 Chain in CI
 -----------
 
-The CI run of ``.ci/run`` at commit ca167f6 in a fresh clone, on 8 cores, gives the figures of every locked row at the four corners, all on the extracted core with its fingers merged. The README's table and the datasheet list them. At the corners they are the same as in the earlier CI run with signoff's finger-by-finger extraction. The ac bench reads:
+The CI run of ``.ci/run`` at commit 247699f in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, on 8 cores, gives the figures of every locked row at the four corners, all on the extracted core with the package in every bench and the leads in kvga_att. All three configurations ended in SIGNOFF PASS and the three planted faults of the chain and the layout fault of the core were caught. The README's table and the datasheet list the rows. The ac bench reads:
 
 .. list-table:: ac bench, whole chain, extracted core, CI run
    :header-rows: 1
 
-   * - Run
-     - Steps in range
+   * - Corner
+     - Steps
      - Range (dB)
      - RMS error (dB)
      - RMS phase (deg)
-     - Code 0 gain (dB)
+     - Code 0 gain, 23.6 GHz (dB)
      - Match (dB)
    * - tt
      - 31
-     - 30.94
-     - 0.201
-     - 1.77
-     - 13.36
-     - -9.86
+     - 30.91
+     - 0.120
+     - 1.40
+     - 11.90
+     - -9.70
    * - ss_hot
-     - 28
-     - 31.15
-     - 0.387
-     - 4.32
-     - 10.92
-     - -10.03
+     - 31
+     - 30.49
+     - 0.350
+     - 3.06
+     - 9.17
+     - -9.50
    * - ss_cold
      - 31
-     - 31.38
-     - 0.469
-     - 3.02
-     - 13.22
-     - -9.95
+     - 30.95
+     - 0.164
+     - 2.36
+     - 11.59
+     - -9.60
    * - ff_cold
-     - 29
-     - 30.47
-     - 0.436
-     - 4.59
-     - 16.03
-     - -9.35
+     - 31
+     - 31.25
+     - 0.260
+     - 1.98
+     - 14.87
+     - -9.86
 
-The steps row is judged at tt only. At ss_hot and ff_cold the steps into codes 8, 16 and 24 fall outside 0.5 to 1.5 dB, where the pi bits' corner spread lands.
+Every step holds at every corner, which the project's row ``steps_every_corner`` now asks. The other rows read: K at least 4.95 and abs(delta) at most 0.788 (0.5 nH), K at least 4.95 with 0 and 1 nH of supply inductance, loop phase margin 60.0, 77.0, 59.8 and 53.1 deg, idle ringing at most 0.0015 mV, wake 34.3, 26.5, 29.5 and 44.2 ns, no failed function check, 8.63 mA from VCC and VDD at code 0 at tt, and 0.343 uA from VCC and IREF with EN low at ff and 85 C. The P1dB stretch row reads -10.04 dBm at tt, under its -10 dBm, and stands on the pending list.
 
-Mismatch samples at tt (the CI run at commit ca167f6, fixed seeds 1 to 10, read from its sample folders with ``scripts/sparams.py``). Every sample keeps 31 steps. The attenuation error is recorded beside the phase error, because only the phase error has a row. With the merged extraction each transistor of the core takes one draw for all its copies, so these samples differ from those of the earlier CI run, whose worst read 0.345 dB and 3.36 deg.
+Mismatch samples at tt (the same CI run, fixed seeds 1 to 10, read from its sample folders with ``scripts/sparams.py``). Every sample keeps 31 steps. The attenuation error is recorded beside the phase error, because only the phase error has a row.
 
 .. list-table:: ac bench, fixed-seed mismatch samples at tt, extracted core, CI run
    :header-rows: 1
@@ -340,47 +447,45 @@ Mismatch samples at tt (the CI run at commit ca167f6, fixed seeds 1 to 10, read 
      - RMS phase (deg)
      - Range (dB)
    * - 1
-     - 0.169
-     - 2.11
-     - 30.78
+     - 0.295
+     - 1.85
+     - 31.35
    * - 2
-     - 0.251
-     - 1.86
-     - 31.00
+     - 0.125
+     - 1.53
+     - 30.97
    * - 3
-     - 0.357
-     - 2.94
-     - 31.15
-   * - 4
-     - 0.136
-     - 1.83
-     - 30.74
-   * - 5
-     - 0.170
-     - 1.84
-     - 30.86
-   * - 6
-     - 0.329
-     - 2.71
-     - 31.13
-   * - 7
-     - 0.173
-     - 1.60
-     - 30.87
-   * - 8
-     - 0.167
-     - 1.41
-     - 30.89
-   * - 9
-     - 0.130
-     - 2.29
+     - 0.179
+     - 1.90
      - 30.78
+   * - 4
+     - 0.118
+     - 1.57
+     - 30.90
+   * - 5
+     - 0.153
+     - 1.05
+     - 30.87
+   * - 6
+     - 0.213
+     - 2.05
+     - 30.70
+   * - 7
+     - 0.158
+     - 1.23
+     - 31.11
+   * - 8
+     - 0.249
+     - 1.39
+     - 31.30
+   * - 9
+     - 0.208
+     - 2.05
+     - 30.72
    * - 10
-     - 0.123
-     - 2.92
-     - 30.75
-
-The worst sample reads 0.357 dB, against 0.826 dB (sample 7) with the first cut's loop. The transient rows read 33.1, 25.0, 29.1 and 30.1 ns of wake, 0.00076, 0.00021, 0.00076 and 0.00100 mV of idle ringing and no failed function check at tt, ss_hot, ss_cold and ff_cold, 7.47 mA of VCC current at code 0 at tt, and 0.343 uA with EN low at ff and 85 C.
+     - 0.209
+     - 1.24
+     - 31.21
 
 Crossings
 ---------
@@ -522,11 +627,11 @@ With rppd alone at either end, each pi bit stays within 0.03 dB of its typical v
 Real-number model
 -----------------
 
-``model/kvga_model.sv`` gives each state's S21 at 22.0, 22.8 and 23.6 GHz, a quadratic through them in frequency, and a wake factor 1 - exp(-(t - t_EN - delay)/tau). The model bench (``scripts/model_bench.py``) makes its own runs at each corner: the ac sweep of the 32 codes at the three frequencies, then one transient of the chain (trapezoidal, 1 ps at most) from the enable edge, 40 ns at code 0 for the wake and 5 ns for each other code, 196 ns in all, at 22.8 GHz and -30 dBm. It fits tau and the delay to the rise of the wake, writes the parameter file, runs the model in Icarus with the same stimulus, and prints the largest difference in dB over the 32 states, each level taken 4.0 to 4.95 ns into its slot.
+``model/kvga_model.sv`` gives each state's S21 at 22.0, 22.8 and 23.6 GHz, a quadratic through them in frequency, and a wake factor 1 - exp(-(t - t_EN - delay)/tau). A run whose en is high at time zero starts at the enabled operating point, with the wake complete, and a parameter file whose wake line is ``0 0`` holds gains only and refuses an enable edge. The model bench (``scripts/model_bench.py``) makes its own runs at each corner: the ac sweep of the 32 codes at the three frequencies, then one transient of the chain (trapezoidal, 1 ps at most) from the enabled operating point that walks the codes in Gray order, one bit a slot, 3 ns a slot and 5 ns after a change of A3 or A4, 102 ns in all, at 22.8 GHz and -40 dBm. It writes the gains into a parameter file with no wake, runs the model in Icarus on the same stimulus, and prints the largest difference in dB over the 32 states, each level taken over the last 1 ns of its slot, less the 50 ps edge. The wake of the model is fitted by the wake bench's post script, to code 0's envelope over the first 40 ns after the enable edge, and printed beside the wake time (wake_tau_ns, wake_delay_ns), so it still comes from a run that CI makes at the same corner.
 
-Run: ``signoff sim signoff/genkvga.toml model --corner CORNER --samples 0`` at the landed commit, extracted core.
+Run: the CI run named under Chain in CI, extracted core.
 
-.. list-table::
+.. list-table:: Model against transistors, and the model's wake from the wake bench
    :header-rows: 1
 
    * - Corner
@@ -534,37 +639,37 @@ Run: ``signoff sim signoff/genkvga.toml model --corner CORNER --samples 0`` at t
      - Worst code
      - tau (ns)
      - Delay (ns)
-     - Run time
+     - Model bench run (min)
    * - tt
-     - 0.154
-     - 16
-     - 1.91
-     - 7.43
-     - 11.4 min
+     - 0.184
+     - 6
+     - 0.89
+     - 12.09
+     - 7.2
    * - ss_hot
-     - 0.156
-     - 16
-     - 2.05
-     - 9.20
-     - 15.4 min
+     - 0.189
+     - 20
+     - 1.45
+     - 12.47
+     - 6.8
    * - ss_cold
-     - 0.193
-     - 24
-     - 2.14
-     - 10.51
-     - 24.6 min
+     - 0.285
+     - 20
+     - 1.79
+     - 13.30
+     - 7.0
    * - ff_cold
-     - 0.178
-     - 16
-     - 1.71
-     - 6.02
-     - 15.7 min
+     - 0.190
+     - 6
+     - 0.52
+     - 11.99
+     - 6.3
 
-The ss_cold run simulated signoff's own finger-by-finger extraction before the fingers were merged, which gives the same figures (see Extraction with merged fingers) in about twice the time. The ss_hot and ff_cold runs shared the machine with other runs. The schematic core at tt gave 0.201 dB.
+In the first CI run of this design, with the walk at -30 dBm, every code read 0.1 to 0.2 dB below the model in the same direction, which is compression, and the row read 0.24 to 0.43 dB. What is left at -40 dBm is settling: code 6 follows the 4 dB bit's change in a 3 ns slot and code 20 the 8 dB bit's in a 5 ns slot. ss_cold is the tightest, 0.015 dB inside the row.
 
-Most of the difference is compression that a linear model can't carry. At -30 dBm the transistors read 0.07 to 0.15 dB below .ac, a little more with the 8 and 16 dB sections in, and in one -40 dBm transient (schematic, tt) the same states agreed within about 0.02 dB. Code 16 is still moving about 0.03 dB/ns at the end of its slot, which is worth about 0.05 dB. The chain's wake rises with a time constant of about 2 ns, overshoots about 0.4 dB near 20 ns and then settles over tens of ns, which one pole does not follow. The fitted model therefore settles within 0.5 dB about 13 ns after the edge at tt, while the wake row reads 33 ns, and the datasheet says to size the hold from the wake row.
+The single pole follows only the first rise of the wake. The chain then overshoots and settles over tens of ns, so the fitted model comes within 0.5 dB long before the wake row's figure. Use the wake row, not the model, to choose the hold.
 
-The planted fault draws the first stage's feedback resistor RF1 11.7 um long in place of 1.17 um. The gain rises and the input no longer matches, which the model's parameters carry: at tt the ac bench gave a code 0 gain of 18.92 dB against 13.36 dB and a match of -3.29 dB against -9.86 dB, so the match row catches it. RF2 drawn ten times too long was tried first. It raised the gain to 20.07 dB but left the match at -9.69 dB, so only the steps and RMS error rows moved, and it was not kept.
+The planted fault draws the first stage's feedback resistor RF1 with a length of 11.7 um in the schematic in place of 1.17 um. The gain rises and the input no longer matches, which the model's parameters carry, and the match row catches it at every corner (the faults check of the CI run). RF2 drawn ten times too long was tried first. It raised the gain but left the match at -9.69 dB, so only the steps and RMS error rows moved, and it was not kept.
 
 Wake sequencer
 --------------
@@ -580,72 +685,13 @@ en is asynchronous. Its fall clears the synchroniser at once, so the next state 
 Records outside CI
 ------------------
 
-Each is a make target that runs outside CI, on the extracted core, with at most two simulations at a time.
+Each is a make target that runs outside CI, on the extracted core, with at most two simulations at a time, at commit 247699f unless said otherwise.
 
-``make p1db-corners`` runs the p1db bench at the four locked corners (12.9 minutes). The stretch row asks for -10 dBm at tt only.
+``make p1db-corners`` runs the p1db bench at the four locked corners. The stretch row asks for -10 dBm at tt only. @@P1DB@@
 
-.. list-table::
-   :header-rows: 1
+``make mismatch-yield`` runs the ac bench at tt with fixed seeds 1 to 300 (71 minutes) and reads every sample with the project's own S-parameter code. It was run on the first drawing of the core, before the ground plane, the arm inductors and the leads, and not on this design: 291 of the 300 samples met every ac row at once (yield 0.97). The failing samples were 18, 231 and 236 (a step out of 0.5 to 1.5 dB only), 35, 122, 124 and 200 (RMS error 0.50 to 0.64 dB only), and 132 and 186 (steps, RMS error 0.66 and 0.65 dB, and RMS phase 5.55 and 5.16 deg). Every sample that missed the RMS error had a range of 31.4 to 31.7 dB, which points to a common scale of the bits, such as the replica's own mismatch, but the cause was not traced. The ten samples of CI on this design read at most 0.295 dB and 2.05 deg (Chain in CI). The record stands on the pending list until it is run again. With the merged extraction each transistor of the core takes one mismatch draw for all its copies, with the kit's sigma for its whole area.
 
-   * - Corner
-     - Output P1dB at 22.8 GHz (dBm)
-   * - tt
-     - -7.26
-   * - ss_hot
-     - -10.46
-   * - ss_cold
-     - -9.10
-   * - ff_cold
-     - -4.07
-
-ss_hot is 0.46 dB below the stretch figure, because its stages run at the lowest supply and the hottest temperature.
-
-``make mismatch-yield`` runs the ac bench at tt with fixed seeds 1 to 300 (71 minutes) and reads every sample with the project's own S-parameter code. 291 of the 300 samples meet every ac row at once (yield 0.97). The make target exits 1, because ``signoff sim`` judges the mismatch phase row over all 300 samples and two of them miss it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - Mean
-     - Sigma
-     - Worst (sample)
-   * - steps of 0.5 to 1.5 dB
-     - at least 31
-     - 30.98
-     - 0.162
-     - 29 (231)
-   * - range (dB)
-     - at least 30
-     - 30.94
-     - 0.222
-     - 30.39 (231)
-   * - RMS attenuation error (dB)
-     - at most 0.5
-     - 0.241
-     - 0.098
-     - 0.657 (132)
-   * - RMS phase error (deg)
-     - at most 5
-     - 2.30
-     - 0.74
-     - 5.55 (132)
-   * - code 0 gain at 23.6 GHz (dB)
-     - at least 3
-     - 13.47
-     - 0.90
-     - 9.37 (169)
-   * - worse of S11 and S22 (dB)
-     - at most -8
-     - -9.86
-     - 0.079
-     - -9.52 (117)
-
-The failing samples are 18, 231 and 236 (a step out of 0.5 to 1.5 dB only), 35, 122, 124 and 200 (RMS error 0.50 to 0.64 dB only), and 132 and 186 (steps, RMS error 0.66 and 0.65 dB, and RMS phase 5.55 and 5.16 deg). In samples 18 and 231 the step from code 7 to 8 reads 1.53 and 1.62 dB. In sample 132 the line bits read about 1.1 dB a step (7.70 dB at code 7), so the steps into 8 and 16 read 0.59 and 0.47 dB. Every sample that misses the RMS error has a range of 31.4 to 31.7 dB, which points to a common scale of the bits, such as the replica's own mismatch (2.68% sigma, on the pending list), but the cause was not traced and no fix was tried. The mismatch phase row holds at its ten locked samples in CI. The miss over 300 samples stands on the pending list.
-
-Run with the merged extraction, each transistor of the core takes one mismatch draw for all its copies, with the kit's sigma for its whole area.
-
-``make noise``, ``make iref`` and ``make switch`` give the datasheet's noise figure, IREF sensitivity and switch figures, each from ``signoff sim`` of a configuration that ``scripts/records.py`` writes into ``build/records/`` (noise 14 s, IREF 1.7 minutes, switch 12 s). The noise figure at code 0 reads 4.71 dB at tt and 3.45 to 5.88 dB over the corners at 22.8 GHz. A 6 dB pi pad at 290 K reads 6.02 dB through the same script, and at code 31 the figure agrees with a passive 31 dB behind the amplifier (17.8 dB at tt). With IREF 1% high the replica falls 0.95% and the RMS error at tt rises by 0.035 dB, and with IREF 1% low it rises 0.97% and the error falls by 0.032 dB. The switch deck measures ten 2 um fingers fed through 5 kohm, Ron at 1 MHz with the channel at 0 V and the gate at the corner's VG from the chain, and Coff at 22.8 GHz with the gate at 0 V. Its first version ran ``ac lin 2 1meg 22.8g``, which gave only the 1 MHz point, and it now runs two analyses of one frequency each.
+``make noise``, ``make iref`` and ``make switch`` give the datasheet's noise figure, IREF sensitivity and switch figures, each from ``signoff sim`` of a configuration that ``scripts/records.py`` writes into ``build/records/``. The noise figure at code 0 reads 4.71 dB at tt and 3.45 to 5.89 dB over the corners at 22.8 GHz. With IREF 1% high the replica falls 0.95% and the RMS error at tt falls by 0.015 dB, and with IREF 1% low it rises 0.97% and the error rises by 0.040 dB. The switch deck measures ten 2 um fingers fed through 5 kohm, Ron at 1 MHz with the channel at 0 V and the gate at the corner's VG from the chain, and Coff at 22.8 GHz with the gate at 0 V: 223 to 238 fs over the corners.
 
 Attempts on the RMS attenuation error
 -------------------------------------
@@ -673,7 +719,7 @@ Plan targets not reached
 These are targets of the plan, not rows of the specification. Each stands on the pending list with its best figure.
 
 - The replica's mismatch is 2.68% sigma against 1.5% (``Constant-Ron loop``), measured before the replica's own pins.
-- The design aims at 0.35 dB and 3.5 deg RMS at every corner and crossing. @@AIM@@
+- The design aims at 0.35 dB and 3.5 deg RMS at every corner and crossing. At the locked corners the worst figures are 0.350 dB and 3.06 deg (ss_hot), at the six crossings of the CI configuration 0.365 dB and 3.81 deg (ff_hot_slowpass), and over the full sweep those under Crossings.
 - The bits sit within 0.4% of their weights at tt, but the 1 and 4 dB phase steps read 0.35 and 1.04 deg at 22.8 GHz against budgets of 0.2 and 0.5 deg.
 - kvga_att's input return loss between 50 ohm ports is 11.9 dB at worst (code 18, 22.8 GHz, tt) against 17 dB. The line was trimmed for the bits, and the chain's match row holds.
 
@@ -790,50 +836,57 @@ Benches after the CPU cut
 CI time
 -------
 
-The first two CI runs of the schematic chain took 15.1 and 21.9 minutes on 8 cores (103 and 143 CPU-minutes). With the drawn core simulated finger by finger, the CI run took 57.2 minutes, because the idle and wake benches took 32 to 37 minutes a corner.
+CI must fit a machine with 2 cores within its two-hour limit, so the chain's configuration is held to 160 CPU-minutes of runs and .ci/run to 25 minutes on 8 cores. The last CI run of the drawn core before this work took 46.1 minutes, with about 250 CPU-minutes of runs (wake 70, idle 62, model 66, function 30). The benches were cut to what their rows need: the wake bench stops at 151 ns, where its window ends (the enable edge at 0.975 ns), and fits the model's wake itself; the idle bench starts from the enabled operating point, steps the codes at 5 ns and reads 35 to 85 ns; the function bench holds for 8 cycles, past the slowest wake, and holds code 0 for 10 ns after the release; the model bench walks the codes in Gray order from the enabled operating point, with no wake transient of its own; and the p1db bench steps from -40 to -14 dBm in seven runs in place of twelve. The drawn core's and the crossings' configurations and the tests now run side by side before the chain's, which takes every core.
 
-With the fingers merged (see Extraction with merged fingers), the model bench, the sequencer's testbench and flow, and the third planted fault added, the CI run of ``.ci/run`` at commit ca167f6, in a fresh clone beside a read-only copy of the shared documents with an empty HOME on 8 cores, took 46.1 minutes (2,767 s) and was green. A second run at commit 0b5bc30, which changed only documents, took 45.4 minutes (2,726 s) with the same verdicts, 213 tests passed. The chain's configuration took 41.5 minutes for its rows and 1.6 minutes for its faults, the crossings configuration 51 s and the drawn core's configuration about 30 s. The rest is the installs, the build and the tests.
+The first CI run of this design (at commit 51264b1) took 29.2 minutes, with 163.0 CPU-minutes of the chain's runs, and failed its function and model rows at ss_cold (see the design failures). The CI run named under Chain in CI, at commit 247699f, in a fresh clone beside a read-only copy of the shared documents with an empty HOME on 8 cores, took 20.3 minutes (1,219 s) and was green, and the chain's runs added up to 124.5 CPU-minutes. The short configurations and the tests took 1.6 minutes, the chain's rows 17.3 minutes and its faults 1.1 minutes, and the rest is the installs and the build. The sums are of each run's time from its folder, the first file written to the last. The runs were faster than in the first run of this design (wake 11.5 to 12.2 minutes against 14.3 to 16.3). The cause was not traced: between the two runs the design changed only in the DC returns of the tails and the line, the leads of the arm spirals and the 8 dB legs, and the first run's machine carried a few runs of about 10 s beside it.
 
-signoff starts the runs in the order of the rows of the locked limits, eight at a time. The timeline of the chain's runs, from their folders:
-
-.. list-table::
+.. list-table:: Timeline of the chain's runs in that CI run, from their folders
    :header-rows: 1
 
    * - Bench
      - Starts (min)
      - Ends (min)
      - Each run (min)
-   * - ac, 4 corners and 10 samples, stability, ron
-     - 0 to 3.1
-     - 0.6 to 3.5
-     - 0.1 to 0.9
-   * - function, 4 corners
-     - 0
-     - 7.8
-     - 7.7
-   * - idle, 4 corners
-     - 3.1
-     - 18.0 to 20.4
-     - 14.8 to 17.0
+     - Sum (CPU-min)
    * - wake, 4 corners
-     - 7.7
-     - 24.8 to 25.1
-     - 17.1 to 17.2
-   * - p1db, tt
-     - 18.0
-     - 24.8
-     - 6.8
+     - 0
+     - 11.5 to 12.2
+     - 11.5 to 12.2
+     - 47.2
    * - model, 4 corners
-     - 18.8 to 24.8
-     - 35.0 to 41.5
-     - 16.0 to 17.1
-   * - logic, flow
-     - 24.8
-     - 26.9
-     - 0.1, 2.0
+     - 0
+     - 6.3 to 7.2
+     - 6.3 to 7.2
+     - 27.3
+   * - idle, 4 corners
+     - 6.3 to 7.3
+     - 11.7 to 12.5
+     - 4.8 to 5.5
+     - 20.9
+   * - function, 4 corners
+     - 11.5 to 11.8
+     - 14.4 to 14.8
+     - 2.9 to 3.1
+     - 11.9
+   * - ac, 4 corners and 10 samples
+     - 12.0 to 13.5
+     - 12.5 to 14.0
+     - 0.4 to 0.6
+     - 6.2
+   * - stability, 4 corners at 0, 0.5 and 1 nH
+     - 13.7 to 14.8
+     - 14.1 to 15.4
+     - 0.4 to 0.7
+     - 5.9
+   * - p1db, tt
+     - 14.2
+     - 17.3
+     - 3.0
+     - 3.0
+   * - flow, logic, ron, powerdown
+     - 14.1 to 14.3
+     - 14.1 to 16.0
+     - 0 to 1.6
+     - 2.0
 
-So the function, wake and model runs form a chain of about 41 minutes, and the last model run waits for a slot until the p1db run ends. Each run takes about 1.5 times as long with eight on the machine as alone (the wake bench at tt took 11.5 minutes alone and 17.1 in CI, a 10 ns probe of it 38.7 and 57.5 s), so the eight cores give about five runs' worth. The 16 transient runs of about 15 to 17 minutes each then need at least two waves, about 34 minutes, before the short runs and the other configurations.
-
-These steps were tried toward the 30-minute aim. The merged extraction took the transient runs to a third of their time, the same figures. Putting the longest benches first in the configuration changed nothing, because signoff orders the runs by the locked rows. Trapezoidal integration in place of gear on the 10 ns probe needed the same Newton iterations (12,782 against 12,845 for 5,048 time points), and KLU in place of the sparse solver gave no gain (43.7 against 44.3 s), because the model evaluation takes three quarters of the time (40% in the PSP model of the MOS devices, most of the rest in the bipolar models and the maths library). The steps per run are set by the benches' 1 and 2 ps limits and their lengths, and the devices per step by the design, so no further cut was found that keeps the benches as they are. The CI time stands on the pending list with its figure.
-
-The sweep of ``make crossings`` took about 23 minutes on 8 cores, with other runs on the machine. ``make mismatch-yield`` took 71 minutes and ``make p1db-corners`` 12.9 minutes, both at two runs at a time.
+On 2 cores the same 124.5 CPU-minutes take about an hour, inside the two-hour limit. ``make crossings`` took @@XTIME@@ minutes on 8 cores beside other records.

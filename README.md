@@ -1,6 +1,6 @@
 # genkvga
 
-genkvga is a 5-bit K-band variable-gain amplifier for one channel of a 22.0 to 23.6 GHz phased-array transceiver in IHP SG13G2. Two npn13G2 common-emitter stages with RC feedback give about 12 dB of gain between 50 ohm ports at tt (@@GAINRUN@@), and a step attenuator takes it down in 1 dB steps over 31 dB. The 8 and 16 dB bits are pi sections whose shunt legs end in cap_cmim tail capacitors, which cancel the phase step of the large switches. The 1, 2 and 4 dB bits are switches alone on the nodes of a lumped line. Every switch gate swings to VG, which a replica loop sets so that the switches hold an absolute on-resistance over process, supply and temperature. A wake sequencer (SystemVerilog) holds the attenuator at 31 dB while the channel wakes from power-down.
+genkvga is a 5-bit K-band variable-gain amplifier for one channel of a 22.0 to 23.6 GHz phased-array transceiver in IHP SG13G2. Two npn13G2 common-emitter stages with RC feedback give about 12 dB of gain between 50 ohm ports at tt (code 0, 23.6 GHz, CI run below), and a step attenuator takes it down in 1 dB steps over 31 dB. The 8 and 16 dB bits are pi sections whose shunt legs end in cap_cmim tail capacitors, which cancel the phase step of the large switches. The 1, 2 and 4 dB bits are switches alone on the nodes of a lumped line. Every switch gate swings to VG, which a replica loop sets so that the switches hold an absolute on-resistance over process, supply and temperature. A wake sequencer (SystemVerilog) holds the attenuator at 31 dB while the channel wakes from power-down.
 
 ```
               VCC          VCC
@@ -25,34 +25,37 @@ RFIN --LIN--[ Q1 ---Cc--- Q2 ]--Co--[ 8 dB pi | L | legs 4, -, 4+2, -, 2+1 dB on
 
 ## Results
 
-The attenuator core is drawn (`layout/kvga_att_core.tcl`, 15,941 um2, picture in `doc/kvga_att_core_layout.png`), and every figure below is simulated with its extracted netlist (capacitance only) and the other blocks as schematics. The figures are from one CI run of `.ci/run` in a fresh clone on 8 cores, at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the slow or fast resistors, capacitors and bipolars at the extremes. In that run the chain's configuration and the drawn core's configuration ended in SIGNOFF PASS, and the crossings configuration in SIGNOFF OPEN, because its RMS phase at one crossing is on the pending list (`signoff/pending`). The datasheet (`doc/datasheet.rst`) gives every row with its source.
+The attenuator core is drawn (`layout/kvga_att_core.tcl`, 17,095 um2, picture in `doc/kvga_att_core_layout.png`), and every figure below is simulated with its extracted netlist (capacitance only, with the kit's device capacitance) and the other blocks as schematics. Every bench feeds VCC and VDD through a package of 0.5 nH and 0.2 ohm, and kvga_att carries the leads to its spirals as estimated wire loads. The figures are from one CI run of `.ci/run` at commit 247699f in a fresh clone on 8 cores, at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the slow or fast resistors, capacitors and bipolars at the extremes. In that run all three configurations (the chain, its crossings and the drawn core) ended in SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives every row with its source.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Steps of 0.5 to 1.5 dB at 22.8 GHz | at least 31 | 31 | | | | met (tt only) |
-| Attenuation range (dB) | at least 30 | 30.94 | 31.15 | 31.38 | 30.47 | met |
-| RMS attenuation error (dB) | at most 0.5 | 0.201 | 0.387 | 0.469 | 0.436 | met |
-| RMS phase error (deg) | at most 5 | 1.77 | 4.32 | 3.02 | 4.59 | met |
-| RMS phase error, 10 mismatch samples (deg) | at most 5 | 2.94 at worst | | | | met |
-| Code 0 gain at 23.6 GHz (dB) | at least 3 | 13.36 | 10.92 | 13.22 | 16.03 | met |
-| Worse of S11 and S22, all states (dB) | at most -8 | -9.86 | -10.03 | -9.95 | -9.35 | met |
-| Least Rollett K, 1 to 50 GHz | at least 1 | 4.50 | 5.35 | 4.49 | 3.92 | met |
-| Largest abs(delta), 1 to 50 GHz | at most 1 | 0.801 | 0.776 | 0.782 | 0.824 | met |
-| Constant-Ron loop phase margin (deg) | at least 45 | 60.1 | 77.0 | 59.9 | 53.2 | met |
-| Idle ringing, 150 to 200 ns (mV) | at most 1 | 0.00076 | 0.00021 | 0.00076 | 0.00100 | met |
-| Wake time (ns) | at most 100 | 33.1 | 25.0 | 29.1 | 30.1 | met |
+| Steps of 0.5 to 1.5 dB at 22.8 GHz | at least 31 | 31 | 31 | 31 | 31 | met (the specification's row is tt only) |
+| Attenuation range (dB) | at least 30 | 30.91 | 30.49 | 30.95 | 31.25 | met |
+| RMS attenuation error (dB) | at most 0.5 | 0.120 | 0.350 | 0.164 | 0.260 | met |
+| RMS phase error (deg) | at most 5 | 1.40 | 3.06 | 2.36 | 1.98 | met |
+| RMS phase error, 10 mismatch samples (deg) | at most 5 | 2.05 at worst | | | | met |
+| Code 0 gain at 23.6 GHz (dB) | at least 3 | 11.90 | 9.17 | 11.59 | 14.87 | met |
+| Worse of S11 and S22, all states (dB) | at most -8 | -9.70 | -9.50 | -9.60 | -9.86 | met |
+| Least Rollett K, 1 to 50 GHz, 0.5 nH package | at least 1 | 5.88 | 7.16 | 5.89 | 4.96 | met |
+| Least Rollett K, 0 and 1 nH package | at least 1 | 5.87 | 7.15 | 5.89 | 4.95 | met |
+| Largest abs(delta), 1 to 50 GHz | at most 1 | 0.769 | 0.748 | 0.752 | 0.788 | met |
+| Constant-Ron loop phase margin (deg) | at least 45 | 60.0 | 77.0 | 59.8 | 53.1 | met |
+| Idle ringing, 35 to 85 ns (mV) | at most 1 | 0.0012 | 0.0004 | 0.0012 | 0.0015 | met |
+| Wake time (ns) | at most 100 | 34.3 | 26.5 | 29.5 | 44.2 | met |
 | Function checks failed | 0 | 0 | 0 | 0 | 0 | met |
-| VCC current, code 0 (mA) | at most 13 | 7.47 | | | | met (tt only) |
-| Output P1dB at 22.8 GHz (dBm), stretch | at least -10 | -7.26 | | | | met (tt only) |
+| VCC plus VDD current, code 0 (mA) | at most 13 | 8.63 | | | | met (tt only) |
+| Output P1dB at 22.8 GHz (dBm), stretch | at least -10 | -10.04 | | | | missed by 0.04 dB, pending (tt only) |
 | VCC plus IREF current, EN low (uA), stretch | at most 2 | | | | 0.343 at 85 C | met (fast process, 85 C) |
-| Model against transistors at 22.8 GHz, 32 states (dB) | at most 0.3 | 0.154 | 0.156 | 0.193 | 0.178 | met |
+| Model against transistors at 22.8 GHz, 32 states (dB) | at most 0.3 | 0.184 | 0.189 | 0.285 | 0.190 | met |
 | Sequencer testbench failures, reset unknowns | 0, 0 | 0, 0 | | | | met (RTL) |
 | Sequencer routed: violations, setup and hold slack (ns) | 0, at least 0 | 0, 2.350, 0.125 | | | | met (slow and fast Liberty corners, 5% derate) |
-| Core range, drawn core alone (dB) | at least 30 | 30.90 | 31.02 | 31.29 | 30.61 | met |
+| Core range, drawn core alone (dB) | at least 30 | 30.91 | 30.45 | 30.94 | 31.29 | met |
+| Core ground, worst path to a pin (ohm) | at most 0.3 | 0.269 | | | | met (typical metal) |
+| Replica's source line (ohm) | at most 0.5 | 0.466 | | | | met (typical metal) |
 
-The last row is the drawn core's own configuration (`signoff/kvga_att_core.toml`: DRC, LVS, extraction and the range of the core with its inductors between 50 ohm ports). The crossings configuration (`signoff/genkvga_crossings.toml`) runs the ac bench at six crossings of process, supply, temperature and the passives, at the same limits. Its RMS phase reads 5.11 deg at ss and -40 C with the supplies at 1.32 V and every passive at bcs, and is pending. The three planted faults of the chain (bit lines swapped at the core, the first stage's feedback resistor drawn ten times too long, the sequencer's latched code not reset) and the core's layout fault (replica fingers drawn wider) were each caught in that run. `doc/design_notes.rst` gives these runs, the records that are too long for CI, and every attempt on a missed figure.
+The last three rows are the drawn core's own configuration (`signoff/kvga_att_core.toml`: DRC, LVS, extraction, the range of the core with its inductors between 50 ohm ports, and Magic's resistance extraction of its ground and the replica's line). The crossings configuration (`signoff/genkvga_crossings.toml`) runs the ac bench at six crossings of process, supply, temperature and the passives with the range, RMS error, RMS phase, gain, match and steps rows: at worst 30.44 dB, 0.365 dB and 3.81 deg (ff, 85 C, 1.08 V, passives at wcs), with every step held. The three planted faults of the chain (bit lines swapped at the core, the first stage's feedback resistor drawn ten times too long, the sequencer's latched code not reset) and the core's layout fault (replica fingers drawn wider) were each caught in that run. `doc/design_notes.rst` gives these runs, the records that are too long for CI, and every attempt on a missed figure.
 
-That CI run took 46.1 minutes, past the 30 minutes that CI aims at (see the design notes).
+That CI run took 20.3 minutes on 8 cores, and the chain's runs added up to 124.5 CPU-minutes (see the design notes, CI time).
 
 ## Ports
 
@@ -92,7 +95,7 @@ Set up the Python packages and print the 32-state table at the typical corner:
     python3 -m pip install pytest numpy
     make table
 
-Run what CI runs (the build, which draws the core into `build/`, the tests of the measurement code, then `signoff run` on every configuration in `signoff/` and the pending list):
+Run what CI runs (the build, which draws the core into `build/`, then the tests of the measurement code beside `signoff run` of the drawn core's and the crossings' configurations, then `signoff run` of the chain's configuration, the pending list and the tests' output):
 
     make check
 
@@ -104,6 +107,9 @@ The user guide is `doc/datasheet.rst`. These targets run outside CI and print re
 | `make p1db-corners` | the p1db bench at the four locked corners |
 | `make mismatch-yield` | the ac bench at tt with 300 fixed-seed mismatch samples, and the yield over every ac row |
 | `make noise`, `make iref`, `make switch` | noise figure from .noise, the effect of IREF 1% high and low, the unit switch's on-resistance and off-capacitance |
+| `make pi-section` | each pi section alone at eight corners, and the pi bits at tt with cap_cmim at each end |
+| `make resistance` | Magic's resistance extraction of the core's ground and the replica's source line |
+| `make device-capacitance` | one switch drawn and extracted as the core's are, against the kit's device at 22.8 GHz |
 | `make logic`, `make flow` | the sequencer's testbench and reset test, and its routed flow |
 | `make touchstone`, `make datasheet-plots`, `make datasheet-table`, `make plots` | Touchstone files of the last `make signoff`, the datasheet's plots and results table, and the picture of the core |
 
