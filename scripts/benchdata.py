@@ -58,6 +58,25 @@ def read_table(path, names):
     return scale, vectors
 
 
+def read_sweeps(paths, names):
+    """Read S-parameter sweeps that must share one frequency scale.
+
+    Returns the scale and, for each path in order, its dict of complex vectors.
+    """
+    frequency, sweeps = None, []
+    for label, path in paths:
+        scale, vectors = read_table(path, names)
+        if frequency is None:
+            frequency = scale
+        elif len(scale) != len(frequency) or np.any(np.abs(scale - frequency) > 1.0):
+            raise BenchDataError(f"{label} was swept at other frequencies than {paths[0][0]}")
+        for name in names:
+            if not np.iscomplexobj(vectors[name]):
+                raise BenchDataError(f"{label}: {name} is not complex")
+        sweeps.append(vectors)
+    return frequency, sweeps
+
+
 def nearest_index(scale, value, tolerance):
     """Index of the scale point at value, which must lie within tolerance."""
     index = int(np.argmin(np.abs(scale - value)))

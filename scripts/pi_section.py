@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from benchdata import BenchDataError, corner_order, main, nearest_index, progress, read_table, report, run_folder
+from benchdata import BenchDataError, corner_order, main, nearest_index, progress, read_sweeps, report, run_folder
 from sparams import db, load_states, state_table
 
 STEP_FREQUENCY = 22.8e9
@@ -20,18 +20,9 @@ PI_CODES = (8, 16)
 
 def load_section(folder):
     """Frequency and the vectors of both states from a section run."""
-    frequency, states = None, {}
-    for state in STATES:
-        scale, vectors = read_table(os.path.join(folder, f"section_{state}.txt"), NAMES)
-        if frequency is None:
-            frequency = scale
-        elif len(scale) != len(frequency) or np.any(np.abs(scale - frequency) > 1.0):
-            raise BenchDataError(f"the {state} state was swept at other frequencies")
-        for name in NAMES:
-            if not np.iscomplexobj(vectors[name]):
-                raise BenchDataError(f"{state}: {name} is not complex")
-        states[state] = vectors
-    return frequency, states
+    paths = [(f"the {state} state", os.path.join(folder, f"section_{state}.txt")) for state in STATES]
+    frequency, sweeps = read_sweeps(paths, NAMES)
+    return frequency, dict(zip(STATES, sweeps))
 
 
 def section_figures(frequency, states):

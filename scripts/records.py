@@ -33,48 +33,33 @@ name = "section"
 deck = "benches/section.sp"
 post = "python3 scripts/pi_section.py figures"
 
-# cap_cmim and the transistors alone at each end, the rest typical
-[[corner]]
-name = "tt_cap_bcs"
-process = "tt"
-vdd = 1.2
-temp = 27
-cap = "bcs"
-params = {vdig = 1.2}
-
-[[corner]]
-name = "tt_cap_wcs"
-process = "tt"
-vdd = 1.2
-temp = 27
-cap = "wcs"
-params = {vdig = 1.2}
-
-[[corner]]
-name = "ss_process"
-process = "ss"
-vdd = 1.2
-temp = 27
-params = {vdig = 1.2}
-
-[[corner]]
-name = "ff_process"
-process = "ff"
-vdd = 1.2
-temp = 27
-params = {vdig = 1.2}
 """
 
 
+# cap_cmim and the transistors alone at each end, the rest typical
+SINGLE_CORNERS = {"tt_cap_bcs": ("tt", {"cap": "bcs"}), "tt_cap_wcs": ("tt", {"cap": "wcs"}),
+                  "ss_process": ("ss", {}), "ff_process": ("ff", {})}
+
+
+def corner(name, process="tt", extra=None, iref=None):
+    """A corner at 1.2 V and 27 C, with other settings as given."""
+    lines = [f'\n[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = 1.2\ntemp = 27\n']
+    lines += [f'{key} = "{value}"\n' for key, value in (extra or {}).items()]
+    params = "vdig = 1.2" + (f", iref = {iref:.6g}" if iref is not None else "")
+    lines.append(f"params = {{{params}}}\n")
+    return "".join(lines)
+
+
 def iref_corner(name, scale):
-    return (f'\n[[corner]]\nname = "{name}"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n'
-            f'params = {{vdig = 1.2, iref = {IREF_AMPS * scale:.6g}}}\n')
+    return corner(name, iref=IREF_AMPS * scale)
 
 
 def write_config(path):
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     with open(path, "w") as config:
         config.write(HEADER)
+        for name, (process, extra) in SINGLE_CORNERS.items():
+            config.write(corner(name, process, extra))
         for name, scale in IREF_CORNERS.items():
             config.write(iref_corner(name, scale))
     progress("records", f"wrote {path}")

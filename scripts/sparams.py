@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from benchdata import BenchDataError, main, nearest_index, progress, read_table, report, run_folder
+from benchdata import BenchDataError, main, nearest_index, progress, read_sweeps, report, run_folder
 
 STATES = 32
 ERROR_FREQUENCIES = (22.0e9, 22.8e9, 23.6e9)
@@ -16,18 +16,9 @@ NAMES = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
 
 def load_states(folder):
     """S-parameters of every code as arrays of shape (32, points)."""
-    frequency, table = None, {name: [] for name in NAMES}
-    for code in range(STATES):
-        scale, vectors = read_table(os.path.join(folder, f"sparam_{code}.txt"), NAMES)
-        if frequency is None:
-            frequency = scale
-        elif len(scale) != len(frequency) or np.any(np.abs(scale - frequency) > 1.0):
-            raise BenchDataError(f"code {code} was swept at other frequencies than code 0")
-        for name in NAMES:
-            if not np.iscomplexobj(vectors[name]):
-                raise BenchDataError(f"code {code}: {name} is not complex")
-            table[name].append(vectors[name])
-    return frequency, {name: np.array(rows) for name, rows in table.items()}
+    paths = [(f"code {code}", os.path.join(folder, f"sparam_{code}.txt")) for code in range(STATES)]
+    frequency, sweeps = read_sweeps(paths, NAMES)
+    return frequency, {name: np.array([vectors[name] for vectors in sweeps]) for name in NAMES}
 
 
 def db(magnitude):
