@@ -9,10 +9,15 @@ XCODE A0 A1 A2 A3 A4 kvga_code code={code}
 XPKGC VCC VCCP kvga_package
 XPKGD VDD VDDP kvga_package
 XBIAS IREF EN VBIAS IRON VCCP VDDP 0 kvga_bias
-XRON IRON EN VG REP VDDP 0 kvga_ron
+XRON IRON EN VG REP REPF REPS VDDP 0 kvga_ron
 XARM8 M8A M8B 0 kvga_arm8
 XARM16 M16A M16B 0 kvga_arm16
-XCORE IN OUT T8 N1 N2 N3 N4 N5 T16 M8A M8B M16A M16B A0 A1 A2 A3 A4 VG REP VDDP 0 kvga_att_core
+XCORE IN OUT T8 N1 N2 N3 N4 N5 T16 M8A M8B M16A M16B A0 A1 A2 A3 A4 VG REPC REPFC 0 VDDP 0 kvga_att_core
+
+* Replica lines as kvga_att carries them
+RREPS 0 REPS 0.18
+RREPF REPF REPFC 0.36
+RREP REP REPC 0.36
 
 * Return the line nodes, which lose their inductors here
 * These only keep the off legs' drains at DC, and are open at the band.

@@ -244,7 +244,9 @@ Records outside CI
 
 These figures come from make targets that are too long for CI, on the extracted core.
 
-Output P1dB at 22.8 GHz, code 0 (``make p1db-corners``): -7.26 dBm at tt, -10.46 dBm at ss_hot, -9.10 dBm at ss_cold and -4.07 dBm at ff_cold. The stretch row asks for -10 dBm at tt only.
+Output P1dB at 22.8 GHz, code 0 (``make p1db-corners`` at commit 247699f): -10.04 dBm at tt, -13.04 dBm at ss_hot, -11.60 dBm at ss_cold and -6.85 dBm at ff_cold. The stretch row asks for -10 dBm at tt only.
+
+Crossings (``make crossings`` at commit 247699f): every row holds at all 134 corners of process, both supplies, temperature, rppd, cap_cmim and hbt, with every step, at worst 30.41 dB of range, 0.384 dB of RMS error, 3.81 deg of RMS phase, 7.58 dB of code 0 gain, -9.28 dB of match and 50.1 deg of loop phase margin.
 
 Mismatch yield at tt over 300 fixed seeds (``make mismatch-yield``), run on the first drawing of the core, before the ground plane, the arm inductors and the leads, and not run again on this design: 291 of 300 samples met every ac row at once. The RMS phase error had a mean of 2.30 deg and a sigma of 0.74 deg, and two samples exceeded 5 deg (5.55 and 5.16 deg). The RMS attenuation error had a mean of 0.241 dB and a sigma of 0.098 dB, and six samples exceeded 0.5 dB. The code 0 gain had a sigma of 0.90 dB. On this design the ten samples of CI read at most 0.295 dB and 2.05 deg. The specification's mismatch row is judged on ten fixed seeds in CI, and the miss over 300 seeds stands on the pending list.
 
@@ -275,7 +277,7 @@ Real-number model
      - output, real
      - output across the 50 ohm load (V peak)
 
-The output is the input times the state's S21, interpolated by a quadratic through the three frequencies, times the wake factor 1 - exp(-(t - t_EN - delay)/tau), which is 0 before the delay and while EN is low. A simulation whose en is high at time zero starts at the enabled operating point, with the wake complete, and a parameter file whose first line is ``0 0`` holds gains only and stops the simulation if en rises. tau and the delay are fitted to the first rise of the chain's output after the enable edge (@@TAU@@ at tt in the CI run named under Results, extracted core), but the chain then overshoots and settles over tens of ns, which a single pole doesn't carry. So the model settles within 0.5 dB long before the chain's wake figure. Use the wake row, not the model, to choose the hold.
+The output is the input times the state's S21, interpolated by a quadratic through the three frequencies, times the wake factor 1 - exp(-(t - t_EN - delay)/tau), which is 0 before the delay and while EN is low. A simulation whose en is high at time zero starts at the enabled operating point, with the wake complete, and a parameter file whose first line is ``0 0`` holds gains only and stops the simulation if en rises. tau and the delay are fitted to the first rise of the chain's output after the enable edge (tau 0.89 ns and delay 12.1 ns at tt in the CI run named under Results, extracted core), but the chain then overshoots and settles over tens of ns, which a single pole doesn't carry. So the model settles within 0.5 dB long before the chain's wake figure. Use the wake row, not the model, to choose the hold.
 
 The model's gains agree with a transient of the transistors at -40 dBm within the model row's figure under Results. At -30 dBm the transistors read 0.16 to 0.2 dB below .ac, which the linear model does not carry.
 

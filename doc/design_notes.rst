@@ -51,7 +51,38 @@ In the attenuating state the bridge's off capacitance and the coupling inside it
      - 8.107 / +0.13
      - 16.085 / +4.60
 
-@@SECTION_AFTER@@
+.. list-table:: Each section alone at 22.8 GHz with the arm inductors (``make pi-section`` at the landed design, extracted core, dB / deg of phase step)
+   :header-rows: 1
+
+   * - Corner
+     - 8 dB
+     - 16 dB
+   * - tt
+     - 7.777 / -5.62
+     - 15.516 / -1.20
+   * - tt_cap_bcs
+     - 7.782 / -5.72
+     - 15.518 / -1.67
+   * - tt_cap_wcs
+     - 7.772 / -5.54
+     - 15.512 / -0.82
+   * - ss_process
+     - 7.762 / -6.06
+     - 15.533 / -2.02
+   * - ff_process
+     - 7.792 / -5.12
+     - 15.492 / -0.26
+   * - ss_hot
+     - 7.781 / -5.76
+     - 15.504 / -0.75
+   * - ss_cold
+     - 7.805 / -5.73
+     - 15.623 / -1.00
+   * - ff_cold
+     - 7.781 / -5.45
+     - 15.516 / -1.49
+
+Over cap_cmim alone the 16 dB step now spreads 0.85 deg (2.91 before) and its loss 0.006 dB (0.41), and the 8 dB step 0.18 deg (1.31) and its loss 0.010 dB (0.09). Over all eight corners the 16 dB step spreads 1.8 deg (4.9 before) and the 8 dB step 0.9 deg (1.8). The 16 dB step across the band, 22.0 to 23.6 GHz, is within 0.15 deg at every corner. In the chain at tt the pi bits read 8.007 and 15.982 dB with phase steps of -0.34 and +0.28 deg, and 8.026 and 15.917 dB (-0.93, -0.38 deg) and 7.975 and 16.037 dB (+0.14, +0.90 deg) with cap_cmim at bcs and wcs (same target, ac bench).
 
 Line
 ~~~~
@@ -490,139 +521,106 @@ Mismatch samples at tt (the same CI run, fixed seeds 1 to 10, read from its samp
 Crossings
 ---------
 
-The configuration ``signoff/genkvga_crossings.toml`` runs the ac bench in every CI run at six crossings where the terms add with one sign: slow transistors cold and fast transistors hot at the low supply, each with the passives (rppd, cap_cmim, hbt) at the opposite end, the same two at the other temperature with the supplies split, and tt with cap_cmim alone at each end. Its rows are the specification's range, RMS error, RMS phase, reference gain and match.
+The configuration ``signoff/genkvga_crossings.toml`` runs the ac bench in every CI run at six crossings where the terms add with one sign: slow transistors cold and fast transistors hot at the low supply, each with the passives (rppd, cap_cmim, hbt) at the opposite end, slow transistors cold with the passives fast and the supplies at 1.32 V, slow transistors cold with cap_cmim slow, the other passives fast and the supplies split, and tt with cap_cmim alone at each end. Its rows are the specification's range, RMS error, RMS phase, reference gain and match, and the project's steps row.
 
-Run: ``signoff run signoff/genkvga_crossings.toml`` at the landed commit, extracted core.
+Run: the CI run named under Chain in CI, extracted core.
 
-.. list-table::
+.. list-table:: ac bench at the crossings of the CI configuration
    :header-rows: 1
 
    * - Crossing
+     - Steps
      - Range (dB)
      - RMS error (dB)
      - RMS phase (deg)
-     - Code 0 gain (dB)
+     - Code 0 gain, 23.6 GHz (dB)
      - Match (dB)
-   * - ss_cold_fastpass (ss, 1.08 V, -40 C, passives bcs)
-     - 30.86
-     - 0.273
-     - 4.94
-     - 15.25
-     - -9.59
-   * - ss_cold_fastpass_high (ss, 1.32 V, -40 C, passives bcs)
-     - 30.85
-     - 0.287
-     - 5.11, missed
-     - 15.95
-     - -9.52
-   * - ff_hot_slowpass (ff, 1.08 V, 85 C, passives wcs)
-     - 30.90
-     - 0.255
-     - 4.42
-     - 11.10
-     - -10.03
-   * - ss_cold_cap_wcs (ss, VCC 1.08 V, VDD 1.32 V, -40 C, cap_cmim wcs, rppd and hbt bcs)
-     - 31.30
-     - 0.494
-     - 2.33
-     - 15.16
-     - -9.81
+   * - ss_cold_fastpass (ss, -40 C, 1.08 V, passives bcs)
+     - 31
+     - 31.39
+     - 0.336
+     - 2.98
+     - 13.98
+     - -9.69
+   * - ff_hot_slowpass (ff, 85 C, 1.08 V, passives wcs)
+     - 31
+     - 30.44
+     - 0.365
+     - 3.81
+     - 9.45
+     - -9.75
+   * - ss_cold_fastpass_high (ss, -40 C, 1.32 V, passives bcs)
+     - 31
+     - 31.42
+     - 0.356
+     - 3.10
+     - 14.72
+     - -9.67
+   * - ss_cold_cap_wcs (ss, -40 C, VCC 1.08 V, VDD 1.32 V, cap_cmim wcs, rppd and hbt bcs)
+     - 31
+     - 31.03
+     - 0.153
+     - 1.57
+     - 13.74
+     - -9.41
    * - tt_cap_bcs
-     - 30.73
-     - 0.249
-     - 3.26
-     - 13.43
-     - -9.86
-   * - tt_cap_wcs
+     - 31
      - 31.10
-     - 0.355
-     - 2.43
-     - 13.28
-     - -9.92
+     - 0.184
+     - 1.67
+     - 12.02
+     - -9.83
+   * - tt_cap_wcs
+     - 31
+     - 30.72
+     - 0.216
+     - 2.06
+     - 11.75
+     - -9.57
 
-The RMS phase row is missed at ss_cold_fastpass_high and stands on the pending list with its best figure. Three attempts were recorded on it: the core centred at tt alone on its layout (5.14 deg at ff_hot_slowpass, 0.594 dB at ff_cold), a multi-corner solve of the pi sizes that halved the 16 dB bit's loss spread over cap_cmim but not its phase spread (not kept), and the bridges and shunt legs sized to centre the pi bits over the corners (as landed). Two crossings of the first version of this configuration (ss at 85 C with the passives at bcs and the supplies split, ff at -40 C with the passives at wcs and the supplies split), which read about 4.2 and 3.5 deg in runs before the loop's last change, were replaced by the two worst crossings of the sweep below.
+Every row is met, the RMS phase at ss_cold_fastpass_high with it (5.11 deg on the first drawing, the pending row that the arm inductors close). The steps into codes 8 and 24 are the tightest: 1.48 dB at ff_hot_slowpass and 0.54 dB at ss_cold_fastpass_high.
 
-``make crossings`` runs the shortest bench of each block (ac for the attenuator and the amplifier, ron for the loop, op for the bias) at all 128 crossings of process (ss, ff), VCC and VDD (1.08, 1.32 V), temperature (-40, 85 C), rppd, cap_cmim and hbt (bcs, wcs), and at tt with each passive alone at each end. It writes its configuration with ``scripts/crossings.py`` and takes about 23 minutes on 8 cores.
+``make crossings`` runs the shortest bench of each block (ac for the attenuator and the amplifier, ron for the loop, op for the bias) at all 128 crossings of process (ss, ff), VCC and VDD (1.08, 1.32 V), temperature (-40, 85 C), rppd, cap_cmim and hbt (bcs, wcs), and at tt with each passive alone at each end. It writes its configuration with ``scripts/crossings.py``.
 
-Results of ``make crossings`` at the landed commit, extracted core, 134 corners (``build/signoff/genkvga_crossings_full.sim.ac+ron+op/spec/table.md``):
+Results of ``make crossings`` at commit 247699f, extracted core, 134 corners (``build/signoff/genkvga_crossings_full.sim.ac+ron+op/spec/table.md``). Every row holds at every corner, and the sweep found no failure:
 
-.. list-table::
+.. list-table:: Worst figure of each row over the 134 corners
    :header-rows: 1
 
-   * - Figure
+   * - Row
      - Limit
-     - Range over the 134 corners
-     - Worst corner
-   * - Attenuation range (dB)
+     - Worst
+     - Where
+   * - Steps, and steps at every corner
+     - at least 31
+     - 31
+     - every corner
+   * - Range (dB)
      - at least 30
-     - 30.44 to 31.41
-     - ff, VCC 1.32 V, VDD 1.08 V, 85 C, rppd, cap_cmim and hbt bcs
-   * - RMS attenuation error (dB)
+     - 30.41
+     - ff, 85 C, 1.08 V, rppd bcs, cap_cmim and hbt wcs
+   * - RMS error (dB)
      - at most 0.5
-     - 0.141 to 0.494
-     - ss, VCC 1.08 V, VDD 1.32 V, -40 C, rppd bcs, cap_cmim wcs, hbt bcs
-   * - RMS phase error (deg)
+     - 0.384
+     - ff, 85 C, 1.08 V, rppd bcs, cap_cmim and hbt wcs
+   * - RMS phase (deg)
      - at most 5
-     - 1.44 to 5.11, missed at 2 corners
-     - ss, VCC 1.32 V, VDD 1.32 V, -40 C, rppd, cap_cmim and hbt bcs
-   * - Code 0 gain at 23.6 GHz (dB)
+     - 3.81
+     - ff, 85 C, 1.08 V, every passive wcs
+   * - Code 0 gain, 23.6 GHz (dB)
      - at least 3
-     - 9.23 to 17.71
-     - ss, 1.08 V, 85 C, rppd bcs, cap_cmim and hbt wcs
-   * - Worse of S11 and S22 (dB)
+     - 7.58
+     - ss, 85 C, 1.08 V, rppd bcs, cap_cmim and hbt wcs
+   * - Match (dB)
      - at most -8
-     - -10.08 to -9.35
-     - ff, 1.32 V, -40 C, rppd, cap_cmim and hbt bcs
+     - -9.28
+     - ss, 85 C, 1.32 V, rppd bcs, cap_cmim wcs, hbt bcs
    * - Loop phase margin (deg)
      - at least 45
-     - 50.3 to 81.4
-     - ff, 1.32 V, -40 C, rppd wcs, cap_cmim bcs, hbt wcs
-   * - Replica on-resistance (ohm um)
-     - 
-     - 1307.7 to 1354.8 (-1.67% to +1.87% of tt)
-     - 
-   * - VG (V)
-     - 
-     - 0.825 to 0.951
-     - 
+     - 50.1
+     - ff, -40 C, 1.32 V, rppd wcs, cap_cmim bcs, hbt wcs
 
-The RMS phase error is missed at the two crossings of ss at -40 C with every passive at bcs and VDD at 1.32 V (5.11 and 5.10 deg), and ten more read 4.5 to 5 deg, all at ss and -40 C with cap_cmim at bcs. The worst of them is now a row of the crossings configuration and stands on the pending list. At those crossings the 16 dB bit's phase step is -4.6 deg and the 8 dB bit's -1.9 deg, because the tails that cancel the bridges' lead follow cap_cmim, and the bridges' off capacitance follows process and temperature. The steps row holds at tt, as the specification asks, but 73 of the 134 corners have one to three steps outside 0.5 to 1.5 dB, all of them the steps into codes 8, 16 and 24, where the pi bits' corner spread lands.
-
-.. list-table:: Bits at 22.8 GHz at tt with one passive at its end, extracted core (dB / deg of phase step)
-   :header-rows: 1
-
-   * - Corner
-     - 1 dB
-     - 2 dB
-     - 4 dB
-     - 8 dB
-     - 16 dB
-   * - tt_res_bcs
-     - 0.988 / -0.25
-     - 2.006 / +0.32
-     - 4.012 / +0.11
-     - 8.108 / -0.76
-     - 16.146 / -1.35
-   * - tt_res_wcs
-     - 0.992 / -0.13
-     - 2.006 / +0.31
-     - 3.995 / +0.29
-     - 8.163 / +0.14
-     - 16.142 / +0.79
-   * - tt_hbt_bcs
-     - 0.982 / -0.30
-     - 2.005 / +0.34
-     - 4.017 / -0.02
-     - 8.081 / -0.35
-     - 16.162 / -0.72
-   * - tt_hbt_wcs
-     - 0.996 / -0.09
-     - 2.003 / +0.28
-     - 3.987 / +0.39
-     - 8.183 / -0.25
-     - 16.129 / +0.23
-
-With rppd alone at either end, each pi bit stays within 0.03 dB of its typical value, so the equal shares hold the loss. Their phase steps move -1.35 to +0.79 deg (16 dB) and -0.76 to +0.14 deg (8 dB), because the tails and the bridges' off capacitance don't scale with rppd.
+Every one of the 134 corners keeps all 31 steps, where 73 failed a step on the first drawing. 16 corners read more than 0.35 dB of RMS error and 4 more than 3.5 deg of RMS phase, all at ff and 85 C with cap_cmim at wcs, against the plan's aim (pending). The replica's on-resistance from the op bench stays within -1.67% and +1.87% of tt over the 134 corners. The sweep took about 15 minutes on 8 cores beside the records of ``make pi-section`` and ``make p1db-corners``.
 
 Real-number model
 -----------------
@@ -687,7 +685,7 @@ Records outside CI
 
 Each is a make target that runs outside CI, on the extracted core, with at most two simulations at a time, at commit 247699f unless said otherwise.
 
-``make p1db-corners`` runs the p1db bench at the four locked corners. The stretch row asks for -10 dBm at tt only. @@P1DB@@
+``make p1db-corners`` runs the p1db bench at the four locked corners. The stretch row asks for -10 dBm at tt only. It reads -10.04, -13.04, -11.60 and -6.85 dBm at tt, ss_hot, ss_cold and ff_cold, against -7.26, -10.46, -9.10 and -4.07 dBm on the first drawing, about 2.8 dB lower, which is the 1.5 dB of code 0 gain lost to the supply feeds, the leads, the arm inductors and the kit's device capacitance, and more compression in the stages behind it. The tt figure misses the stretch row by 0.04 dB and stands on the pending list. The bench now steps from -40 to -14 dBm in seven runs.
 
 ``make mismatch-yield`` runs the ac bench at tt with fixed seeds 1 to 300 (71 minutes) and reads every sample with the project's own S-parameter code. It was run on the first drawing of the core, before the ground plane, the arm inductors and the leads, and not on this design: 291 of the 300 samples met every ac row at once (yield 0.97). The failing samples were 18, 231 and 236 (a step out of 0.5 to 1.5 dB only), 35, 122, 124 and 200 (RMS error 0.50 to 0.64 dB only), and 132 and 186 (steps, RMS error 0.66 and 0.65 dB, and RMS phase 5.55 and 5.16 deg). Every sample that missed the RMS error had a range of 31.4 to 31.7 dB, which points to a common scale of the bits, such as the replica's own mismatch, but the cause was not traced. The ten samples of CI on this design read at most 0.295 dB and 2.05 deg (Chain in CI). The record stands on the pending list until it is run again. With the merged extraction each transistor of the core takes one mismatch draw for all its copies, with the kit's sigma for its whole area.
 
@@ -719,7 +717,7 @@ Plan targets not reached
 These are targets of the plan, not rows of the specification. Each stands on the pending list with its best figure.
 
 - The replica's mismatch is 2.68% sigma against 1.5% (``Constant-Ron loop``), measured before the replica's own pins.
-- The design aims at 0.35 dB and 3.5 deg RMS at every corner and crossing. At the locked corners the worst figures are 0.350 dB and 3.06 deg (ss_hot), at the six crossings of the CI configuration 0.365 dB and 3.81 deg (ff_hot_slowpass), and over the full sweep those under Crossings.
+- The design aims at 0.35 dB and 3.5 deg RMS at every corner and crossing. At the locked corners the worst figures are 0.350 dB and 3.06 deg (ss_hot), at the six crossings of the CI configuration 0.365 dB and 3.81 deg (ff_hot_slowpass), and over the full sweep of 134 corners 0.384 dB and 3.81 deg (Crossings).
 - The bits sit within 0.4% of their weights at tt, but the 1 and 4 dB phase steps read 0.35 and 1.04 deg at 22.8 GHz against budgets of 0.2 and 0.5 deg.
 - kvga_att's input return loss between 50 ohm ports is 11.9 dB at worst (code 18, 22.8 GHz, tt) against 17 dB. The line was trimmed for the bits, and the chain's match row holds.
 
@@ -889,4 +887,4 @@ The first CI run of this design (at commit 51264b1) took 29.2 minutes, with 163.
      - 0 to 1.6
      - 2.0
 
-On 2 cores the same 124.5 CPU-minutes take about an hour, inside the two-hour limit. ``make crossings`` took @@XTIME@@ minutes on 8 cores beside other records.
+On 2 cores the same 124.5 CPU-minutes take about an hour, inside the two-hour limit. ``make crossings`` took about 15 minutes on 8 cores beside other records.

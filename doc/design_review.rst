@@ -199,8 +199,8 @@ The chain met every locked row on the extracted core, and the review then read i
    * - R28
      - The extracted phase rested on pre_layout=0, which assumes that Magic's extraction adds back the gate-to-contact fringe that the kit's pre_layout=1 model estimates. The RMS phase at tt read 1.77 deg with it and 4.34 deg with pre_layout=1.
      - medium
-     - One 10-finger, 2 um switch drawn by the core's own generator call and extracted was compared at 22.8 GHz with the kit's pre_layout=1 device, on and off, with the gate through 5 kohm.
-     - The recorded comparison in the design notes (Device capacitance).
+     - One 10-finger, 2 um switch drawn by the core's own procedures and extracted was compared at 22.8 GHz with the kit's pre_layout=1 device, on and off, with the gate through 5 kohm. Magic found 0.28 fF from drain to gate where the kit's estimate is 2.49 fF, so it does not put back what pre_layout=0 removes. The core is now merged with pre_layout=1, and the pi sections were trimmed on it.
+     - ``make device-capacitance``, recorded in the design notes (Device capacitance), and every ac row on the core merged with pre_layout=1.
    * - R29
      - The 16 dB section's bridge led about 23 deg in the attenuating state, and tails that follow cap_cmim cancelled it, so its phase step ran from -4.1 to +3.4 deg over the locked corners and the RMS phase reached 5.11 deg at one crossing.
      - high
