@@ -1,6 +1,6 @@
 # genkvga
 
-genkvga is a 5-bit K-band variable-gain amplifier for one channel of a 22.0 to 23.6 GHz phased-array transceiver in IHP SG13G2. Two npn13G2 common-emitter stages with RC feedback give about 12 dB of gain between 50 ohm ports at tt (code 0, 23.6 GHz, CI run below), and a step attenuator takes it down in 1 dB steps over 31 dB. The 8 and 16 dB bits are pi sections whose shunt legs end in cap_cmim tail capacitors, which cancel the phase step of the large switches. The 1, 2 and 4 dB bits are switches alone on the nodes of a lumped line. Every switch gate swings to VG, which a replica loop sets so that the switches hold an absolute on-resistance over process, supply and temperature. A wake sequencer (SystemVerilog) holds the attenuator at 31 dB while the channel wakes from power-down.
+genkvga is a 5-bit K-band variable-gain amplifier for one channel of a 22.0 to 23.6 GHz phased-array transceiver in IHP SG13G2. Two npn13G2 common-emitter stages with RC feedback and a step attenuator give 11.9 dB of gain between 50 ohm ports at code 0 (23.6 GHz, tt, CI run below), and the attenuator takes it down in 1 dB steps over 31 dB. The 8 and 16 dB bits are pi sections whose shunt legs end in cap_cmim tail capacitors, and a spiral in each series arm cancels the phase lead of the large bridge switch where it arises, so the tails carry little of the phase step. The 1, 2 and 4 dB bits are switches alone on the nodes of a lumped line. Every switch gate swings to VG, which a replica loop sets so that the switches hold an absolute on-resistance over process, supply and temperature. A wake sequencer (SystemVerilog) holds the attenuator at 31 dB while the channel wakes from power-down.
 
 ```
               VCC          VCC
