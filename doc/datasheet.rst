@@ -1,9 +1,9 @@
 genkvga datasheet
 =================
 
-genkvga is a 5-bit variable-gain amplifier for one channel of a 22.0 to 23.6 GHz phased-array transceiver in IHP SG13G2. Two npn13G2 common-emitter stages with RC feedback give about 13 dB of gain between 50 ohm ports, and a step attenuator sets the gain 0 to 31 dB below that in 1 dB steps with a small phase error. The 8 and 16 dB bits are pi sections whose shunt legs end in cap_cmim tail capacitors, which cancel the phase step of the large switches. The 1, 2 and 4 dB bits are switches on the nodes of a lumped line. A replica loop holds every switch at an absolute on-resistance, and a wake sequencer holds the attenuator at 31 dB while the channel wakes from power-down, so the channel never passes through full gain.
+genkvga is a 5-bit variable-gain amplifier for one channel of a 22.0 to 23.6 GHz phased-array transceiver in IHP SG13G2. Two npn13G2 common-emitter stages with RC feedback and a step attenuator give about 12 dB of gain between 50 ohm ports at code 0 (11.9 dB at 23.6 GHz and tt under Results), and the attenuator sets the gain 0 to 31 dB below that in 1 dB steps with a small phase error. The 8 and 16 dB bits are pi sections whose shunt legs end in cap_cmim tail capacitors, and a spiral in each series arm cancels the phase lead of the large bridge switch where it arises. The 1, 2 and 4 dB bits are switches on the nodes of a lumped line. A replica loop holds every switch at an absolute on-resistance, and a wake sequencer holds the attenuator at 31 dB while the channel wakes from power-down, so the channel never passes through full gain.
 
-The attenuator core is drawn and simulated from its extracted layout. The amplifier, the bias and the constant-Ron loop are schematics, and the inductors are lumped with a Q of 15. Every figure in this datasheet says which of these it comes from.
+The attenuator core is drawn and simulated from its extracted layout. The amplifier, the bias and the constant-Ron loop are schematics, and the inductors are lumped with a Q of 15, their winding and substrate capacitance and estimated leads. Every figure in this datasheet says which of these it comes from.
 
 Blocks
 ------
