@@ -1,7 +1,7 @@
 genkvga datasheet
 =================
 
-genkvga is a 5-bit variable-gain amplifier for one channel of a 22.0 to 23.6 GHz phased-array transceiver in IHP SG13G2. Two npn13G2 common-emitter stages with RC feedback and a step attenuator give about 12 dB of gain between 50 ohm ports at code 0 (11.9 dB at 23.6 GHz and tt under Results), and the attenuator sets the gain 0 to 31 dB below that in 1 dB steps with a small phase error. The 8 and 16 dB bits are pi sections whose shunt legs end in cap_cmim tail capacitors, and a spiral in each series arm cancels the phase lead of the large bridge switch where it arises. The 1, 2 and 4 dB bits are switches on the nodes of a lumped line. A replica loop holds every switch at an absolute on-resistance, and a wake sequencer holds the attenuator at 31 dB while the channel wakes from power-down, so the channel never passes through full gain.
+genkvga is a 5-bit variable-gain amplifier for one channel of a 22.0 to 23.6 GHz phased-array transceiver in IHP SG13G2. Two npn13G2 common-emitter stages with RC feedback and a step attenuator give about 12 dB of gain between 50 ohm ports at code 0 (11.9 dB at 23.6 GHz and tt under Results), and the attenuator sets the gain 0 to 31 dB below that in 1 dB steps with a small phase error. The 8 and 16 dB bits are pi sections whose shunt legs end in cap_cmim tail capacitors, and a spiral in each series arm cancels the phase lead of the large bridge switch where it arises. The 1, 2 and 4 dB bits are switches on the nodes of a lumped line. A replica loop holds every switch at an absolute on-resistance, and a wake sequencer holds the attenuator at 31 dB while the channel wakes from power-down, so the channel never passes through full gain while it wakes.
 
 The attenuator core is drawn and simulated from its extracted layout. The amplifier, the bias and the constant-Ron loop are schematics, and the inductors are lumped with a Q of 15, their winding and substrate capacitance and estimated leads. Every figure in this datasheet says which of these it comes from.
 
@@ -64,7 +64,7 @@ Pins
      - common ground
    * - IREF
      - input
-     - 100 uA into the pin
+     - 100 uA (Operating conditions)
      - reference current, from a source that is not VCC and that is off while EN is low
    * - EN
      - input
@@ -118,7 +118,9 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - IREF
-     - 100 uA
+     - 100 uA from a source with 1 Mohm in parallel, as in every bench, so slightly less than 100 uA enters the pin
+   * - Ground
+     - VSS and the returns of both RF ports are one node in every figure. An inductance shared between VSS and the ports' returns lowers K below 1, so return both ports' grounds to VSS at the pads.
    * - Band
      - 22.0 to 23.6 GHz, 50 ohm source and load
    * - Clock of kvga_seq
@@ -129,9 +131,9 @@ Operation
 
 The attenuation is the code on A[4:0], counted against code 0 (all bits off), which is the reference state of every error in this datasheet. You set the code through kvga_seq. A frame strobe latches code at the next clk edge in any state. While en is low, and after reset, att is 5'b11111 (31 dB) and the latched code is 5'b11111 too, so enabling before the first frame strobe holds 31 dB.
 
-When en rises, the bias, the stages and the gate supply start at once, and kvga_seq holds 31 dB for hold cycles after its synchroniser, then applies the latched code. Later frame strobes take effect at the next edge. The chain settles within 0.5 dB of its final level within the wake time below, counted from the enable edge with a hold of 0, so a hold of 24 cycles (120 ns) covers the wake at every corner with margin. When en falls, att returns to 31 dB at the next edge and the chain powers down. If en falls close to a clk edge, a flip-flop of att can resolve either way for one cycle, but each bit then reads either the latched code's bit or 1, so the attenuation never falls below the latched code.
+When en rises, the bias, the stages and the gate supply start at once, and kvga_seq holds 31 dB for hold cycles after its synchroniser, then applies the latched code. Later frame strobes take effect at the next edge. A code change is not free of glitches. While the bits switch, the gain can pass briefly far above both codes (from code 15 to 16 it comes within a few dB of full gain), so change the code between frames where that matters. The chain settles within 0.5 dB of its final level within the wake time below, counted from the enable edge with a hold of 0, so a hold of 24 cycles (120 ns) covers the wake at every locked corner with margin. The wake is longer at 85 C with both supplies at 1.32 V than at any locked corner. When en falls, att returns to 31 dB at the next edge and the chain powers down. If en falls close to a clk edge, a flip-flop of att can resolve either way for one cycle, but each bit then reads either the latched code's bit or 1, so the attenuation never falls below the latched code.
 
-IREF sets the on-resistance of every switch, because the loop makes the replica drop a fixed fraction of a bandgap voltage at a current copied from IREF. An error of IREF therefore scales every switch and moves every bit. With IREF 1% high the replica's on-resistance falls 0.95% and the RMS attenuation error at tt falls from 0.120 to 0.105 dB. With IREF 1% low it rises 0.97% and the error rises to 0.160 dB. You should hold IREF within about 2% of 100 uA to keep the RMS attenuation error at tt near 0.2 dB (``make iref`` at commit 247699f, ``signoff sim`` of the op and ac benches at tt with IREF scaled, extracted core). The worst corner was not run with IREF scaled.
+IREF sets the on-resistance of every switch, because the loop makes the replica drop a fixed fraction of a bandgap voltage at a current copied from IREF. An error of IREF therefore scales every switch and moves every bit. With the benches' source 1% high or 1% low, the RMS attenuation error at tt moved by up to 0.040 dB. You should hold IREF within about 2% of 100 uA to keep the RMS attenuation error at tt near 0.2 dB (``make iref`` at commit 247699f, ``signoff sim`` of the op and ac benches at tt with the source scaled, extracted core). The worst corner was not run with the source scaled. The statements above on the ground, on a code change and on the wake at 85 C and 1.32 V come from runs of the chain that no bench or configuration of the project repeats and that are not kept.
 
 Results
 -------
@@ -197,7 +199,7 @@ Plots
 
 .. figure:: kvga_wake.png
 
-   Envelope of the 22.8 GHz output at codes 0 and 31 after the enable edge, hold 0, at tt and at ff_cold, the slowest corner. ``make datasheet-plots`` from the wake runs of the same ``signoff run``, extracted core.
+   Envelope of the 22.8 GHz output at codes 0 and 31 after the enable edge, hold 0, at tt and at ff_cold, the slowest of the four locked corners. ``make datasheet-plots`` from the wake runs of the same ``signoff run``, extracted core.
 
 .. figure:: kvga_att_core_layout.png
 

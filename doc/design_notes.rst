@@ -689,7 +689,7 @@ Each is a make target that runs outside CI, on the extracted core, with at most 
 
 ``make mismatch-yield`` runs the ac bench at tt with fixed seeds 1 to 300 (71 minutes) and reads every sample with the project's own S-parameter code. It was run on the first drawing of the core, before the ground plane, the arm inductors and the leads, and not on this design: 291 of the 300 samples met every ac row at once (yield 0.97). The failing samples were 18, 231 and 236 (a step out of 0.5 to 1.5 dB only), 35, 122, 124 and 200 (RMS error 0.50 to 0.64 dB only), and 132 and 186 (steps, RMS error 0.66 and 0.65 dB, and RMS phase 5.55 and 5.16 deg). Every sample that missed the RMS error had a range of 31.4 to 31.7 dB, which points to a common scale of the bits, such as the replica's own mismatch, but the cause was not traced. The ten samples of CI on this design read at most 0.295 dB and 2.05 deg (Chain in CI). The record stands on the pending list until it is run again. With the merged extraction each transistor of the core takes one mismatch draw for all its copies, with the kit's sigma for its whole area.
 
-``make noise``, ``make iref`` and ``make switch`` give the datasheet's noise figure, IREF sensitivity and switch figures, each from ``signoff sim`` of a configuration that ``scripts/records.py`` writes into ``build/records/``. The noise figure at code 0 reads 4.71 dB at tt and 3.45 to 5.89 dB over the corners at 22.8 GHz. With IREF 1% high the replica falls 0.95% and the RMS error at tt falls by 0.015 dB, and with IREF 1% low it rises 0.97% and the error rises by 0.040 dB. The switch deck measures ten 2 um fingers fed through 5 kohm, Ron at 1 MHz with the channel at 0 V and the gate at the corner's VG from the chain, and Coff at 22.8 GHz with the gate at 0 V: 223 to 238 fs over the corners.
+``make noise``, ``make iref`` and ``make switch`` give the datasheet's noise figure, IREF sensitivity and switch figures, each from ``signoff sim`` of a configuration that ``scripts/records.py`` writes into ``build/records/``. The noise figure at code 0 reads 4.71 dB at tt and 3.45 to 5.89 dB over the corners at 22.8 GHz. The iref record scales the benches' IREF source, 100 uA with 1 Mohm across it, so slightly less than 100 uA enters the pin. With the source 1% high the replica falls 0.95% and the RMS error at tt falls by 0.015 dB, and with the source 1% low it rises 0.97% and the error rises by 0.040 dB. The switch deck measures ten 2 um fingers fed through 5 kohm, Ron at 1 MHz with the channel at 0 V and the gate at the corner's VG from the chain, and Coff at 22.8 GHz with the gate at 0 V: 223 to 238 fs over the corners.
 
 Attempts on the RMS attenuation error
 -------------------------------------
@@ -834,7 +834,7 @@ Benches after the CPU cut
 CI time
 -------
 
-CI must fit a machine with 2 cores within its two-hour limit, so the chain's configuration is held to 160 CPU-minutes of runs and .ci/run to 25 minutes on 8 cores. The last CI run of the drawn core before this work took 46.1 minutes, with about 250 CPU-minutes of runs (wake 70, idle 62, model 66, function 30). The benches were cut to what their rows need: the wake bench stops at 151 ns, where its window ends (the enable edge at 0.975 ns), and fits the model's wake itself; the idle bench starts from the enabled operating point, steps the codes at 5 ns and reads 35 to 85 ns; the function bench holds for 8 cycles, past the slowest wake, and holds code 0 for 10 ns after the release; the model bench walks the codes in Gray order from the enabled operating point, with no wake transient of its own; and the p1db bench steps from -40 to -14 dBm in seven runs in place of twelve. The drawn core's and the crossings' configurations and the tests now run side by side before the chain's, which takes every core.
+CI must fit a machine with 2 cores within its two-hour limit, so the chain's configuration is held to 160 CPU-minutes of runs and .ci/run to 25 minutes on 8 cores. The last CI run of the drawn core before this work took 46.1 minutes, with about 250 CPU-minutes of runs (wake 70, idle 62, model 66, function 30). The benches were cut to what their rows need: the wake bench stops at 151 ns, where its window ends (the enable edge at 0.975 ns), and fits the model's wake itself; the idle bench starts from the enabled operating point, steps the codes at 5 ns and reads 35 to 85 ns; the function bench holds for 8 cycles, past the slowest wake of the locked corners, and holds code 0 for 10 ns after the release; the model bench walks the codes in Gray order from the enabled operating point, with no wake transient of its own; and the p1db bench steps from -40 to -14 dBm in seven runs in place of twelve. The drawn core's and the crossings' configurations and the tests now run side by side before the chain's, which takes every core.
 
 The first CI run of this design (at commit 51264b1) took 29.2 minutes, with 163.0 CPU-minutes of the chain's runs, and failed its function and model rows at ss_cold (see the design failures). The CI run named under Chain in CI, at commit 247699f, in a fresh clone beside a read-only copy of the shared documents with an empty HOME on 8 cores, took 20.3 minutes (1,219 s) and was green, and the chain's runs added up to 124.5 CPU-minutes. The short configurations and the tests took 1.6 minutes, the chain's rows 17.3 minutes and its faults 1.1 minutes, and the rest is the installs and the build. The sums are of each run's time from its folder, the first file written to the last. The runs were faster than in the first run of this design (wake 11.5 to 12.2 minutes against 14.3 to 16.3). The cause was not traced: between the two runs the design changed only in the DC returns of the tails and the line, the leads of the arm spirals and the 8 dB legs, and the first run's machine carried a few runs of about 10 s beside it.
 

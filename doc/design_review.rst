@@ -38,7 +38,7 @@ First review
    * - R5
      - With a hold of 4 cycles the code is released while the bases are still short of bias, so a sequencer that ignores hold still passes the 25 dB check.
      - medium
-     - The function bench holds for 8 cycles after the synchroniser, which releases the code about 51 ns after EN, past the slowest wake (33 ns), and checks the whole hold against the released code 0 level. It held for 24 cycles until the CPU budget of R35.
+     - The function bench holds for 8 cycles after the synchroniser, which releases the code about 51 ns after EN, past the slowest wake of the locked corners (44.2 ns at ff_cold), and checks the whole hold against the released code 0 level. It held for 24 cycles until the CPU budget of R35.
      - Row ``function``.
    * - R6
      - An idle window 30 to 50 ns after EN watches an amplifier that is not yet biased and has nothing to excite it.
@@ -216,3 +216,8 @@ The chain met every locked row on the extracted core, and the review then read i
      - high
      - The wake bench stops at 151 ns, the idle bench starts from the enabled operating point and reads 35 to 85 ns after a code step at 5 ns, the function bench holds for 8 cycles, and the model bench walks the codes in Gray order from the enabled operating point, 3 ns a slot and 5 ns after a change of a pi bit, with no wake transient of its own.
      - The CI run's time and the sum of the chain's run times, recorded in the design notes (CI time).
+   * - R36
+     - The datasheet claimed 100 uA into IREF (a 1 Mohm bench shunt takes some), gave IREF's effect a direction, and omitted shared-ground instability, code-change glitches and longer wakes at 85 C, 1.32 V.
+     - medium
+     - Corrected.
+     - No bench or row.

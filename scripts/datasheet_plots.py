@@ -130,7 +130,7 @@ def plot_wake(plt, corners, kind, path):
     axes.set_ylabel("Output envelope (dBm)")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8, loc="lower right")
-    corners_shown = f"{TYPICAL} and {shown[1]}, the slowest corner besides {TYPICAL}" if len(shown) > 1 else f"{TYPICAL} alone"
+    corners_shown = f"{TYPICAL} and {shown[1]}, the slowest of the run's corners besides {TYPICAL}" if len(shown) > 1 else f"{TYPICAL} alone"
     axes.set_title(f"Wake at {CARRIER_HZ / 1e9:g} GHz, -30 dBm in, at {corners_shown}\n{caption(kind, core)}",
                    fontsize=10)
     save(plt, figure, path)

@@ -65,11 +65,11 @@ That CI run took 20.3 minutes on 8 cores, and the chain's runs added up to 124.5
 | VCC | supply | 1.08 to 1.32 V | Gain stages and bias mirrors |
 | VDD | supply | 1.08 to 1.32 V | Bit drivers, enable logic, constant-Ron loop |
 | VSS | ground | 0 V | Common ground |
-| IREF | input | 100 uA into the pin | Reference current, which must be switched off with EN |
+| IREF | input | 100 uA from a source with 1 Mohm in parallel, as in every bench | Reference current, which must be switched off with EN |
 | EN | input | VDD logic | High enables the bias and starts the sequencer |
 | A[4:0] | input | VDD logic | 1 sets a bit (A0 1 dB to A4 16 dB) |
 
-The switches' on-resistance is the replica's drop divided by a copy of IREF, so the attenuation steps are only as accurate as IREF. A 1% error of IREF moves every on-resistance by about 1%, which moved the RMS attenuation error at tt by 0.035 dB (`make iref`).
+The switches' on-resistance is the replica's drop divided by a copy of IREF, so the attenuation steps are only as accurate as IREF. A 1% error of the benches' IREF source moves every on-resistance by about 1%, which moved the RMS attenuation error at tt by up to 0.040 dB (`make iref`).
 
 ## Use
 
