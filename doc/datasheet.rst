@@ -199,7 +199,7 @@ Plots
 
 .. figure:: kvga_wake.png
 
-   Envelope of the 22.8 GHz output at codes 0 and 31 after the enable edge, hold 0, at tt and at ff_cold, the slowest of the four locked corners. ``make datasheet-plots`` from the wake runs of the same ``signoff run``, extracted core.
+   Envelope of the 22.8 GHz output at codes 0 and 31 after the enable edge, hold 0, at tt and at ff_cold, the slowest of the four locked corners. ``make datasheet-plots`` from the wake runs of the CI run at commit 8d685f1, whose figures are the same as under Results, extracted core.
 
 .. figure:: kvga_att_core_layout.png
 
