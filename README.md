@@ -82,7 +82,7 @@ You need these tools on the PATH, at these versions or later:
 | Magic | 8.3.629 | drawing the attenuator core and extracting it |
 | Netgen | 1.5.321 | LVS of the core |
 | KLayout, with its Python module | 0.30.8 | DRC of the core and the layout picture |
-| Python, with numpy and pytest | 3.11 | measurement code and its tests |
+| Python, with numpy, pytest and klayout | 3.11 (CI runs Debian's 3.13) | measurement code, its tests and the layout scripts |
 | OpenROAD-flow-scripts, with Yosys and OpenROAD | as installed under `FLOW_HOME` (OpenROAD 26Q2, Yosys 0.69) | the sequencer's routed flow on sg13g2_stdcell |
 | matplotlib | any recent | the datasheet's plots only (`make datasheet-plots`), not CI |
 | IHP SG13G2 PDK | 0.3.0, under `PDK_ROOT` | device models, Magic generators and DRC deck |
@@ -90,9 +90,11 @@ You need these tools on the PATH, at these versions or later:
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`).
 
-Set up the Python packages and print the 32-state table at the typical corner:
+Set up the Python packages in a virtual environment under `build/`, as CI does, and print the 32-state table at the typical corner:
 
-    python3 -m pip install pytest numpy
+    python3 -m venv build/venv
+    build/venv/bin/python -m pip install pytest numpy klayout
+    export PATH="$PWD/build/venv/bin:$PATH" PYTHON_EXE="$PWD/build/venv/bin/python"
     make table
 
 Run what CI runs (the build, which draws the core into `build/`, then the tests of the measurement code beside `signoff run` of the drawn core's and the crossings' configurations, then `signoff run` of the chain's configuration, the pending list and the tests' output):
