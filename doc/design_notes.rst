@@ -830,6 +830,13 @@ Benches after the CPU cut
 - With the walk of the function bench 5 ns after the release, the change from code 31 to code 0, which switches every gate and dips VG by 7 mV, had not settled when code 0's level was read (55.6 to 57.5 ns, 0.5 to 0.8 dB low at ss_cold), so every walk code read about 0.6 dB low and five checks failed at ss_cold in CI. Code 0 now holds for 10 ns.
 - At -30 dBm the chain with the leads compresses 0.16 to 0.2 dB at code 0, which the linear model can't carry, and with the 3 ns slots of the Gray walk the model bench read 0.24 to 0.43 dB in CI against 0.3 dB. The walk now runs at -40 dBm, the level the p1db bench takes as linear, and reads 0.18 to 0.28 dB. ss_cold is the tightest, at code 20, the first 5 ns slot after the 8 dB bit turns off.
 
+Datasheet and CI
+~~~~~~~~~~~~~~~~
+
+- The datasheet gave IREF as 100 uA into the pin, but ``kvga_reference`` puts 1 Mohm across the bench's 100 uA source, so slightly less enters the pin, and the iref record's "1% high" and "1% low" scaled that source. The datasheet said the error falls with IREF high, which does not carry over to the pin. It now gives the source as the benches have it and the effect without a direction.
+- The datasheet said the sequencer keeps the channel from full gain, called ff_cold the slowest corner and said nothing of the ground. Runs of the chain that are not kept showed a code change from 15 to 16 passing within a few dB of full gain, a longer wake at 85 C with both supplies at 1.32 V, and K below 1 with a ground inductance shared with the ports' returns. The datasheet now states each.
+- .ci/run installed pytest and numpy with pip into whatever python3 came first on the PATH. Debian's python3 refuses that (PEP 668), and the layout scripts took pya from the tools' own Python through PYTHON_EXE. .ci/run now makes ``build/venv``, installs pytest, numpy and klayout there, and runs with it first on the PATH and as PYTHON_EXE. The first such run failed the three rows of the routed sequencer, because OpenROAD-flow-scripts runs python3 from the PATH and the bare environment had no yaml. The environment now sees the system's packages, and .ci/run installs python3-yaml.
+
 
 CI time
 -------

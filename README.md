@@ -92,7 +92,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 Set up the Python packages in a virtual environment under `build/`, as CI does, and print the 32-state table at the typical corner:
 
-    python3 -m venv build/venv
+    python3 -m venv --system-site-packages build/venv
     build/venv/bin/python -m pip install pytest numpy klayout
     export PATH="$PWD/build/venv/bin:$PATH" PYTHON_EXE="$PWD/build/venv/bin/python"
     make table
