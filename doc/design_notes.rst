@@ -247,7 +247,7 @@ A 4 pF bypass gave 0.06 dB more gain at tt, so 2 pF was kept. The rows ``rollett
 Core ground
 ~~~~~~~~~~~
 
-The core's RF ground is a plane of Metal4 and Metal5 with Via4 arrays under the line, columns at the four pi legs down to the tail plates, and a band along the RF edge. Each line leg's source is a Metal2 to Metal5 pad 14.5 um tall with via arrays into the plane. Twelve VSS pins on TopMetal1 sit along the RF edge beside every RF pin and at both ends, and the level above joins them to the chain's ground. The first drawing ran every strap onto a 1 um Metal1 tie across 169 um with one pin at its corner, and signoff's rc extraction read 57 ohm from each pi tail and 63 to 72 ohm from the leg sources to that pin.
+The core's RF ground is a plane of Metal4 and Metal5 with Via4 arrays under the line, columns at the four pi legs down to the tail plates, and a band along the RF edge. A ground strap that comes within 0.6 um of a plane piece is joined to it on Metal4, because both are VSS and the kit asks 0.6 um of Metal4 space beside a line wider than 10 um over a run of more than 10 um (0.24 um beside a line wider than 0.39 um over a run of more than 1 um). N5's outer strap and the column below the line on the 16 dB side are joined this way. Each line leg's source is a Metal2 to Metal5 pad 14.5 um tall with via arrays into the plane. Twelve VSS pins on TopMetal1 sit along the RF edge beside every RF pin and at both ends, and the level above joins them to the chain's ground. The first drawing ran every strap onto a 1 um Metal1 tie across 169 um with one pin at its corner, and signoff's rc extraction read 57 ohm from each pi tail and 63 to 72 ohm from the leg sources to that pin.
 
 ``scripts/ground_resistance.py`` (bench ``ground`` of ``signoff/kvga_att_core.toml``, or ``make resistance``) checks the plane. It extracts the core's resistance in Magic once for each ground pin, with the other VSS labels erased, solves each net's resistor network, and reports the resistance from every cap_cmim ground plate and every line leg's source to its nearest pin. A leg's source is taken past its own contact and finger resistance, because the replica has the same one and the loop holds it. The check fails if Magic or the netlist is missing, a line can't be read, a network doesn't connect, or the count of ground capacitors differs from the netlist that signoff simulates.
 

@@ -87,7 +87,7 @@ set straps {}
 proc ground_strap {x1 x2 top} {
     global tie_y straps
     rect metal4 $x1 [expr {$tie_y - 0.4}] $x2 $top
-    lappend straps [list $x1 $x2]
+    lappend straps [list $x1 [expr {$tie_y - 0.4}] $x2 $top]
 }
 
 # Draw a shunt leg of a pi section: rppd, switch, tail capacitor and DC return
@@ -397,7 +397,7 @@ proc clear_of {x wires distance} {
 # Land each ground strap where no gate wire crosses the tie, then fill the gaps
 set tie_points {}
 foreach strap $straps {
-    lassign $strap x1 x2
+    lassign $strap x1 _ x2
     set center [expr {($x1 + $x2) / 2.0}]
     for {set step 0} {$step < 40} {incr step} {
         set x [expr {$center + ($step % 2 ? 1 : -1) * ($step / 2) * 0.1}]
@@ -517,7 +517,9 @@ set pin_bottom [expr {$top_edge + 0.9}]
 set top_edge [expr {$pin_bottom + 5.0}]
 
 # Paint Metal4 and Metal5 with a via array between them
+set planes {}
 proc plane {x1 y1 x2 y2} {
+    lappend ::planes [list $x1 $y1 $x2 $y2]
     rect metal4 $x1 $y1 $x2 $y2
     rect metal5 $x1 $y1 $x2 $y2
     rect via4 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
@@ -537,6 +539,29 @@ plane [expr {$line_x2 - 8.0}] $tail_bottom $line_x2 $plane_y
 plane 0.3 $tail_bottom [expr {$pi8_leg_x - 1.3}] $top_edge
 plane [expr {$pi16_right + 1.3}] $tail_bottom $plane_right $top_edge
 plane 0.3 [expr {$pin_bottom - 1.5}] $plane_right $top_edge
+
+# Join a ground strap to a plane piece that it faces across less than 0.6 um of Metal4.
+# Both are VSS, and a gap that narrow beside a line wider than 10 um breaks the kit's
+# Metal4 space of 0.6 um over a run of more than 10 um, and of 0.24 um beside a line
+# wider than 0.39 um over a run of more than 1 um.
+foreach strap $straps {
+    lassign $strap sx1 sy1 sx2 sy2
+    foreach piece $planes {
+        lassign $piece px1 py1 px2 py2
+        set y1 [expr {max($sy1, $py1)}]
+        set y2 [expr {min($sy2, $py2)}]
+        if {$y2 > $y1} {
+            if {$px1 > $sx2 && $px1 - $sx2 < 0.6} { rect metal4 $sx2 $y1 $px1 $y2 }
+            if {$sx1 > $px2 && $sx1 - $px2 < 0.6} { rect metal4 $px2 $y1 $sx1 $y2 }
+        }
+        set x1 [expr {max($sx1, $px1)}]
+        set x2 [expr {min($sx2, $px2)}]
+        if {$x2 > $x1} {
+            if {$py1 > $sy2 && $py1 - $sy2 < 0.6} { rect metal4 $x1 $sy2 $x2 $py1 }
+            if {$sy1 > $py2 && $sy1 - $py2 < 0.6} { rect metal4 $x1 $py2 $x2 $sy1 }
+        }
+    }
+}
 
 # Clear the plane around every riser, then draw the riser again
 # Inside the line the hole is wide at the sides and below, where the riser's own
