@@ -145,7 +145,7 @@ Every row of the specification is judged by ``signoff run`` in CI at four corner
 - RTL in Icarus: the sequencer's self-checking testbench and reset test.
 - routed sg13g2_stdcell layout: the sequencer after the stock OpenROAD flow, timed at the slow and fast Liberty corners with a 5% derate.
 
-The figures below are from the CI run of ``.ci/run`` at commit 247699f in a fresh clone on 8 cores, in which all three configurations ended in SIGNOFF PASS. Every bench feeds VCC and VDD through a package of 0.5 nH and 0.2 ohm (the row rollett_k_supply takes 0 and 1 nH), and kvga_att carries the leads to its spirals as estimated wire loads. Rows marked stretch are printed and gate nothing. Errors are taken against code 0 over the other 31 states, at the worst of 22.0, 22.8 and 23.6 GHz. The mismatch row is the worst of 10 fixed-seed samples at tt. The crossings configuration runs the ac bench at six crossings of process, supply, temperature and the passives where the terms add with one sign. The drawn core's configuration checks DRC and LVS of the layout, the range of the core alone between 50 ohm ports, and the resistance of its ground and of the replica's source line from Magic's resistance extraction at typical metal.
+The figures below are from the CI run of ``.ci/run`` at commit b634a5a in a fresh clone on 8 cores, in which all three configurations ended in SIGNOFF PASS. Every bench feeds VCC and VDD through a package of 0.5 nH and 0.2 ohm (the row rollett_k_supply takes 0 and 1 nH), and kvga_att carries the leads to its spirals as estimated wire loads. Rows marked stretch are printed and gate nothing. Errors are taken against code 0 over the other 31 states, at the worst of 22.0, 22.8 and 23.6 GHz. The mismatch row is the worst of 10 fixed-seed samples at tt. The crossings configuration runs the ac bench at six crossings of process, supply, temperature and the passives where the terms add with one sign. The drawn core's configuration checks DRC and LVS of the layout, the range of the core alone between 50 ohm ports, and the resistance of its ground and of the replica's source line from Magic's resistance extraction at typical metal. Figures of this datasheet that name commit 247699f come from make targets run at that commit, whose core lacks one Metal4 join between a ground strap and the ground plane that the present core has; the CI runs at the two commits read the chain's rows within 0.0003 dB of RMS error, 0.002 deg of RMS phase and 0.002 dB of match, and the other rows below the same to four digits but the core's range at tt (30.91 and 30.90 dB) and its worst ground path (0.2687 and 0.2613 ohm). Those targets were not run again at b634a5a.
 
 .. include:: datasheet_results.rst
 
@@ -171,7 +171,7 @@ These figures are not met and stand on the pending list, which CI prints:
      - the OTA's input pair, the HBTs and the load mirrors take most of it
    * - RMS error and phase at every corner and crossing
      - 0.35 dB and 3.5 deg (plan)
-     - 0.365 dB and 3.81 deg over the CI crossings
+     - 0.365 dB and 3.80 deg over the CI crossings
      - the line bits follow cap_cmim by 7 to 13% from bcs to wcs
    * - phase steps of the 1 and 4 dB bits at tt
      - 0.2 and 0.5 deg (plan)
@@ -195,11 +195,11 @@ Plots
 
 .. figure:: kvga_errors_worst_phase.png
 
-   The same at ss_hot, the locked corner with the worst RMS phase error (3.06 deg).
+   The same at ss_hot, the locked corner with the worst RMS phase error (3.05 deg).
 
 .. figure:: kvga_wake.png
 
-   Envelope of the 22.8 GHz output at codes 0 and 31 after the enable edge, hold 0, at tt and at ff_cold, the slowest of the four locked corners. ``make datasheet-plots`` from the wake runs of the CI run at commit 8d685f1, whose figures are the same as under Results, extracted core.
+   Envelope of the 22.8 GHz output at codes 0 and 31 after the enable edge, hold 0, at tt and at ff_cold, the slowest of the four locked corners. ``make datasheet-plots`` from the wake runs of the CI run's ``signoff run``, extracted core.
 
 .. figure:: kvga_att_core_layout.png
 
@@ -239,7 +239,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
      - 15.44 / 15.66 / 15.92
      - 15.05
 
-These are from ``make noise`` at commit 247699f, the commit of the CI run under Results.
+These are from ``make noise`` at commit 247699f (see Results for how the core at that commit differs).
 
 Records outside CI
 ------------------

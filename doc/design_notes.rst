@@ -196,7 +196,7 @@ Drawn core
 
 ``make layout`` runs ``layout/kvga_att_core.tcl`` in Magic, which places every device from the kit's generators, paints the wires and labels the ports, and then ``layout/extblock.py`` adds the EXTBlock layer over each rppd that Magic leaves off. The RF path runs straight from IN to OUT with the line nodes in order, each pi section is mirrored about its series arm, and the replica sits under N4 among the line legs with their finger width, length and orientation. The bit drivers and gate resistors sit below a substrate tie, away from the RF path, and the pi sections' arm pins, the replica's pins and twelve ground pins sit on the RF edge. The RF ground is a plane of Metal4 and Metal5 with via arrays (see Supply, ground and leads), cut into a block, columns and a band, because a full Metal4 plane breaks the slit rule.
 
-``signoff run signoff/kvga_att_core.toml`` in the CI run: DRC 0 errors in the kit's deck, LVS match (77 devices, 24 ports), area 17,095 um2, core_range 30.91, 30.45, 30.94 and 31.29 dB at tt, ss_hot, ss_cold and ff_cold, ground_resistance 0.269 ohm, replica_line 0.466 ohm, and the planted layout fault (replica drawn with 2.25 um fingers) caught by LVS. signoff's extraction counts 429.4 fF of wiring. The picture in ``doc/kvga_att_core_layout.png`` comes from ``make plots``. The core grew from 15,941 um2 with the ground plane's columns and the arm pins.
+``signoff run signoff/kvga_att_core.toml`` in the CI run: DRC 0 errors in the kit's deck, LVS match (77 devices, 24 ports), area 17,095 um2, core_range 30.90, 30.45, 30.94 and 31.29 dB at tt, ss_hot, ss_cold and ff_cold, ground_resistance 0.261 ohm, replica_line 0.466 ohm, and the planted layout fault (replica drawn with 2.25 um fingers) caught by LVS. signoff's extraction counts 421.0 fF of wiring. The picture in ``doc/kvga_att_core_layout.png`` comes from ``make plots``. The core grew from 15,941 um2 with the ground plane's columns and the arm pins.
 
 The bridges run at 25% contact cover, the least that leaves one contact on each column, because full contacts couple drain and source by several fF. Each column then has one contact (17 ohm in Magic's extraction rules) against three at 50%, which adds about 7% to the bridges' on-resistance, 1.1 ohm (8 dB) and 1.5 ohm (16 dB). A capacitance-only extraction doesn't see it. By estimate, not simulated, the reference state then loses about 0.1 and 0.13 dB more, so the real 8 and 16 dB bits and the code 0 gain read that much low.
 
@@ -251,7 +251,7 @@ The core's RF ground is a plane of Metal4 and Metal5 with Via4 arrays under the 
 
 ``scripts/ground_resistance.py`` (bench ``ground`` of ``signoff/kvga_att_core.toml``, or ``make resistance``) checks the plane. It extracts the core's resistance in Magic once for each ground pin, with the other VSS labels erased, solves each net's resistor network, and reports the resistance from every cap_cmim ground plate and every line leg's source to its nearest pin. A leg's source is taken past its own contact and finger resistance, because the replica has the same one and the loop holds it. The check fails if Magic or the netlist is missing, a line can't be read, a network doesn't connect, or the count of ground capacitors differs from the netlist that signoff simulates.
 
-Vias set most of the resistance: Magic counts 9 ohm a cut for Via1 to Via4, 2.2 ohm for TopVia1 and 1.1 ohm for TopVia2. The worst terminals are N5's legs (0.269 ohm), N3's 2 dB leg (about 0.23 ohm) and the 16 dB outer tail (about 0.20 ohm). The row ``ground_resistance`` reads the worst at the kit's typical metal and via values; at the high end of the sheet resistance (about 15% more) it would be near 0.31 ohm.
+Vias set most of the resistance: Magic counts 9 ohm a cut for Via1 to Via4, 2.2 ohm for TopVia1 and 1.1 ohm for TopVia2. The worst terminals are N5's legs (0.261 ohm), N3's 2 dB leg (about 0.23 ohm) and the 16 dB outer tail (about 0.20 ohm). The row ``ground_resistance`` reads the worst at the kit's typical metal and via values; at the high end of the sheet resistance (about 15% more) it would be near 0.30 ohm.
 
 Replica lines
 ~~~~~~~~~~~~~
@@ -425,7 +425,7 @@ The stage currents follow the reference with a ratio of 4.1 to 4.5, above the de
 Chain in CI
 -----------
 
-The CI run of ``.ci/run`` at commit 247699f in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, on 8 cores, gives the figures of every locked row at the four corners, all on the extracted core with the package in every bench and the leads in kvga_att. All three configurations ended in SIGNOFF PASS and the three planted faults of the chain and the layout fault of the core were caught. The README's table and the datasheet list the rows. The ac bench reads:
+The CI run of ``.ci/run`` at commit b634a5a in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, on 8 cores, gives the figures of every locked row at the four corners, all on the extracted core with the package in every bench and the leads in kvga_att. All three configurations ended in SIGNOFF PASS and the three planted faults of the chain and the layout fault of the core were caught. The README's table and the datasheet list the rows. Figures elsewhere in these notes that name commit 247699f come from runs at that commit (see Records outside CI for how its core differs). The ac bench reads:
 
 .. list-table:: ac bench, whole chain, extracted core, CI run
    :header-rows: 1
@@ -448,7 +448,7 @@ The CI run of ``.ci/run`` at commit 247699f in a fresh clone beside a read-only 
      - 31
      - 30.49
      - 0.350
-     - 3.06
+     - 3.05
      - 9.17
      - -9.50
    * - ss_cold
@@ -487,7 +487,7 @@ Mismatch samples at tt (the same CI run, fixed seeds 1 to 10, read from its samp
      - 30.97
    * - 3
      - 0.179
-     - 1.90
+     - 1.89
      - 30.78
    * - 4
      - 0.118
@@ -498,7 +498,7 @@ Mismatch samples at tt (the same CI run, fixed seeds 1 to 10, read from its samp
      - 1.05
      - 30.87
    * - 6
-     - 0.213
+     - 0.214
      - 2.05
      - 30.70
    * - 7
@@ -508,7 +508,7 @@ Mismatch samples at tt (the same CI run, fixed seeds 1 to 10, read from its samp
    * - 8
      - 0.249
      - 1.39
-     - 31.30
+     - 31.29
    * - 9
      - 0.208
      - 2.05
@@ -546,7 +546,7 @@ Run: the CI run named under Chain in CI, extracted core.
      - 31
      - 30.44
      - 0.365
-     - 3.81
+     - 3.80
      - 9.45
      - -9.75
    * - ss_cold_fastpass_high (ss, -40 C, 1.32 V, passives bcs)
@@ -566,7 +566,7 @@ Run: the CI run named under Chain in CI, extracted core.
    * - tt_cap_bcs
      - 31
      - 31.10
-     - 0.184
+     - 0.183
      - 1.67
      - 12.02
      - -9.83
@@ -683,7 +683,7 @@ en is asynchronous. Its fall clears the synchroniser at once, so the next state 
 Records outside CI
 ------------------
 
-Each is a make target that runs outside CI, on the extracted core, with at most two simulations at a time, at commit 247699f unless said otherwise.
+Each is a make target that runs outside CI, on the extracted core, with at most two simulations at a time, at commit 247699f unless said otherwise. The core at that commit lacks the Metal4 join between N5's outer ground strap and the plane beside it (Supply, ground and leads), which the present core has. The CI runs at 247699f and at b634a5a read the chain's rows within 0.0003 dB of RMS error, 0.002 deg of RMS phase and 0.002 dB of match, and every other row of the datasheet's table the same to four digits but the core's range at tt (30.91 and 30.90 dB) and its worst ground path (0.2687 and 0.2613 ohm). The records below were not run again at b634a5a.
 
 ``make p1db-corners`` runs the p1db bench at the four locked corners. The stretch row asks for -10 dBm at tt only. It reads -10.04, -13.04, -11.60 and -6.85 dBm at tt, ss_hot, ss_cold and ff_cold, against -7.26, -10.46, -9.10 and -4.07 dBm on the first drawing, about 2.8 dB lower, which is the 1.5 dB of code 0 gain lost to the supply feeds, the leads, the arm inductors and the kit's device capacitance, and more compression in the stages behind it. The tt figure misses the stretch row by 0.04 dB and stands on the pending list. The bench now steps from -40 to -14 dBm in seven runs.
 
@@ -717,8 +717,8 @@ Plan targets not reached
 These are targets of the plan, not rows of the specification. Each stands on the pending list with its best figure.
 
 - The replica's mismatch is 2.68% sigma against 1.5% (``Constant-Ron loop``), measured before the replica's own pins.
-- The design aims at 0.35 dB and 3.5 deg RMS at every corner and crossing. At the locked corners the worst figures are 0.350 dB and 3.06 deg (ss_hot), at the six crossings of the CI configuration 0.365 dB and 3.81 deg (ff_hot_slowpass), and over the full sweep of 134 corners 0.384 dB and 3.81 deg (Crossings).
-- The bits sit within 0.4% of their weights at tt, but the 1 and 4 dB phase steps read 0.35 and 1.04 deg at 22.8 GHz against budgets of 0.2 and 0.5 deg.
+- The design aims at 0.35 dB and 3.5 deg RMS at every corner and crossing. At the locked corners the worst figures are 0.350 dB and 3.05 deg (ss_hot), at the six crossings of the CI configuration 0.365 dB and 3.80 deg (ff_hot_slowpass), and over the full sweep of 134 corners at commit 247699f 0.384 dB and 3.81 deg (Crossings).
+- In the CI run at tt and 22.8 GHz the bits sit within 1.1% of their weights, but the 1 and 4 dB phase steps read 0.31 and 0.87 deg against budgets of 0.2 and 0.5 deg.
 - kvga_att's input return loss between 50 ohm ports is 11.9 dB at worst (code 18, 22.8 GHz, tt) against 17 dB. The line was trimmed for the bits, and the chain's match row holds.
 
 Design failures
@@ -843,7 +843,7 @@ CI time
 
 CI must fit a machine with 2 cores within its two-hour limit, so the chain's configuration is held to 160 CPU-minutes of runs and .ci/run to 25 minutes on 8 cores. The last CI run of the drawn core before this work took 46.1 minutes, with about 250 CPU-minutes of runs (wake 70, idle 62, model 66, function 30). The benches were cut to what their rows need: the wake bench stops at 151 ns, where its window ends (the enable edge at 0.975 ns), and fits the model's wake itself; the idle bench starts from the enabled operating point, steps the codes at 5 ns and reads 35 to 85 ns; the function bench holds for 8 cycles, past the slowest wake of the locked corners, and holds code 0 for 10 ns after the release; the model bench walks the codes in Gray order from the enabled operating point, with no wake transient of its own; and the p1db bench steps from -40 to -14 dBm in seven runs in place of twelve. The drawn core's and the crossings' configurations and the tests now run side by side before the chain's, which takes every core.
 
-The first CI run of this design (at commit 51264b1) took 29.2 minutes, with 163.0 CPU-minutes of the chain's runs, and failed its function and model rows at ss_cold (see the design failures). The CI run named under Chain in CI, at commit 247699f, in a fresh clone beside a read-only copy of the shared documents with an empty HOME on 8 cores, took 20.3 minutes (1,219 s) and was green, and the chain's runs added up to 124.5 CPU-minutes. The short configurations and the tests took 1.6 minutes, the chain's rows 17.3 minutes and its faults 1.1 minutes, and the rest is the installs and the build. The sums are of each run's time from its folder, the first file written to the last. The runs were faster than in the first run of this design (wake 11.5 to 12.2 minutes against 14.3 to 16.3). The cause was not traced: between the two runs the design changed only in the DC returns of the tails and the line, the leads of the arm spirals and the 8 dB legs, and the first run's machine carried a few runs of about 10 s beside it.
+The first CI run of this design (at commit 51264b1) took 29.2 minutes, with 163.0 CPU-minutes of the chain's runs, and failed its function and model rows at ss_cold (see the design failures). The CI run at commit 247699f, in a fresh clone beside a read-only copy of the shared documents with an empty HOME on 8 cores, took 20.3 minutes (1,219 s) and was green, and the chain's runs added up to 124.5 CPU-minutes. The short configurations and the tests took 1.6 minutes, the chain's rows 17.3 minutes and its faults 1.1 minutes, and the rest is the installs and the build. The sums are of each run's time from its folder, the first file written to the last. The runs were faster than in the first run of this design (wake 11.5 to 12.2 minutes against 14.3 to 16.3). The cause was not traced: between the two runs the design changed only in the DC returns of the tails and the line, the leads of the arm spirals and the 8 dB legs, and the first run's machine carried a few runs of about 10 s beside it.
 
 .. list-table:: Timeline of the chain's runs in that CI run, from their folders
    :header-rows: 1
@@ -894,4 +894,4 @@ The first CI run of this design (at commit 51264b1) took 29.2 minutes, with 163.
      - 0 to 1.6
      - 2.0
 
-A second CI run at commit cc9d939, after the documents, the datasheet table's code and the records' scripts had changed, took 18.2 minutes (1,089 s) with 104.8 CPU-minutes of the chain's runs, every configuration in SIGNOFF PASS and every row's figure the same as at 247699f. Nothing else ran on the machine during that run. A third run at commit 97b82d8, which changed only documents, took 21.5 minutes (1,291 s) with 132.3 CPU-minutes and the same figures, so the same work varies by about a quarter from run to run on this machine. A fourth run at commit 8d685f1, which changed only documents and the title of the wake plot, in a fresh clone beside a read-only copy of the shared documents with an empty HOME on 8 cores, took 10.9 minutes (651 s) with 65.2 CPU-minutes of the chain's runs (wake 23.0, model 14.6, idle 9.7, function 7.5, ac 4.2, stability 3.6, p1db 1.6, rest 1.2), every configuration in SIGNOFF PASS, 266 tests passed and every row's figure the same as at 247699f. The runs took about half as long as before; the cause was not traced. The wake plot in the datasheet was drawn again from that run with its new title, and the error plots came out byte for byte as committed. A fifth run at commit 3f10215, after .ci/run moved its Python packages into ``build/venv``, in a fresh clone with an empty HOME and a PATH of the system's own folders (so python3 is Debian's 3.13) on 8 cores, took 11.0 minutes (662 s) with 56.2 CPU-minutes of the chain's runs (wake 20.2, model 13.5, idle 8.0, function 5.6, ac 3.4, stability 3.1, p1db 1.5, rest 1.0), every configuration in SIGNOFF PASS, 266 tests passed, the pending list printed, and every row's figure the same as at 247699f. On 2 cores the chain's runs take about an hour, inside the two-hour limit. ``make crossings`` took about 15 minutes on 8 cores beside other records.
+A second CI run at commit cc9d939, after the documents, the datasheet table's code and the records' scripts had changed, took 18.2 minutes (1,089 s) with 104.8 CPU-minutes of the chain's runs, every configuration in SIGNOFF PASS and every row's figure the same as at 247699f. Nothing else ran on the machine during that run. A third run at commit 97b82d8, which changed only documents, took 21.5 minutes (1,291 s) with 132.3 CPU-minutes and the same figures, so the same work varies by about a quarter from run to run on this machine. A fourth run at commit 8d685f1, which changed only documents and the title of the wake plot, in a fresh clone beside a read-only copy of the shared documents with an empty HOME on 8 cores, took 10.9 minutes (651 s) with 65.2 CPU-minutes of the chain's runs (wake 23.0, model 14.6, idle 9.7, function 7.5, ac 4.2, stability 3.6, p1db 1.6, rest 1.2), every configuration in SIGNOFF PASS, 266 tests passed and every row's figure the same as at 247699f. The runs took about half as long as before; the cause was not traced. A fifth run at commit 3f10215, after .ci/run moved its Python packages into ``build/venv``, in a fresh clone with an empty HOME and a PATH of the system's own folders (so python3 is Debian's 3.13) on 8 cores, took 11.0 minutes (662 s) with 56.2 CPU-minutes of the chain's runs (wake 20.2, model 13.5, idle 8.0, function 5.6, ac 3.4, stability 3.1, p1db 1.5, rest 1.0), every configuration in SIGNOFF PASS, 266 tests passed, the pending list printed, and every row's figure the same as at 247699f. A sixth run at commit b634a5a, after the core's Metal4 join, is the run named under Chain in CI: in a fresh clone beside a read-only copy of the shared documents, with an empty HOME and a PATH of the system's own folders, on 8 cores, it took 13.6 minutes (819 s) with 70.4 CPU-minutes of the chain's runs (wake 25.4, model 16.5, idle 10.0, function 7.2, ac 4.2, stability 4.0, p1db 1.7, rest 1.3), every configuration in SIGNOFF PASS, 266 tests passed and the pending list printed, and the datasheet's three plots of errors and wake are drawn from it. On 2 cores the chain's runs take about an hour, inside the two-hour limit. ``make crossings`` took about 15 minutes on 8 cores beside other records.

@@ -25,14 +25,14 @@ RFIN --LIN--[ Q1 ---Cc--- Q2 ]--Co--[ 8 dB pi | L | legs 4, -, 4+2, -, 2+1 dB on
 
 ## Results
 
-The attenuator core is drawn (`layout/kvga_att_core.tcl`, 17,095 um2, picture in `doc/kvga_att_core_layout.png`), and every figure below is simulated with its extracted netlist (capacitance only, with the kit's device capacitance) and the other blocks as schematics. Every bench feeds VCC and VDD through a package of 0.5 nH and 0.2 ohm, and kvga_att carries the leads to its spirals as estimated wire loads. The figures are from one CI run of `.ci/run` at commit 247699f in a fresh clone on 8 cores, at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the slow or fast resistors, capacitors and bipolars at the extremes. In that run all three configurations (the chain, its crossings and the drawn core) ended in SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives every row with its source.
+The attenuator core is drawn (`layout/kvga_att_core.tcl`, 17,095 um2, picture in `doc/kvga_att_core_layout.png`), and every figure below is simulated with its extracted netlist (capacitance only, with the kit's device capacitance) and the other blocks as schematics. Every bench feeds VCC and VDD through a package of 0.5 nH and 0.2 ohm, and kvga_att carries the leads to its spirals as estimated wire loads. The figures are from one CI run of `.ci/run` at commit b634a5a in a fresh clone on 8 cores, at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the slow or fast resistors, capacitors and bipolars at the extremes. In that run all three configurations (the chain, its crossings and the drawn core) ended in SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives every row with its source.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | Steps of 0.5 to 1.5 dB at 22.8 GHz | at least 31 | 31 | 31 | 31 | 31 | met (the specification's row is tt only) |
 | Attenuation range (dB) | at least 30 | 30.91 | 30.49 | 30.95 | 31.25 | met |
 | RMS attenuation error (dB) | at most 0.5 | 0.120 | 0.350 | 0.164 | 0.260 | met |
-| RMS phase error (deg) | at most 5 | 1.40 | 3.06 | 2.36 | 1.98 | met |
+| RMS phase error (deg) | at most 5 | 1.40 | 3.05 | 2.36 | 1.98 | met |
 | RMS phase error, 10 mismatch samples (deg) | at most 5 | 2.05 at worst | | | | met |
 | Code 0 gain at 23.6 GHz (dB) | at least 3 | 11.90 | 9.17 | 11.59 | 14.87 | met |
 | Worse of S11 and S22, all states (dB) | at most -8 | -9.70 | -9.50 | -9.60 | -9.86 | met |
@@ -49,13 +49,13 @@ The attenuator core is drawn (`layout/kvga_att_core.tcl`, 17,095 um2, picture in
 | Model against transistors at 22.8 GHz, 32 states (dB) | at most 0.3 | 0.184 | 0.189 | 0.285 | 0.190 | met |
 | Sequencer testbench failures, reset unknowns | 0, 0 | 0, 0 | | | | met (RTL) |
 | Sequencer routed: violations, setup and hold slack (ns) | 0, at least 0 | 0, 2.350, 0.125 | | | | met (slow and fast Liberty corners, 5% derate) |
-| Core range, drawn core alone (dB) | at least 30 | 30.91 | 30.45 | 30.94 | 31.29 | met |
-| Core ground, worst path to a pin (ohm) | at most 0.3 | 0.269 | | | | met (typical metal) |
+| Core range, drawn core alone (dB) | at least 30 | 30.90 | 30.45 | 30.94 | 31.29 | met |
+| Core ground, worst path to a pin (ohm) | at most 0.3 | 0.261 | | | | met (typical metal) |
 | Replica's source line (ohm) | at most 0.5 | 0.466 | | | | met (typical metal) |
 
-The last three rows are the drawn core's own configuration (`signoff/kvga_att_core.toml`: DRC, LVS, extraction, the range of the core with its inductors between 50 ohm ports, and Magic's resistance extraction of its ground and the replica's line). The crossings configuration (`signoff/genkvga_crossings.toml`) runs the ac bench at six crossings of process, supply, temperature and the passives with the range, RMS error, RMS phase, gain, match and steps rows: at worst 30.44 dB, 0.365 dB and 3.81 deg (ff, 85 C, 1.08 V, passives at wcs), with every step held. The three planted faults of the chain (bit lines swapped at the core, the first stage's feedback resistor drawn ten times too long, the sequencer's latched code not reset) and the core's layout fault (replica fingers drawn wider) were each caught in that run. `doc/design_notes.rst` gives these runs, the records that are too long for CI, and every attempt on a missed figure.
+The last three rows are the drawn core's own configuration (`signoff/kvga_att_core.toml`: DRC, LVS, extraction, the range of the core with its inductors between 50 ohm ports, and Magic's resistance extraction of its ground and the replica's line). The crossings configuration (`signoff/genkvga_crossings.toml`) runs the ac bench at six crossings of process, supply, temperature and the passives with the range, RMS error, RMS phase, gain, match and steps rows: at worst 30.44 dB, 0.365 dB and 3.80 deg (ff, 85 C, 1.08 V, passives at wcs), with every step held. The three planted faults of the chain (bit lines swapped at the core, the first stage's feedback resistor drawn ten times too long, the sequencer's latched code not reset) and the core's layout fault (replica fingers drawn wider) were each caught in that run. `doc/design_notes.rst` gives these runs, the records that are too long for CI, and every attempt on a missed figure.
 
-That CI run took 20.3 minutes on 8 cores, and the chain's runs added up to 124.5 CPU-minutes. The last run, at commit 3f10215, with Debian's python3 and CI's packages in a virtual environment, took 11.0 minutes (662 s) with 56.2 CPU-minutes and the same figures (see the design notes, CI time).
+That CI run, with Debian's python3 and CI's packages in a virtual environment, took 13.6 minutes (819 s) on 8 cores, and the chain's runs added up to 70.4 CPU-minutes (see the design notes, CI time).
 
 ## Ports
 
