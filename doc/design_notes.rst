@@ -776,6 +776,7 @@ Layout
 - The bridges first coupled their arms by 14.1 fF (IN to T8). Drain and source bars on either side of each device and 25% contact cover brought it to 4.1 fF. A comb of Metal2 stubs was worse (6.5 fF). Most of what is left is inside the device, on the contacts of each finger.
 - N5's second leg first shorted the 16 dB section's gate wire to VSS. N4 and N5 moved 1.5 and 3 um left.
 - A 1.86 um cap_cmim failed LVS against the 2.0 um that the generator draws at least. The end pads at T8 and OUT are 2.0 um.
+- N5's outer ground strap ended 0.21 um from the plane column beside it, a 20.8 um slot between two VSS shapes that broke Metal4's space beside a wide line (M4.e, 0.24 um; M4.f, 0.6 um). The kit's deck, as signoff runs it, and its run_drc.py reported no error for it. A strap within 0.6 um of a plane piece is now joined to it.
 
 
 Benches
