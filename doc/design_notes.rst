@@ -895,4 +895,4 @@ The first CI run of this design (at commit 51264b1) took 29.2 minutes, with 163.
      - 0 to 1.6
      - 2.0
 
-A second CI run at commit cc9d939, after the documents, the datasheet table's code and the records' scripts had changed, took 18.2 minutes (1,089 s) with 104.8 CPU-minutes of the chain's runs, every configuration in SIGNOFF PASS and every row's figure the same as at 247699f. Nothing else ran on the machine during that run. A third run at commit 97b82d8, which changed only documents, took 21.5 minutes (1,291 s) with 132.3 CPU-minutes and the same figures, so the same work varies by about a quarter from run to run on this machine. A fourth run at commit 8d685f1, which changed only documents and the title of the wake plot, in a fresh clone beside a read-only copy of the shared documents with an empty HOME on 8 cores, took 10.9 minutes (651 s) with 65.2 CPU-minutes of the chain's runs (wake 23.0, model 14.6, idle 9.7, function 7.5, ac 4.2, stability 3.6, p1db 1.6, rest 1.2), every configuration in SIGNOFF PASS, 266 tests passed and every row's figure the same as at 247699f. The runs took about half as long as before; the cause was not traced. A fifth run at commit 3f10215, after .ci/run moved its Python packages into ``build/venv``, in a fresh clone with an empty HOME and a PATH of the system's own folders (so python3 is Debian's 3.13) on 8 cores, took 11.0 minutes (662 s) with 56.2 CPU-minutes of the chain's runs (wake 20.2, model 13.5, idle 8.0, function 5.6, ac 3.4, stability 3.1, p1db 1.5, rest 1.0), every configuration in SIGNOFF PASS, 266 tests passed, the pending list printed, and every row's figure the same as at 247699f. A sixth run at commit b634a5a, after the core's Metal4 join, is the run named under Chain in CI: in a fresh clone beside a read-only copy of the shared documents, with an empty HOME and a PATH of the system's own folders, on 8 cores, it took 13.6 minutes (819 s) with 70.4 CPU-minutes of the chain's runs (wake 25.4, model 16.5, idle 10.0, function 7.2, ac 4.2, stability 4.0, p1db 1.7, rest 1.3), every configuration in SIGNOFF PASS, 266 tests passed and the pending list printed, and the datasheet's three plots of errors and wake are drawn from it. On 2 cores the chain's runs take about an hour, inside the two-hour limit. ``make crossings`` took about 15 minutes on 8 cores beside other records.
+A second CI run at commit cc9d939, after the documents, the datasheet table's code and the records' scripts had changed, took 18.2 minutes (1,089 s) with 104.8 CPU-minutes of the chain's runs, every configuration in SIGNOFF PASS and every row's figure the same as at 247699f. Nothing else ran on the machine during that run. A third run at commit 97b82d8, which changed only documents, took 21.5 minutes (1,291 s) with 132.3 CPU-minutes and the same figures, so the same work varies by about a quarter from run to run on this machine. A fourth run at commit 8d685f1, which changed only documents and the title of the wake plot, in a fresh clone beside a read-only copy of the shared documents with an empty HOME on 8 cores, took 10.9 minutes (651 s) with 65.2 CPU-minutes of the chain's runs (wake 23.0, model 14.6, idle 9.7, function 7.5, ac 4.2, stability 3.6, p1db 1.6, rest 1.2), every configuration in SIGNOFF PASS, 266 tests passed and every row's figure the same as at 247699f. The runs took about half as long as before; the cause was not traced. A fifth run at commit 3f10215, after .ci/run moved its Python packages into ``build/venv``, in a fresh clone with an empty HOME and a PATH of the system's own folders (so python3 is Debian's 3.13) on 8 cores, took 11.0 minutes (662 s) with 56.2 CPU-minutes of the chain's runs (wake 20.2, model 13.5, idle 8.0, function 5.6, ac 3.4, stability 3.1, p1db 1.5, rest 1.0), every configuration in SIGNOFF PASS, 266 tests passed, the pending list printed, and every row's figure the same as at 247699f. A sixth run at commit b634a5a, after the core's Metal4 join, is the run named under Chain in CI: in a fresh clone beside a read-only copy of the shared documents, with an empty HOME and a PATH of the system's own folders, on 8 cores, it took 13.6 minutes (819 s) with 70.4 CPU-minutes of the chain's runs (wake 25.4, model 16.5, idle 10.0, function 7.2, ac 4.2, stability 4.0, p1db 1.7, rest 1.3), every configuration in SIGNOFF PASS, 266 tests passed and the pending list printed, and the datasheet's three plots of errors and wake are drawn from it. A seventh run at commit 61b9130, which changed only documents and the pending list, in the same way, took 12.8 minutes (771 s) with 65.3 CPU-minutes of the chain's runs (wake 23.2, model 15.8, idle 8.5, function 6.9, ac 4.0, stability 3.9, p1db 1.7, rest 1.3), every configuration in SIGNOFF PASS, 266 tests passed, the pending list printed, and every row's figure the same as at b634a5a. On 2 cores the chain's runs take about an hour, inside the two-hour limit. ``make crossings`` took about 15 minutes on 8 cores beside other records.

@@ -55,7 +55,7 @@ The attenuator core is drawn (`layout/kvga_att_core.tcl`, 17,095 um2, picture in
 
 The last three rows are the drawn core's own configuration (`signoff/kvga_att_core.toml`: DRC, LVS, extraction, the range of the core with its inductors between 50 ohm ports, and Magic's resistance extraction of its ground and the replica's line). The crossings configuration (`signoff/genkvga_crossings.toml`) runs the ac bench at six crossings of process, supply, temperature and the passives with the range, RMS error, RMS phase, gain, match and steps rows: at worst 30.44 dB, 0.365 dB and 3.80 deg (ff, 85 C, 1.08 V, passives at wcs), with every step held. The three planted faults of the chain (bit lines swapped at the core, the first stage's feedback resistor drawn ten times too long, the sequencer's latched code not reset) and the core's layout fault (replica fingers drawn wider) were each caught in that run. `doc/design_notes.rst` gives these runs, the records that are too long for CI, and every attempt on a missed figure.
 
-That CI run, with Debian's python3 and CI's packages in a virtual environment, took 13.6 minutes (819 s) on 8 cores, and the chain's runs added up to 70.4 CPU-minutes (see the design notes, CI time).
+That CI run, with Debian's python3 and CI's packages in a virtual environment, took 13.6 minutes (819 s) on 8 cores, and the chain's runs added up to 70.4 CPU-minutes. The last run, at commit 61b9130, which changed only documents and the pending list, took 12.8 minutes (771 s) with 65.3 CPU-minutes and the same figures (see the design notes, CI time).
 
 ## Ports
 
